@@ -1,0 +1,47 @@
+# sansdiode-rectifier build and test
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/rectifier.toml
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+PYTHON ?= python3
+SHELL := /bin/bash
+CORNER ?= tt
+
+.PHONY: all netlist test pytest signoff sim trim-code plots clean
+
+all: netlist
+
+# Netlist each leaf cell as a subcircuit with its junction areas
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off; its last line is the verdict
+signoff: netlist
+	@mkdir -p build
+	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+
+test: netlist pytest signoff
+
+# One bench at one corner while designing
+sim: netlist
+	@test -n "$(BENCH)" || { echo "error: give BENCH=name (see $(CONFIG))" >&2; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Typical trim code: the trim search at tt without mismatch
+trim-code: netlist
+	signoff sim $(CONFIG) lobes --corner tt --samples 0
+	cp build/signoff/rectifier.sim.lobes/spec/lobes/tt/trim_code.sp top/trim_code.sp
+	@head -2 top/trim_code.sp
+
+clean:
+	rm -rf build

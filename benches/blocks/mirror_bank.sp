@@ -1,0 +1,121 @@
+* mirror_bank block testbench
+
+* supplies
+vdd vdd 0 {vdd}
+vinject inject 0 {vdd}
+vbias_rail bias_rail 0 {vdd}
+vcmo vcmo 0 {vcm}
+
+* bias current, pulled to vdd in power-down from 25 us
+ibias ib_bank 0 pwl(0 10u 25u 10u 25.01u 0)
+spd ib_bank bias_rail pd 0 pullup
+vpd pd 0 pwl(0 0 25u 0 25.01u 1.8)
+.model pullup sw vt=0.9 vh=0.1 ron=100 roff=1e12
+
+* rectifier cell drains: MD1 out of s, MD3 into n3, each idling at Iq = 0.1 uA
+* Each lobe steps its own source to 100 uA while the other stays at Iq, so the
+* ideal fw change is exactly 100 uA. Both go to zero in power-down.
+iin s 0 dc 0.1u ac 0 pwl(0 0.1u 15u 0.1u 15.01u 100u 20u 100u 20.01u 0.1u 25u 0.1u 25.01u 0)
+iip inject n3 dc 0.1u ac 0 pwl(0 0.1u 5u 0.1u 5.01u 100u 10u 100u 10.01u 0.1u 25u 0.1u 25.01u 0)
+
+* outputs: res_high_po to vcmo with 2 pF, current sensed at the pin
+vsense_fw fw fw_load 0
+vsense_hwp hwp hwp_load 0
+vsense_hwn hwn hwn_load 0
+xrfw fw_load vcmo 0 sky130_fd_pr__res_high_po W=2.85 L=7.8 mult=1
+xrhwp hwp_load vcmo 0 sky130_fd_pr__res_high_po W=2.85 L=7.8 mult=1
+xrhwn hwn_load vcmo 0 sky130_fd_pr__res_high_po W=2.85 L=7.8 mult=1
+cfw fw_load 0 2p
+chwp hwp_load 0 2p
+chwn hwn_load 0 2p
+
+xdut vdd 0 s n3 fw hwp hwn ib_bank mirror_bank
+
+.control
+save v(s) v(n3) i(vdd) i(vsense_fw) i(vsense_hwp) i(vsense_hwn)
+tran 5n 30u
+
+* rest, positive lobe, negative lobe and power-down windows
+meas tran average_s_v avg v(s) from=4u to=5u
+meas tran average_n3_v avg v(n3) from=4u to=5u
+meas tran average_s_v_lobe_p avg v(s) from=9u to=10u
+meas tran average_n3_v_lobe_p avg v(n3) from=9u to=10u
+meas tran average_s_v_lobe_n avg v(s) from=19u to=20u
+meas tran average_n3_v_lobe_n avg v(n3) from=19u to=20u
+meas tran average_fw_rest avg i(vsense_fw) from=4u to=5u
+meas tran average_hwp_rest avg i(vsense_hwp) from=4u to=5u
+meas tran average_hwn_rest avg i(vsense_hwn) from=4u to=5u
+meas tran average_fw_p avg i(vsense_fw) from=9u to=10u
+meas tran average_hwp_p avg i(vsense_hwp) from=9u to=10u
+meas tran average_hwn_p avg i(vsense_hwn) from=9u to=10u
+meas tran average_fw_n avg i(vsense_fw) from=19u to=20u
+meas tran average_hwp_n avg i(vsense_hwp) from=19u to=20u
+meas tran average_hwn_n avg i(vsense_hwn) from=19u to=20u
+meas tran average_supply_rest avg i(vdd) from=4u to=5u
+meas tran average_supply_pd avg i(vdd) from=28u to=30u
+
+* derive gains and pedestals
+let s_v = average_s_v
+let n3_v = average_n3_v
+let s_v_lobe_p = average_s_v_lobe_p
+let n3_v_lobe_p = average_n3_v_lobe_p
+let s_v_lobe_n = average_s_v_lobe_n
+let n3_v_lobe_n = average_n3_v_lobe_n
+let fw_rest_ua = average_fw_rest * 1e6
+let hwp_rest_ua = average_hwp_rest * 1e6
+let hwn_rest_ua = average_hwn_rest * 1e6
+let fw_lobe_p_ua = average_fw_p * 1e6
+let hwp_lobe_p_ua = average_hwp_p * 1e6
+let hwn_lobe_p_ua = average_hwn_p * 1e6
+let fw_lobe_n_ua = average_fw_n * 1e6
+let hwp_lobe_n_ua = average_hwp_n * 1e6
+let hwn_lobe_n_ua = average_hwn_n * 1e6
+let gain_fw_p = (average_fw_p - average_fw_rest) / 100u
+let gain_fw_n = (average_fw_n - average_fw_rest) / 100u
+let gain_hwp_p = (average_hwp_p - average_hwp_rest) / 100u
+let gain_hwn_n = (average_hwn_rest - average_hwn_n) / 100u
+let lobe_asymmetry_pct = 100 * (gain_fw_p - gain_fw_n) / ((gain_fw_p + gain_fw_n) / 2)
+let pedestal_fw_ua = fw_rest_ua - 0.2
+let pedestal_hwp_ua = hwp_rest_ua - 0.1
+let pedestal_hwn_ua = hwn_rest_ua + 0.1
+let leak_hwn_lobe_p_ua = hwn_lobe_p_ua + 0.1
+let idd_ua = -average_supply_rest * 1e6
+let idd_pd_ua = -average_supply_pd * 1e6
+
+* report large-signal figures
+foreach name s_v n3_v s_v_lobe_p n3_v_lobe_p s_v_lobe_n n3_v_lobe_n fw_rest_ua hwp_rest_ua hwn_rest_ua fw_lobe_p_ua hwp_lobe_p_ua hwn_lobe_p_ua fw_lobe_n_ua hwp_lobe_n_ua hwn_lobe_n_ua gain_fw_p gain_fw_n gain_hwp_p gain_hwn_n lobe_asymmetry_pct pedestal_fw_ua pedestal_hwp_ua pedestal_hwn_ua leak_hwn_lobe_p_ua idd_ua idd_pd_ua
+  print $name
+end
+
+* small-signal current into s, then into n3, read at fw
+save i(vsense_fw)
+alter iin acmag = 1
+ac dec 40 100k 1g
+let transfer = mag(i(vsense_fw))
+let corner_level = transfer[0] / sqrt(2)
+meas ac pole_s_to_fw_hz when transfer = corner_level fall=1
+let phase_s = ph(i(vsense_fw))
+meas ac phase_s_1mhz find phase_s at=1meg
+let pole_s_to_fw_mhz = pole_s_to_fw_hz / 1e6
+let delay_s_to_fw_ns = -phase_s_1mhz / (2 * pi * 1e6) * 1e9
+meas ac transfer_s_max max transfer
+let peaking_s_to_fw_db = 20 * log10(transfer_s_max / transfer[0])
+print pole_s_to_fw_mhz delay_s_to_fw_ns peaking_s_to_fw_db
+
+alter iin acmag = 0
+alter iip acmag = 1
+ac dec 40 100k 1g
+let transfer = mag(i(vsense_fw))
+let corner_level = transfer[0] / sqrt(2)
+meas ac pole_n3_to_fw_hz when transfer = corner_level fall=1
+let phase_n3 = ph(i(vsense_fw))
+meas ac phase_n3_1mhz find phase_n3 at=1meg
+let pole_n3_to_fw_mhz = pole_n3_to_fw_hz / 1e6
+let delay_n3_to_fw_ns = -phase_n3_1mhz / (2 * pi * 1e6) * 1e9
+meas ac transfer_n3_max max transfer
+let peaking_n3_to_fw_db = 20 * log10(transfer_n3_max / transfer[0])
+print pole_n3_to_fw_mhz delay_n3_to_fw_ns peaking_n3_to_fw_db
+
+.endc
+
+.end

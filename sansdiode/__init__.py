@@ -1,0 +1,1 @@
+"""Measurement, trim search and bench post-processing for sansdiode-rectifier."""

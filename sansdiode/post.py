@@ -1,0 +1,188 @@
+"""Figures of the macro benches, computed from the raw files a deck wrote
+
+Run as `python3 -m sansdiode.post BENCH` in the project root after the deck,
+with SIGNOFF_DIR naming the run folder (signoff's post hook sets it).
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (
+    cycle_average,
+    ideal_average,
+    rectification_errors,
+    settling_time,
+    window_average,
+    worst,
+)
+from .rawfile import read_raw, read_signals
+
+AMPLITUDE = 0.1
+SMALL_AMPLITUDE = 0.01
+FREQUENCY = 1e6
+CYCLES = 4
+
+
+def report(name, value, digits=6):
+    """Print one figure in the form the sign-off reads."""
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def full_wave_average(folder, raw_name, frequency, cycles):
+    signals = read_signals(folder / raw_name, ["time", "v(fw)", "v(vcmo)"])
+    return cycle_average(signals["time"], signals["v(fw)"] - signals["v(vcmo)"], frequency, cycles)
+
+
+def fw_dc(folder):
+    signals = read_signals(folder / "fw_dc.raw", ["time", "v(fw)", "v(hwp)", "v(hwn)", "v(vcmo)"])
+    time = signals["time"]
+    reference = signals["v(vcmo)"]
+
+    # Whole-cycle full-wave average against 2 A / pi
+    average = cycle_average(time, signals["v(fw)"] - reference, FREQUENCY, CYCLES)
+    ideal = ideal_average(AMPLITUDE)
+    report("fw_average_mv", 1e3 * average)
+    report("error_pct", 100.0 * (average - ideal) / ideal)
+
+    # Half-cycle averages of the three outputs
+    outputs = {name: signals[f"v({name})"] for name in ("fw", "hwp", "hwn")}
+    errors = rectification_errors(time, outputs, reference, AMPLITUDE, FREQUENCY, CYCLES)
+    for name, value in errors.items():
+        report(f"{name}_error_pct", value)
+    report("function_error_pct", abs(worst(errors.values())))
+
+
+def fw_small(folder):
+    signal = full_wave_average(folder, "fw_small_signal.raw", FREQUENCY, CYCLES)
+    zero = full_wave_average(folder, "fw_small_zero.raw", FREQUENCY, CYCLES)
+    report("zero_input_mv", 1e3 * zero)
+    report("incremental_mv", 1e3 * (signal - zero))
+
+
+def last_microsecond(folder, raw_name):
+    signals = read_signals(folder / raw_name, ["time", "v(fw)", "v(vcmo)"])
+    time = signals["time"]
+    return window_average(time, signals["v(fw)"] - signals["v(vcmo)"], time[-1] - 1e-6, time[-1])
+
+
+def offset(folder):
+    report("trimmed_mv", 1e3 * last_microsecond(folder, "offset_trimmed.raw"))
+    report("untrimmed_mv", 1e3 * last_microsecond(folder, "offset_untrimmed.raw"))
+
+
+def wakeup(folder):
+    signals = read_signals(folder / "wakeup.raw", ["time", "v(fw)", "v(hwp)", "v(hwn)", "v(vcmo)", "v(pd_src)"])
+    time = signals["time"]
+    reference = signals["v(vcmo)"]
+
+    # Start at the 50 % point of pd's falling edge
+    pd = signals["v(pd_src)"]
+    half = 0.5 * (pd.max() + pd.min())
+    falling = np.nonzero((pd[:-1] >= half) & (pd[1:] < half))[0]
+    if falling.size != 1:
+        raise ValueError(f"expected one falling edge of pd, found {falling.size}")
+    index = falling[0]
+    start = np.interp(half, [pd[index + 1], pd[index]], [time[index + 1], time[index]])
+
+    outputs = [signals[f"v({name})"] - reference for name in ("fw", "hwp", "hwn")]
+    report("time_us", 1e6 * settling_time(time, outputs, start, 1e-3, 1e-6))
+    report("fw_settled_mv", 1e3 * window_average(time, outputs[0], time[-1] - 1e-6, time[-1]))
+
+
+def supply(folder):
+    signals = read_signals(folder / "supply.raw", ["time", "i(vdd)"])
+    time = signals["time"]
+    report("idd_ma", -1e3 * window_average(time, signals["i(vdd)"], time[-1] - 2e-6, time[-1]))
+
+
+def powerdown(folder):
+    names = ["time", "i(vdd)", "v(fw)", "v(hwp)", "v(hwn)", "v(vcmo)", "v(vcm)", "v(ref)"]
+    signals = read_signals(folder / "powerdown.raw", names)
+    time = signals["time"]
+    end = time[-1]
+
+    def late(vector):
+        return window_average(time, vector, end - 2e-6, end)
+
+    report("idd_ua", -1e6 * late(signals["i(vdd)"]))
+    deviations = [late(signals[f"v({name})"] - signals["v(vcmo)"]) for name in ("fw", "hwp", "hwn")]
+    report("output_offset_mv", 1e3 * abs(worst(deviations)))
+    report("x_current_ua", 1e6 * late(signals["v(vcm)"] - signals["v(ref)"]) / 1.0)
+
+
+def phase_margin(frequency, loop_output):
+    """Phase margin of T = -v(x) with a unit injection at xs."""
+    gain = -loop_output
+    magnitude = np.abs(gain)
+    above = np.nonzero(magnitude >= 1.0)[0]
+    if above.size == 0 or above[-1] == magnitude.size - 1:
+        raise ValueError("the loop gain never crosses unity inside the sweep")
+    index = above[-1]
+    if index == 0 and magnitude[0] < 1.0:
+        raise ValueError("the loop gain starts below unity")
+    share = (0.0 - np.log(magnitude[index])) / (np.log(magnitude[index + 1]) - np.log(magnitude[index]))
+    if np.real(gain[0]) <= 0 or abs(np.angle(gain[0])) > math.radians(30):
+        raise ValueError(f"the loop gain at the lowest frequency is {gain[0]:.3g}, not negative feedback")
+    phase = np.unwrap(np.angle(gain))
+    crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+    crossing = math.exp(math.log(frequency[index]) + share * (math.log(frequency[index + 1]) - math.log(frequency[index])))
+    margin = 180.0 + math.degrees(crossing_phase)
+    return margin, crossing, float(np.abs(gain[0]))
+
+
+def stability(folder):
+    margins = []
+    for case in ("zero", "positive", "negative"):
+        plot = read_raw(folder / f"stability_{case}.raw")[-1]
+        if "v(x)" not in plot:
+            raise ValueError(f"stability_{case}.raw has no v(x)")
+        frequency = np.real(plot["frequency"])
+        margin, crossing, dc_gain = phase_margin(frequency, plot["v(x)"])
+        loop_at_carrier = float(np.interp(FREQUENCY, frequency, np.abs(plot["v(x)"])))
+        report(f"phase_margin_{case}_deg", margin)
+        report(f"unity_{case}_mhz", crossing / 1e6)
+        report(f"loop_gain_1mhz_{case}", loop_at_carrier)
+        margins.append(margin)
+    report("phase_margin_deg", min(margins))
+
+
+def fw_flat(folder):
+    low = full_wave_average(folder, "fw_flat_low.raw", 200e3, 3)
+    high = full_wave_average(folder, "fw_flat_high.raw", 5e6, 8)
+    report("fw_200khz_mv", 1e3 * low)
+    report("fw_5mhz_mv", 1e3 * high)
+    report("droop_db", 20.0 * math.log10(high / low))
+
+
+BENCHES = {
+    "fw_dc": fw_dc,
+    "fw_small": fw_small,
+    "offset": offset,
+    "wakeup": wakeup,
+    "supply": supply,
+    "powerdown": powerdown,
+    "stability": stability,
+    "fw_flat": fw_flat,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m sansdiode.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    BENCHES[arguments[0]](Path(folder))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

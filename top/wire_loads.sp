@@ -1,0 +1,27 @@
+* Estimated wire loads between blocks
+
+* Each net is a route on met1 and met2 at about 0.1 fF per um with fringe,
+* its length taken from a floorplan of about 300 um by 200 um with the
+* rectifier cell and mirror bank side by side and the ccii beside D.
+* The blocks' own drawn parasitics replace these once they are extracted.
+.subckt wire_loads vss x d s n3 fw hwp hwn vrect ib_ccii ib_loop_n ib_loop_p ib_bank ib_dac
+
+* Signal path: ccii to R_in, Z and DAC to D, cell to bank
+Cx x vss 20f
+Cd d vss 15f
+Cs s vss 10f
+Cn3 n3 vss 10f
+
+* Outputs from the bank to the resistor array
+Cfw fw vss 15f
+Chwp hwp vss 15f
+Chwn hwn vss 15f
+
+* Bias lines from the bias block
+Cvrect vrect vss 20f
+Cib_ccii ib_ccii vss 25f
+Cib_loop_n ib_loop_n vss 20f
+Cib_loop_p ib_loop_p vss 20f
+Cib_bank ib_bank vss 20f
+Cib_dac ib_dac vss 25f
+.ends

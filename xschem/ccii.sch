@@ -1,0 +1,518 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=y}
+C {devices/iopin.sym} -400 -540 0 0 {name=p4 lab=xs}
+C {devices/iopin.sym} -400 -520 0 0 {name=p5 lab=x}
+C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=z}
+C {devices/iopin.sym} -400 -480 0 0 {name=p7 lab=ib_ccii}
+C {devices/iopin.sym} -400 -460 0 0 {name=p8 lab=pd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=24 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=ib_ccii}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_ccii}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {bias input diode, 10 uA, W/L 24 keeps ib_ccii near 0.5 V at ss_cold} 130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MB2 L=1 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l5 lab=nbias}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=ib_ccii}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l8 lab=vdd}
+T {half copy (5 uA) into the NMOS bias diode} 630 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MB3 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 lab=nbias}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=nbias}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
+T {NMOS bias diode, same density as the tail} 1130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MT L=1 W=14.4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l13 lab=tail}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 lab=nbias}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l16 lab=vss}
+T {tail 40 uA, Vdsat 0.14 V leaves room at vin 0.8 V} 1630 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M1 L=2 W=60 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l17 lab=fold_l}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=xs}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l19 lab=tail}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l20 lab=vss}
+T {input pair: 120 um2 for 0.7 mV sigma} 2130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 0 0 0 {name=M2 L=2 W=60 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -30 0 1 {name=l21 lab=fold_r}
+C {devices/lab_pin.sym} 2480 0 0 0 {name=l22 lab=y}
+C {devices/lab_pin.sym} 2520 30 0 1 {name=l23 lab=tail}
+C {devices/lab_pin.sym} 2520 0 0 1 {name=l24 lab=vss}
+T {input pair: 120 um2 for 0.7 mV sigma} 2630 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP3 L=1 W=80 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l25 lab=fold_l}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=ib_ccii}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l28 lab=vdd}
+T {fold source 31 uA, Vdsat 0.11 V under the low PMOS gate} 130 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MP4 L=1 W=80 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 330 0 1 {name=l29 lab=fold_r}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l30 lab=ib_ccii}
+C {devices/lab_pin.sym} 520 270 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 520 300 0 1 {name=l32 lab=vdd}
+T {fold source 31 uA, Vdsat 0.11 V under the low PMOS gate} 630 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MP5 L=0.5 W=24 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 330 0 1 {name=l33 lab=mir}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l34 lab=vbp2}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=l35 lab=fold_l}
+C {devices/lab_pin.sym} 1020 300 0 1 {name=l36 lab=vdd}
+T {fold cascode, narrow to keep the fold pole high} 1130 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=MP6 L=0.5 W=24 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 330 0 1 {name=l37 lab=pgate}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l38 lab=vbp2}
+C {devices/lab_pin.sym} 1520 270 0 1 {name=l39 lab=fold_r}
+C {devices/lab_pin.sym} 1520 300 0 1 {name=l40 lab=vdd}
+T {fold cascode, narrow to keep the fold pole high} 1630 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MN9 L=0.5 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l41 lab=mir}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l42 lab=vbn2}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l43 lab=bot_l}
+C {devices/lab_pin.sym} 2020 300 0 1 {name=l44 lab=vss}
+T {mirror cascode} 2130 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MN10 L=0.5 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 270 0 1 {name=l45 lab=ngate}
+C {devices/lab_pin.sym} 2480 300 0 0 {name=l46 lab=vbn2}
+C {devices/lab_pin.sym} 2520 330 0 1 {name=l47 lab=bot_r}
+C {devices/lab_pin.sym} 2520 300 0 1 {name=l48 lab=vss}
+T {mirror cascode} 2630 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN7 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=bot_l}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=mir}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
+T {branch mirror 11 uA, small for the mirror pole} 130 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MN8 L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 570 0 1 {name=l53 lab=bot_r}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l54 lab=mir}
+C {devices/lab_pin.sym} 520 630 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 520 600 0 1 {name=l56 lab=vss}
+T {branch mirror 11 uA, small for the mirror pole} 630 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=MAN1 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l57 lab=pgate}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l58 lab=vbn_ab}
+C {devices/lab_pin.sym} 1020 630 0 1 {name=l59 lab=abn_mid}
+C {devices/lab_pin.sym} 1020 600 0 1 {name=l60 lab=vss}
+T {class-AB pair, stacked for power-down leakage} 1130 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 600 0 0 {name=MAN2 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l61 lab=abn_mid}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l62 lab=vbn_ab}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l63 lab=ngate}
+C {devices/lab_pin.sym} 1520 600 0 1 {name=l64 lab=vss}
+T {class-AB pair, stacked for power-down leakage} 1630 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MAP1 L=1 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l65 lab=abp_mid}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l66 lab=vbp_ab}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l67 lab=pgate}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l68 lab=vdd}
+T {class-AB pair, stacked for power-down leakage} 2130 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 600 0 0 {name=MAP2 L=1 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 630 0 1 {name=l69 lab=ngate}
+C {devices/lab_pin.sym} 2480 600 0 0 {name=l70 lab=vbp_ab}
+C {devices/lab_pin.sym} 2520 570 0 1 {name=l71 lab=abp_mid}
+C {devices/lab_pin.sym} 2520 600 0 1 {name=l72 lab=vdd}
+T {class-AB pair, stacked for power-down leakage} 2630 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 870 0 1 {name=l73 lab=pgate}
+C {devices/lab_pin.sym} 0 930 0 1 {name=l74 lab=ngate}
+T {2 pF keeps both gates loaded near the current peaks} 130 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=MB4 L=1 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 930 0 1 {name=l75 lab=vbn_ab}
+C {devices/lab_pin.sym} 480 900 0 0 {name=l76 lab=ib_ccii}
+C {devices/lab_pin.sym} 520 870 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 520 900 0 1 {name=l78 lab=vdd}
+T {AB loop bias 5 uA} 630 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 900 0 0 {name=MAN3 L=0.5 W=2.7 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 870 0 1 {name=l79 lab=vbn_ab}
+C {devices/lab_pin.sym} 980 900 0 0 {name=l80 lab=vbn_ab}
+C {devices/lab_pin.sym} 1020 930 0 1 {name=l81 lab=abn_rep}
+C {devices/lab_pin.sym} 1020 900 0 1 {name=l82 lab=vss}
+T {pair replica at the density of MAN1 and MAN2} 1130 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 900 0 0 {name=MAN4 L=0.5 W=2.7 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 870 0 1 {name=l83 lab=abn_rep}
+C {devices/lab_pin.sym} 1480 900 0 0 {name=l84 lab=vbn_ab}
+C {devices/lab_pin.sym} 1520 930 0 1 {name=l85 lab=nrep}
+C {devices/lab_pin.sym} 1520 900 0 1 {name=l86 lab=vss}
+T {pair replica at the density of MAN1 and MAN2} 1630 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MNR L=2 W=14 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 870 0 1 {name=l87 lab=nrep}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l88 lab=nrep}
+C {devices/lab_pin.sym} 2020 930 0 1 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 2020 900 0 1 {name=l90 lab=vss}
+T {MNX replica, W/L ratio sets Iq near 50 uA} 2130 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 900 0 0 {name=MPR L=1 W=42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 930 0 1 {name=l91 lab=prep}
+C {devices/lab_pin.sym} 2480 900 0 0 {name=l92 lab=prep}
+C {devices/lab_pin.sym} 2520 870 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 2520 900 0 1 {name=l94 lab=vdd}
+T {MPX replica, W/L ratio sets Iq near 50 uA} 2630 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MAP3 L=1 W=10.6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l95 lab=abp_rep}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l96 lab=vbp_ab}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l97 lab=prep}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l98 lab=vdd}
+T {pair replica at the density of MAP1 and MAP2} 130 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MAP4 L=1 W=10.6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 1230 0 1 {name=l99 lab=vbp_ab}
+C {devices/lab_pin.sym} 480 1200 0 0 {name=l100 lab=vbp_ab}
+C {devices/lab_pin.sym} 520 1170 0 1 {name=l101 lab=abp_rep}
+C {devices/lab_pin.sym} 520 1200 0 1 {name=l102 lab=vdd}
+T {pair replica at the density of MAP1 and MAP2} 630 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MB5 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1170 0 1 {name=l103 lab=vbp_ab}
+C {devices/lab_pin.sym} 980 1200 0 0 {name=l104 lab=nbias}
+C {devices/lab_pin.sym} 1020 1230 0 1 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 1020 1200 0 1 {name=l106 lab=vss}
+T {AB loop bias 5 uA} 1130 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=MB6 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1170 0 1 {name=l107 lab=vcp}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=l108 lab=nbias}
+C {devices/lab_pin.sym} 1520 1230 0 1 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 1520 1200 0 1 {name=l110 lab=vss}
+T {cascode bias 5 uA} 1630 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MCP L=1 W=0.75 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1230 0 1 {name=l111 lab=vcp}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l112 lab=vcp}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 2020 1200 0 1 {name=l114 lab=vdd}
+T {narrow diode puts about 0.28 V across MPX at the peak} 2130 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1200 0 0 {name=MB7 L=1 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1230 0 1 {name=l115 lab=vcn}
+C {devices/lab_pin.sym} 2480 1200 0 0 {name=l116 lab=ib_ccii}
+C {devices/lab_pin.sym} 2520 1170 0 1 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 2520 1200 0 1 {name=l118 lab=vdd}
+T {cascode bias 5 uA} 2630 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MB8 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l119 lab=vbp2}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l120 lab=nbias}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l122 lab=vss}
+T {fold cascode bias 5 uA} 130 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 1500 0 0 {name=RB W=0.35 L=43 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 1470 0 1 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 500 1530 0 1 {name=l124 lab=fold_ref}
+C {devices/lab_pin.sym} 480 1500 0 0 {name=l125 lab=vss}
+T {40 kohm, 0.2 V across the fold sources at every corner} 630 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1500 0 0 {name=MCP2 L=0.5 W=11 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1530 0 1 {name=l126 lab=vbp2}
+C {devices/lab_pin.sym} 980 1500 0 0 {name=l127 lab=vbp2}
+C {devices/lab_pin.sym} 1020 1470 0 1 {name=l128 lab=fold_ref}
+C {devices/lab_pin.sym} 1020 1500 0 1 {name=l129 lab=vdd}
+T {replica of MP6 at its density} 1130 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=MB9 L=1 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1530 0 1 {name=l130 lab=vbn2}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l131 lab=ib_ccii}
+C {devices/lab_pin.sym} 1520 1470 0 1 {name=l132 lab=vdd}
+C {devices/lab_pin.sym} 1520 1500 0 1 {name=l133 lab=vdd}
+T {fold cascode bias 5 uA} 1630 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MCN2 L=1 W=0.6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1470 0 1 {name=l134 lab=vbn2}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l135 lab=vbn2}
+C {devices/lab_pin.sym} 2020 1530 0 1 {name=l136 lab=vss}
+C {devices/lab_pin.sym} 2020 1500 0 1 {name=l137 lab=vss}
+T {narrow diode puts 0.18 V across the branch mirror} 2130 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1500 0 0 {name=MCN L=1.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1470 0 1 {name=l138 lab=vcn}
+C {devices/lab_pin.sym} 2480 1500 0 0 {name=l139 lab=vcn}
+C {devices/lab_pin.sym} 2520 1530 0 1 {name=l140 lab=vss}
+C {devices/lab_pin.sym} 2520 1500 0 1 {name=l141 lab=vss}
+T {narrow diode puts 0.28 V across MNX} 2630 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MPX L=1 W=300 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l142 lab=px}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l143 lab=pgate}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l144 lab=vdd}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l145 lab=vdd}
+T {X source: 300 um2, Vdsat 0.13 V at 100 uA} 130 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1800 0 0 {name=MPXC L=0.5 W=300 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1830 0 1 {name=l146 lab=x}
+C {devices/lab_pin.sym} 480 1800 0 0 {name=l147 lab=vcp}
+C {devices/lab_pin.sym} 520 1770 0 1 {name=l148 lab=px}
+C {devices/lab_pin.sym} 520 1800 0 1 {name=l149 lab=vdd}
+T {X cascode, low Vdsat for Z compliance} 630 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MNXC L=0.5 W=60 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1770 0 1 {name=l150 lab=x}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l151 lab=vcn}
+C {devices/lab_pin.sym} 1020 1830 0 1 {name=l152 lab=nx}
+C {devices/lab_pin.sym} 1020 1800 0 1 {name=l153 lab=vss}
+T {X cascode, low Vdsat for Z compliance} 1130 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1800 0 0 {name=MNX L=2 W=100 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1770 0 1 {name=l154 lab=nx}
+C {devices/lab_pin.sym} 1480 1800 0 0 {name=l155 lab=ngate}
+C {devices/lab_pin.sym} 1520 1830 0 1 {name=l156 lab=vss}
+C {devices/lab_pin.sym} 1520 1800 0 1 {name=l157 lab=vss}
+T {X sink: 200 um2, Vdsat 0.14 V at 100 uA} 1630 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MPZ L=1 W=300 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1830 0 1 {name=l158 lab=pz}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l159 lab=pgate}
+C {devices/lab_pin.sym} 2020 1770 0 1 {name=l160 lab=vdd}
+C {devices/lab_pin.sym} 2020 1800 0 1 {name=l161 lab=vdd}
+T {Z copy of MPX, 300 um2 for 0.7 % sigma} 2130 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1800 0 0 {name=MPZC L=0.5 W=300 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1830 0 1 {name=l162 lab=z}
+C {devices/lab_pin.sym} 2480 1800 0 0 {name=l163 lab=vcp}
+C {devices/lab_pin.sym} 2520 1770 0 1 {name=l164 lab=pz}
+C {devices/lab_pin.sym} 2520 1800 0 1 {name=l165 lab=vdd}
+T {Z cascode, as MPXC} 2630 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MNZC L=0.5 W=60 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2070 0 1 {name=l166 lab=z}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l167 lab=vcn}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=l168 lab=nz}
+C {devices/lab_pin.sym} 20 2100 0 1 {name=l169 lab=vss}
+T {Z cascode, as MNXC} 130 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2100 0 0 {name=MNZ L=2 W=100 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2070 0 1 {name=l170 lab=nz}
+C {devices/lab_pin.sym} 480 2100 0 0 {name=l171 lab=ngate}
+C {devices/lab_pin.sym} 520 2130 0 1 {name=l172 lab=vss}
+C {devices/lab_pin.sym} 520 2100 0 1 {name=l173 lab=vss}
+T {Z copy of MNX, 200 um2 for 0.3 % sigma} 630 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2100 0 0 {name=MI1 L=2 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2130 0 1 {name=l174 lab=pdb}
+C {devices/lab_pin.sym} 980 2100 0 0 {name=l175 lab=pd}
+C {devices/lab_pin.sym} 1020 2070 0 1 {name=l176 lab=vdd}
+C {devices/lab_pin.sym} 1020 2100 0 1 {name=l177 lab=vdd}
+T {power-down inverter, standard Vt} 1130 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2100 0 0 {name=MI2 L=0.15 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2070 0 1 {name=l178 lab=pdb}
+C {devices/lab_pin.sym} 1480 2100 0 0 {name=l179 lab=pd}
+C {devices/lab_pin.sym} 1520 2130 0 1 {name=l180 lab=vss}
+C {devices/lab_pin.sym} 1520 2100 0 1 {name=l181 lab=vss}
+T {power-down inverter, standard Vt} 1630 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2100 0 0 {name=MS1 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2130 0 1 {name=l182 lab=pgate}
+C {devices/lab_pin.sym} 1980 2100 0 0 {name=l183 lab=pdb}
+C {devices/lab_pin.sym} 2020 2070 0 1 {name=l184 lab=vdd}
+C {devices/lab_pin.sym} 2020 2100 0 1 {name=l185 lab=vdd}
+T {clamp PMOS output gates to vdd} 2130 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 2100 0 0 {name=MS2 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 2070 0 1 {name=l186 lab=ngate}
+C {devices/lab_pin.sym} 2480 2100 0 0 {name=l187 lab=pd}
+C {devices/lab_pin.sym} 2520 2130 0 1 {name=l188 lab=vss}
+C {devices/lab_pin.sym} 2520 2100 0 1 {name=l189 lab=vss}
+T {clamp NMOS output gates to vss} 2630 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MS3 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l190 lab=vcp}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l191 lab=pdb}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l192 lab=vdd}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l193 lab=vdd}
+T {clamp output cascode gate} 130 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2400 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2370 0 1 {name=l194 lab=vcn}
+C {devices/lab_pin.sym} 480 2400 0 0 {name=l195 lab=pd}
+C {devices/lab_pin.sym} 520 2430 0 1 {name=l196 lab=vss}
+C {devices/lab_pin.sym} 520 2400 0 1 {name=l197 lab=vss}
+T {clamp output cascode gate} 630 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MS10 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2430 0 1 {name=l198 lab=vbp2}
+C {devices/lab_pin.sym} 980 2400 0 0 {name=l199 lab=pdb}
+C {devices/lab_pin.sym} 1020 2370 0 1 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 1020 2400 0 1 {name=l201 lab=vdd}
+T {clamp fold cascode gate} 1130 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2400 0 0 {name=MS11 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2370 0 1 {name=l202 lab=vbn2}
+C {devices/lab_pin.sym} 1480 2400 0 0 {name=l203 lab=pd}
+C {devices/lab_pin.sym} 1520 2430 0 1 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 1520 2400 0 1 {name=l205 lab=vss}
+T {clamp mirror cascode gate} 1630 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=MS5 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2430 0 1 {name=l206 lab=vbp_ab}
+C {devices/lab_pin.sym} 1980 2400 0 0 {name=l207 lab=pdb}
+C {devices/lab_pin.sym} 2020 2370 0 1 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 2020 2400 0 1 {name=l209 lab=vdd}
+T {clamp pair gate} 2130 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 2400 0 0 {name=MS6 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 2370 0 1 {name=l210 lab=vbn_ab}
+C {devices/lab_pin.sym} 2480 2400 0 0 {name=l211 lab=pd}
+C {devices/lab_pin.sym} 2520 2430 0 1 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 2520 2400 0 1 {name=l213 lab=vss}
+T {clamp pair gate} 2630 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MS7 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l214 lab=nbias}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l215 lab=pd}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=l216 lab=vss}
+C {devices/lab_pin.sym} 20 2700 0 1 {name=l217 lab=vss}
+T {clamp NMOS bias, tail off} 130 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2700 0 0 {name=MS8 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2670 0 1 {name=l218 lab=mir}
+C {devices/lab_pin.sym} 480 2700 0 0 {name=l219 lab=pd}
+C {devices/lab_pin.sym} 520 2730 0 1 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 520 2700 0 1 {name=l221 lab=vss}
+T {clamp branch mirror} 630 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2700 0 0 {name=MS9 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2730 0 1 {name=l222 lab=ib_ccii}
+C {devices/lab_pin.sym} 980 2700 0 0 {name=l223 lab=pdb}
+C {devices/lab_pin.sym} 1020 2670 0 1 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 1020 2700 0 1 {name=l225 lab=vdd}
+T {hold bias input at vdd} 1130 2680 0 0 0.2 0.2 {}

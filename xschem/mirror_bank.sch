@@ -1,0 +1,455 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 -600 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -300 -580 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -300 -560 0 0 {name=p3 lab=s}
+C {devices/iopin.sym} -300 -540 0 0 {name=p4 lab=n3}
+C {devices/iopin.sym} -300 -520 0 0 {name=p5 lab=fw}
+C {devices/iopin.sym} -300 -500 0 0 {name=p6 lab=hwp}
+C {devices/iopin.sym} -300 -480 0 0 {name=p7 lab=hwn}
+C {devices/iopin.sym} -300 -460 0 0 {name=p8 lab=ib_bank}
+T {bias diode: 10 uA unit, ib_bank above 0.45 V at ss_cold} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB0 L=2 W=40 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_bank}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=ib_bank}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+T {CM5: two units give I_S, standard Vt for power-down} 440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MS5A L=2 W=40 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=ib_bank}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=n3}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
+T {CM5: second unit} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MS5B L=2 W=40 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=ib_bank}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=n3}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
+T {CM6 feed: one unit, same Vsd as CM5} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MS6 L=2 W=40 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=ib_bank}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=n6}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
+T {vcn feed: quarter unit} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MBN L=2 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=ib_bank}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l19 lab=vcn}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdd}
+T {vcn diode: long, holds NMOS main Vds near 0.3 V} 2040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MCN L=12 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 lab=vcn}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vcn}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 lab=vss}
+T {vcp sink: quarter of CM6 input} 2440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MBP L=2 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l25 lab=vcp}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 lab=n6}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l28 lab=vss}
+T {vcp diode: narrow, holds CM1 and CM4 main Vsd near 0.2 V} 2840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MCP L=1.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l30 lab=vcp}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=l31 lab=vcp}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l32 lab=vdd}
+T {CM6 in: 40 um2 units for standing-current match} 40 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M6IN L=2 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=y6}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=n6}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 20 250 0 0 {name=l36 lab=vss}
+T {CM6 in cascode: same density as output cascodes} 440 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M6INC L=1 W=150 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 220 0 0 {name=l37 lab=n6}
+C {devices/lab_pin.sym} 380 250 0 0 {name=l38 lab=vcn}
+C {devices/lab_pin.sym} 420 280 0 0 {name=l39 lab=y6}
+C {devices/lab_pin.sym} 420 250 0 0 {name=l40 lab=vss}
+T {CM6 fw: two units sink I_S} 840 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=M6FA L=2 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 220 0 0 {name=l41 lab=y6f}
+C {devices/lab_pin.sym} 780 250 0 0 {name=l42 lab=n6}
+C {devices/lab_pin.sym} 820 280 0 0 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 820 250 0 0 {name=l44 lab=vss}
+T {CM6 fw: second unit} 1240 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M6FB L=2 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 220 0 0 {name=l45 lab=y6f}
+C {devices/lab_pin.sym} 1180 250 0 0 {name=l46 lab=n6}
+C {devices/lab_pin.sym} 1220 280 0 0 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 1220 250 0 0 {name=l48 lab=vss}
+T {CM6 fw cascode} 1640 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=M6FC L=1 W=300 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 220 0 0 {name=l49 lab=fw}
+C {devices/lab_pin.sym} 1580 250 0 0 {name=l50 lab=vcn}
+C {devices/lab_pin.sym} 1620 280 0 0 {name=l51 lab=y6f}
+C {devices/lab_pin.sym} 1620 250 0 0 {name=l52 lab=vss}
+T {CM6 hwp: two units sink I_S} 2040 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=M6PA L=2 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 220 0 0 {name=l53 lab=y6p}
+C {devices/lab_pin.sym} 1980 250 0 0 {name=l54 lab=n6}
+C {devices/lab_pin.sym} 2020 280 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 2020 250 0 0 {name=l56 lab=vss}
+T {CM6 hwp: second unit} 2440 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=M6PB L=2 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 220 0 0 {name=l57 lab=y6p}
+C {devices/lab_pin.sym} 2380 250 0 0 {name=l58 lab=n6}
+C {devices/lab_pin.sym} 2420 280 0 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 2420 250 0 0 {name=l60 lab=vss}
+T {CM6 hwp cascode} 2840 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=M6PC L=1 W=300 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 220 0 0 {name=l61 lab=hwp}
+C {devices/lab_pin.sym} 2780 250 0 0 {name=l62 lab=vcn}
+C {devices/lab_pin.sym} 2820 280 0 0 {name=l63 lab=y6p}
+C {devices/lab_pin.sym} 2820 250 0 0 {name=l64 lab=vss}
+T {CM2 in: 144 um2 for 0.25 % lobe matching} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M2IN L=4 W=36 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l65 lab=y2}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l66 lab=n3}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l68 lab=vss}
+T {CM2 in cascode: L=1 limits DIBL, diode returns to n3} 440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M2INC L=1 W=300 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 470 0 0 {name=l69 lab=n3}
+C {devices/lab_pin.sym} 380 500 0 0 {name=l70 lab=vcn}
+C {devices/lab_pin.sym} 420 530 0 0 {name=l71 lab=y2}
+C {devices/lab_pin.sym} 420 500 0 0 {name=l72 lab=vss}
+T {CM2 out to s: matched to CM2 in} 840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=M2S L=4 W=36 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 470 0 0 {name=l73 lab=y2s}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l74 lab=n3}
+C {devices/lab_pin.sym} 820 530 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 820 500 0 0 {name=l76 lab=vss}
+T {CM2 out to s cascode} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M2SC L=1 W=300 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l77 lab=s}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l78 lab=vcn}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l79 lab=y2s}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l80 lab=vss}
+T {CM2 out to CM4: full size keeps the 1:1 ratio} 1640 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 500 0 0 {name=M2H L=4 W=36 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 470 0 0 {name=l81 lab=y2h}
+C {devices/lab_pin.sym} 1580 500 0 0 {name=l82 lab=n3}
+C {devices/lab_pin.sym} 1620 530 0 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 1620 500 0 0 {name=l84 lab=vss}
+T {CM2 out to CM4 cascode} 2040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=M2HC L=1 W=300 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 470 0 0 {name=l85 lab=g4}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l86 lab=vcn}
+C {devices/lab_pin.sym} 2020 530 0 0 {name=l87 lab=y2h}
+C {devices/lab_pin.sym} 2020 500 0 0 {name=l88 lab=vss}
+T {CM1 in: 0.1 uA/um at rest, weak inversion for headroom} 2440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 500 0 0 {name=M1IN L=0.5 W=200 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 470 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 2380 500 0 0 {name=l90 lab=s}
+C {devices/lab_pin.sym} 2420 530 0 0 {name=l91 lab=x1}
+C {devices/lab_pin.sym} 2420 500 0 0 {name=l92 lab=vdd}
+T {CM1 in cascode: 300/0.5 weak inversion, small x1 cap avoids peaking} 2840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 500 0 0 {name=M1INC L=0.5 W=300 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 470 0 0 {name=l93 lab=x1}
+C {devices/lab_pin.sym} 2780 500 0 0 {name=l94 lab=vcp}
+C {devices/lab_pin.sym} 2820 530 0 0 {name=l95 lab=s}
+C {devices/lab_pin.sym} 2820 500 0 0 {name=l96 lab=vdd}
+T {CM1 fw: copy of CM1 in} 40 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M1F L=0.5 W=200 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l98 lab=s}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l99 lab=x1f}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l100 lab=vdd}
+T {CM1 fw cascode} 440 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 750 0 0 {name=M1FC L=0.5 W=300 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 720 0 0 {name=l101 lab=x1f}
+C {devices/lab_pin.sym} 380 750 0 0 {name=l102 lab=vcp}
+C {devices/lab_pin.sym} 420 780 0 0 {name=l103 lab=fw}
+C {devices/lab_pin.sym} 420 750 0 0 {name=l104 lab=vdd}
+T {CM1 out to CM3: copy of CM1 in} 840 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 750 0 0 {name=M1H L=0.5 W=200 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 720 0 0 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 780 750 0 0 {name=l106 lab=s}
+C {devices/lab_pin.sym} 820 780 0 0 {name=l107 lab=x1h}
+C {devices/lab_pin.sym} 820 750 0 0 {name=l108 lab=vdd}
+T {CM1 out to CM3 cascode} 1240 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M1HC L=0.5 W=300 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 720 0 0 {name=l109 lab=x1h}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=l110 lab=vcp}
+C {devices/lab_pin.sym} 1220 780 0 0 {name=l111 lab=h3}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=l112 lab=vdd}
+T {CM3 in: 96 um2, 20 to 120 uA} 1640 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=M3IN L=2 W=48 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 720 0 0 {name=l113 lab=y3}
+C {devices/lab_pin.sym} 1580 750 0 0 {name=l114 lab=h3}
+C {devices/lab_pin.sym} 1620 780 0 0 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 1620 750 0 0 {name=l116 lab=vss}
+T {CM3 in cascode: wide-swing} 2040 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 750 0 0 {name=M3INC L=1 W=300 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 720 0 0 {name=l117 lab=h3}
+C {devices/lab_pin.sym} 1980 750 0 0 {name=l118 lab=vcn}
+C {devices/lab_pin.sym} 2020 780 0 0 {name=l119 lab=y3}
+C {devices/lab_pin.sym} 2020 750 0 0 {name=l120 lab=vss}
+T {CM3 hwn: copy of CM3 in} 2440 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 750 0 0 {name=M3N L=2 W=48 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 720 0 0 {name=l121 lab=y3n}
+C {devices/lab_pin.sym} 2380 750 0 0 {name=l122 lab=h3}
+C {devices/lab_pin.sym} 2420 780 0 0 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 2420 750 0 0 {name=l124 lab=vss}
+T {CM3 hwn cascode: hwn down to 0.8 V} 2840 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 750 0 0 {name=M3NC L=1 W=300 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 720 0 0 {name=l125 lab=hwn}
+C {devices/lab_pin.sym} 2780 750 0 0 {name=l126 lab=vcn}
+C {devices/lab_pin.sym} 2820 780 0 0 {name=l127 lab=y3n}
+C {devices/lab_pin.sym} 2820 750 0 0 {name=l128 lab=vss}
+T {CM4 in: wide for headroom of CM2 out at 120 uA} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=M4IN L=1 W=120 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l130 lab=g4}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l131 lab=x4}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l132 lab=vdd}
+T {CM4 in cascode: wide-swing} 440 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=M4INC L=0.5 W=300 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l133 lab=x4}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l134 lab=vcp}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l135 lab=g4}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l136 lab=vdd}
+T {CM4 hwp: copy of CM4 in} 840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=M4P L=1 W=120 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l137 lab=vdd}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l138 lab=g4}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l139 lab=x4p}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l140 lab=vdd}
+T {CM4 hwp cascode: hwp up to 1.0 V} 1240 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M4PC L=0.5 W=300 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l141 lab=x4p}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l142 lab=vcp}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l143 lab=hwp}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l144 lab=vdd}
+T {CM4 hwn: copy of CM4 in} 1640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=M4N L=1 W=120 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 970 0 0 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l146 lab=g4}
+C {devices/lab_pin.sym} 1620 1030 0 0 {name=l147 lab=x4n}
+C {devices/lab_pin.sym} 1620 1000 0 0 {name=l148 lab=vdd}
+T {CM4 hwn cascode} 2040 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1000 0 0 {name=M4NC L=0.5 W=300 nf=20 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 970 0 0 {name=l149 lab=x4n}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l150 lab=vcp}
+C {devices/lab_pin.sym} 2020 1030 0 0 {name=l151 lab=hwn}
+C {devices/lab_pin.sym} 2020 1000 0 0 {name=l152 lab=vdd}
+T {enable source: half unit, beats MEW at ff_hot} 2440 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=MEN L=2 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 970 0 0 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 2380 1000 0 0 {name=l154 lab=ib_bank}
+C {devices/lab_pin.sym} 2420 1030 0 0 {name=l155 lab=en}
+C {devices/lab_pin.sym} 2420 1000 0 0 {name=l156 lab=vdd}
+T {enable pull-down: weak, L=8 (L=20 fails at ss), wins with ib_bank at vdd} 2840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1000 0 0 {name=MEW L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 970 0 0 {name=l157 lab=en}
+C {devices/lab_pin.sym} 2780 1000 0 0 {name=l158 lab=ib_bank}
+C {devices/lab_pin.sym} 2820 1030 0 0 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 2820 1000 0 0 {name=l160 lab=vss}
+T {enable inverter} 40 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=MIP L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1220 0 0 {name=l161 lab=vdd}
+C {devices/lab_pin.sym} -20 1250 0 0 {name=l162 lab=en}
+C {devices/lab_pin.sym} 20 1280 0 0 {name=l163 lab=enb}
+C {devices/lab_pin.sym} 20 1250 0 0 {name=l164 lab=vdd}
+T {enable inverter} 440 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1250 0 0 {name=MIN L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1220 0 0 {name=l165 lab=enb}
+C {devices/lab_pin.sym} 380 1250 0 0 {name=l166 lab=en}
+C {devices/lab_pin.sym} 420 1280 0 0 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 420 1250 0 0 {name=l168 lab=vss}
+T {clamp s to vdd in power-down} 840 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1250 0 0 {name=MKS L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1220 0 0 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} 780 1250 0 0 {name=l170 lab=en}
+C {devices/lab_pin.sym} 820 1280 0 0 {name=l171 lab=s}
+C {devices/lab_pin.sym} 820 1250 0 0 {name=l172 lab=vdd}
+T {clamp CM4 gate to vdd in power-down} 1240 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=MK4 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1220 0 0 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 1180 1250 0 0 {name=l174 lab=en}
+C {devices/lab_pin.sym} 1220 1280 0 0 {name=l175 lab=g4}
+C {devices/lab_pin.sym} 1220 1250 0 0 {name=l176 lab=vdd}
+T {clamp vcp to vdd in power-down} 1640 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1250 0 0 {name=MKP L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1220 0 0 {name=l177 lab=vdd}
+C {devices/lab_pin.sym} 1580 1250 0 0 {name=l178 lab=en}
+C {devices/lab_pin.sym} 1620 1280 0 0 {name=l179 lab=vcp}
+C {devices/lab_pin.sym} 1620 1250 0 0 {name=l180 lab=vdd}
+T {clamp n3 to vss in power-down} 2040 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1250 0 0 {name=MK2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1220 0 0 {name=l181 lab=n3}
+C {devices/lab_pin.sym} 1980 1250 0 0 {name=l182 lab=enb}
+C {devices/lab_pin.sym} 2020 1280 0 0 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 2020 1250 0 0 {name=l184 lab=vss}
+T {clamp CM3 gate to vss in power-down} 2440 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1250 0 0 {name=MK3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1220 0 0 {name=l185 lab=h3}
+C {devices/lab_pin.sym} 2380 1250 0 0 {name=l186 lab=enb}
+C {devices/lab_pin.sym} 2420 1280 0 0 {name=l187 lab=vss}
+C {devices/lab_pin.sym} 2420 1250 0 0 {name=l188 lab=vss}
+T {clamp CM6 gate to vss in power-down} 2840 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1250 0 0 {name=MK6 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1220 0 0 {name=l189 lab=n6}
+C {devices/lab_pin.sym} 2780 1250 0 0 {name=l190 lab=enb}
+C {devices/lab_pin.sym} 2820 1280 0 0 {name=l191 lab=vss}
+C {devices/lab_pin.sym} 2820 1250 0 0 {name=l192 lab=vss}
+T {clamp vcn to vss in power-down} 40 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MKN L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l193 lab=vcn}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l194 lab=enb}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l195 lab=vss}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l196 lab=vss}

@@ -1,0 +1,366 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Sign-magnitude trim current DAC} -400 -700 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -580 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=out}
+C {devices/iopin.sym} -400 -540 0 0 {name=p4 lab=t0}
+C {devices/iopin.sym} -400 -520 0 0 {name=p5 lab=t1}
+C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=t2}
+C {devices/iopin.sym} -400 -480 0 0 {name=p7 lab=t3}
+C {devices/iopin.sym} -400 -460 0 0 {name=p8 lab=t4}
+C {devices/iopin.sym} -400 -440 0 0 {name=p9 lab=ib_dac}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPR L=4 W=4 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 180 0 0 1 {name=l2 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {4 unit fingers: 1 uA reference, standard Vt for power-down leakage} 240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=MPN L=4 W=4 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 30 0 0 {name=l5 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 540 0 0 1 {name=l6 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 580 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {4 unit fingers: 1 uA into the sink reference} 600 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=MNR L=4 W=4 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 -30 0 0 {name=l9 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 900 0 0 1 {name=l10 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 940 30 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {4 unit fingers: sink reference} 960 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MPS0 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l13 sig_type=std_logic lab=ps0}
+C {devices/lab_pin.sym} 1260 0 0 1 {name=l14 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {1 unit fingers of 1 um, 0.25 uA a unit} 1320 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=MPB0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 -30 0 0 {name=l17 sig_type=std_logic lab=ps0}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l18 sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} 1660 30 0 0 {name=l19 sig_type=std_logic lab=pm0}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {bit switch: minimum size, small load on D} 1680 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPG0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=pm0}
+C {devices/lab_pin.sym} 1980 0 0 1 {name=l22 sig_type=std_logic lab=t4}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {sign switch: on for t4 low} 2040 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNG0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 170 0 0 {name=l25 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 180 200 0 1 {name=l26 sig_type=std_logic lab=t4}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l27 sig_type=std_logic lab=nm0}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {sign switch: on for t4 high} 240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=MNB0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 170 0 0 {name=l29 sig_type=std_logic lab=nm0}
+C {devices/lab_pin.sym} 540 200 0 1 {name=l30 sig_type=std_logic lab=t0}
+C {devices/lab_pin.sym} 580 230 0 0 {name=l31 sig_type=std_logic lab=ns0}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {bit switch: minimum size} 600 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 200 0 0 {name=MNS0 L=4 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 170 0 0 {name=l33 sig_type=std_logic lab=ns0}
+C {devices/lab_pin.sym} 900 200 0 1 {name=l34 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 940 230 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 200 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {1 unit fingers of 1 um, 0.25 uA a unit} 960 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 200 0 0 {name=MIP0 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 170 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1260 200 0 1 {name=l38 sig_type=std_logic lab=t0}
+C {devices/lab_pin.sym} 1300 230 0 0 {name=l39 sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} 1300 200 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {inverter: static level, minimum size} 1320 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 200 0 0 {name=MIN0 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 170 0 0 {name=l41 sig_type=std_logic lab=tb0}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=l42 sig_type=std_logic lab=t0}
+C {devices/lab_pin.sym} 1660 230 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 200 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {inverter: static level, minimum size} 1680 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MPS1 L=4 W=2 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 230 0 0 {name=l45 sig_type=std_logic lab=ps1}
+C {devices/lab_pin.sym} 1980 200 0 1 {name=l46 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 2020 170 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {2 unit fingers of 1 um, 0.25 uA a unit} 2040 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MPB1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l49 sig_type=std_logic lab=ps1}
+C {devices/lab_pin.sym} 180 400 0 1 {name=l50 sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l51 sig_type=std_logic lab=pm1}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {bit switch: minimum size, small load on D} 240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 400 0 0 {name=MPG1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 370 0 0 {name=l53 sig_type=std_logic lab=pm1}
+C {devices/lab_pin.sym} 540 400 0 1 {name=l54 sig_type=std_logic lab=t4}
+C {devices/lab_pin.sym} 580 430 0 0 {name=l55 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {sign switch: on for t4 low} 600 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 400 0 0 {name=MNG1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 370 0 0 {name=l57 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 900 400 0 1 {name=l58 sig_type=std_logic lab=t4}
+C {devices/lab_pin.sym} 940 430 0 0 {name=l59 sig_type=std_logic lab=nm1}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {sign switch: on for t4 high} 960 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=MNB1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 370 0 0 {name=l61 sig_type=std_logic lab=nm1}
+C {devices/lab_pin.sym} 1260 400 0 1 {name=l62 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1300 430 0 0 {name=l63 sig_type=std_logic lab=ns1}
+C {devices/lab_pin.sym} 1300 400 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {bit switch: minimum size} 1320 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 400 0 0 {name=MNS1 L=4 W=2 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 370 0 0 {name=l65 sig_type=std_logic lab=ns1}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=l66 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 1660 430 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 400 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {2 unit fingers of 1 um, 0.25 uA a unit} 1680 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MIP1 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 400 0 1 {name=l70 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l71 sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {inverter: static level, minimum size} 2040 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MIN1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l73 sig_type=std_logic lab=tb1}
+C {devices/lab_pin.sym} 180 600 0 1 {name=l74 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {inverter: static level, minimum size} 240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 600 0 0 {name=MPS2 L=4 W=4 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 630 0 0 {name=l77 sig_type=std_logic lab=ps2}
+C {devices/lab_pin.sym} 540 600 0 1 {name=l78 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 580 570 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l80 sig_type=std_logic lab=vdd}
+T {4 unit fingers of 1 um, 0.25 uA a unit} 600 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 600 0 0 {name=MPB2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 570 0 0 {name=l81 sig_type=std_logic lab=ps2}
+C {devices/lab_pin.sym} 900 600 0 1 {name=l82 sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 940 630 0 0 {name=l83 sig_type=std_logic lab=pm2}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l84 sig_type=std_logic lab=vdd}
+T {bit switch: minimum size, small load on D} 960 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 600 0 0 {name=MPG2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 570 0 0 {name=l85 sig_type=std_logic lab=pm2}
+C {devices/lab_pin.sym} 1260 600 0 1 {name=l86 sig_type=std_logic lab=t4}
+C {devices/lab_pin.sym} 1300 630 0 0 {name=l87 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1300 600 0 0 {name=l88 sig_type=std_logic lab=vdd}
+T {sign switch: on for t4 low} 1320 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 600 0 0 {name=MNG2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 570 0 0 {name=l89 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l90 sig_type=std_logic lab=t4}
+C {devices/lab_pin.sym} 1660 630 0 0 {name=l91 sig_type=std_logic lab=nm2}
+C {devices/lab_pin.sym} 1660 600 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {sign switch: on for t4 high} 1680 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MNB2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 0 {name=l93 sig_type=std_logic lab=nm2}
+C {devices/lab_pin.sym} 1980 600 0 1 {name=l94 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 2020 630 0 0 {name=l95 sig_type=std_logic lab=ns2}
+C {devices/lab_pin.sym} 2020 600 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {bit switch: minimum size} 2040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MNS2 L=4 W=4 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 770 0 0 {name=l97 sig_type=std_logic lab=ns2}
+C {devices/lab_pin.sym} 180 800 0 1 {name=l98 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 220 830 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {4 unit fingers of 1 um, 0.25 uA a unit} 240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 800 0 0 {name=MIP2 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 770 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 800 0 1 {name=l102 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 580 830 0 0 {name=l103 sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l104 sig_type=std_logic lab=vdd}
+T {inverter: static level, minimum size} 600 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 800 0 0 {name=MIN2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 770 0 0 {name=l105 sig_type=std_logic lab=tb2}
+C {devices/lab_pin.sym} 900 800 0 1 {name=l106 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 940 830 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 800 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {inverter: static level, minimum size} 960 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 800 0 0 {name=MPS3 L=4 W=8 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 830 0 0 {name=l109 sig_type=std_logic lab=ps3}
+C {devices/lab_pin.sym} 1260 800 0 1 {name=l110 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 1300 770 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 800 0 0 {name=l112 sig_type=std_logic lab=vdd}
+T {8 unit fingers of 1 um, 0.25 uA a unit} 1320 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 800 0 0 {name=MPB3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 770 0 0 {name=l113 sig_type=std_logic lab=ps3}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=l114 sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 1660 830 0 0 {name=l115 sig_type=std_logic lab=pm3}
+C {devices/lab_pin.sym} 1660 800 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {bit switch: minimum size, small load on D} 1680 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=MPG3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 770 0 0 {name=l117 sig_type=std_logic lab=pm3}
+C {devices/lab_pin.sym} 1980 800 0 1 {name=l118 sig_type=std_logic lab=t4}
+C {devices/lab_pin.sym} 2020 830 0 0 {name=l119 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 2020 800 0 0 {name=l120 sig_type=std_logic lab=vdd}
+T {sign switch: on for t4 low} 2040 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=MNG3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l121 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 180 1000 0 1 {name=l122 sig_type=std_logic lab=t4}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l123 sig_type=std_logic lab=nm3}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {sign switch: on for t4 high} 240 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1000 0 0 {name=MNB3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 970 0 0 {name=l125 sig_type=std_logic lab=nm3}
+C {devices/lab_pin.sym} 540 1000 0 1 {name=l126 sig_type=std_logic lab=t3}
+C {devices/lab_pin.sym} 580 1030 0 0 {name=l127 sig_type=std_logic lab=ns3}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {bit switch: minimum size} 600 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1000 0 0 {name=MNS3 L=4 W=8 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 970 0 0 {name=l129 sig_type=std_logic lab=ns3}
+C {devices/lab_pin.sym} 900 1000 0 1 {name=l130 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 940 1030 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 940 1000 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {8 unit fingers of 1 um, 0.25 uA a unit} 960 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1000 0 0 {name=MIP3 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 970 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1260 1000 0 1 {name=l134 sig_type=std_logic lab=t3}
+C {devices/lab_pin.sym} 1300 1030 0 0 {name=l135 sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 1300 1000 0 0 {name=l136 sig_type=std_logic lab=vdd}
+T {inverter: static level, minimum size} 1320 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1000 0 0 {name=MIN3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 970 0 0 {name=l137 sig_type=std_logic lab=tb3}
+C {devices/lab_pin.sym} 1620 1000 0 1 {name=l138 sig_type=std_logic lab=t3}
+C {devices/lab_pin.sym} 1660 1030 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 1000 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {inverter: static level, minimum size} 1680 940 0 0 0.2 0.2 {}
