@@ -9,7 +9,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CORNER ?= tt
 
-.PHONY: all netlist test pytest signoff sim trim-code plots clean
+.PHONY: all deps netlist test pytest signoff sim typical trim-code clean
 
 all: netlist
 
@@ -22,7 +22,10 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
 
-pytest:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off; its last line is the verdict
@@ -31,6 +34,11 @@ signoff: netlist
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
 test: netlist pytest signoff
+
+# Rectifier at typical, with its waveforms plotted
+typical: deps netlist
+	signoff sim $(CONFIG) fw_dc --corner tt
+	$(PYTHON) scripts/plot_fw_dc.py build/signoff/rectifier.sim.fw_dc/spec/fw_dc/tt/fw_dc.raw doc/fw_dc_tt.png
 
 # One bench at one corner while designing
 sim: netlist

@@ -8,6 +8,6 @@ Xmacro vdd 0 vin vcm vcmo ibias pd trim0 trim1 trim2 trim3 trim4 fw hwp hwn rect
 
 .control
 tran 1n 8u
-write fw_dc.raw v(fw) v(hwp) v(hwn) v(vcmo)
+write fw_dc.raw v(fw) v(hwp) v(hwn) v(vcmo) v(vin) v(vcm)
 .endc
 .end

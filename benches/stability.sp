@@ -13,17 +13,17 @@ Cbreak xs_dc 0 1t
 Vinject xs xs_dc dc 0 ac 1
 
 .control
-ac dec 40 10k 2g
+ac dec 20 1 2g
 write stability_zero.raw v(x)
 
 * repeat at +100 mV and -100 mV
 alterparam offset=0.1
 reset
-ac dec 40 10k 2g
+ac dec 20 1 2g
 write stability_positive.raw v(x)
 alterparam offset=-0.1
 reset
-ac dec 40 10k 2g
+ac dec 20 1 2g
 write stability_negative.raw v(x)
 .endc
 .end

@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l16 lab=vss}
 T {tail 40 uA, Vdsat 0.14 V leaves room at vin 0.8 V} 1630 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M1 L=2 W=60 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M1 L=1.5 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -56,8 +56,8 @@ C {devices/lab_pin.sym} 2020 -30 0 1 {name=l17 lab=fold_l}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=xs}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l20 lab=vss}
-T {input pair: 120 um2 for 0.7 mV sigma} 2130 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 0 0 0 {name=M2 L=2 W=60 nf=1 mult=1
+T {input pair: 90 um2 for 0.8 mV sigma} 2130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 0 0 0 {name=M2 L=1.5 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 2520 -30 0 1 {name=l21 lab=fold_r}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l22 lab=y}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l24 lab=vss}
-T {input pair: 120 um2 for 0.7 mV sigma} 2630 -20 0 0 0.2 0.2 {}
+T {input pair: 90 um2 for 0.8 mV sigma} 2630 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP3 L=1 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 2020 630 0 1 {name=l65 lab=abp_mid}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l66 lab=vbp_ab}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l67 lab=pgate}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l68 lab=vdd}
-T {class-AB pair, stacked for power-down leakage} 2130 580 0 0 0.2 0.2 {}
+T {class-AB pair, stacked and L 1 for leakage} 2130 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 600 0 0 {name=MAP2 L=1 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 2520 630 0 1 {name=l69 lab=ngate}
 C {devices/lab_pin.sym} 2480 600 0 0 {name=l70 lab=vbp_ab}
 C {devices/lab_pin.sym} 2520 570 0 1 {name=l71 lab=abp_mid}
 C {devices/lab_pin.sym} 2520 600 0 1 {name=l72 lab=vdd}
-T {class-AB pair, stacked for power-down leakage} 2630 580 0 0 0.2 0.2 {}
+T {class-AB pair, stacked and L 1 for leakage} 2630 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l73 lab=pgate}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l74 lab=ngate}
@@ -344,7 +344,7 @@ C {devices/lab_pin.sym} 520 1830 0 1 {name=l146 lab=x}
 C {devices/lab_pin.sym} 480 1800 0 0 {name=l147 lab=vcp}
 C {devices/lab_pin.sym} 520 1770 0 1 {name=l148 lab=px}
 C {devices/lab_pin.sym} 520 1800 0 1 {name=l149 lab=vdd}
-T {X cascode, low Vdsat for Z compliance} 630 1780 0 0 0.2 0.2 {}
+T {X cascode, standard Vt for low gds and power-down leakage} 630 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MNXC L=0.5 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -407,7 +407,7 @@ C {devices/lab_pin.sym} 1020 2130 0 1 {name=l174 lab=pdb}
 C {devices/lab_pin.sym} 980 2100 0 0 {name=l175 lab=pd}
 C {devices/lab_pin.sym} 1020 2070 0 1 {name=l176 lab=vdd}
 C {devices/lab_pin.sym} 1020 2100 0 1 {name=l177 lab=vdd}
-T {power-down inverter, standard Vt} 1130 2080 0 0 0.2 0.2 {}
+T {long inverter PMOS, pd may sit 90 mV below vdd} 1130 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2100 0 0 {name=MI2 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

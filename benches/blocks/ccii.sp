@@ -26,8 +26,8 @@ Rz z z_source 10
 Cz z 0 0.3p
 Vz z_source 0 {vcm}
 
-.save v(vdd) i(vdd) i(vz) i(vprobe) v(x) v(xs) v(y) v(z) v(vcm)
-+ v(xdut.pgate) v(xdut.ngate) v(xdut.vcp) v(xdut.vcn) v(ib) v(xdut.pdb)
+.save v(vdd) i(vdd) i(vz) i(vprobe) v(x) v(xs) v(y) v(vcm)
++ v(xdut.pgate) v(xdut.ngate) v(xdut.vcp) v(xdut.vcn) v(ib)
 
 .control
 set wr_singlescale
@@ -53,6 +53,8 @@ op
 let z_positive = i(vz)
 set z_positive = "$&z_positive"
 let x_positive_ua = 1e6 * i(vprobe)
+let vin_full_positive = $vcm_value + 0.1 * 100 / x_positive_ua
+set vin_full_positive = "$&vin_full_positive"
 let alpha_p = i(vz) / i(vprobe)
 set alpha_p = "$&alpha_p"
 echo "x_positive_ua = $&x_positive_ua"
@@ -69,6 +71,8 @@ op
 let z_negative = i(vz)
 set z_negative = "$&z_negative"
 let x_negative_ua = 1e6 * i(vprobe)
+let vin_full_negative = $vcm_value + 0.1 * 100 / x_negative_ua
+set vin_full_negative = "$&vin_full_negative"
 let alpha_n = i(vz) / i(vprobe)
 let alpha_difference_pct = 100 * ($alpha_p - alpha_n)
 echo "x_negative_ua = $&x_negative_ua"
@@ -78,6 +82,30 @@ alter vz dc = 0.45
 op
 let compliance_low_error_pct = 100 * (i(vz) / $z_negative - 1)
 echo "compliance_low_error_pct = $&compliance_low_error_pct"
+alter vz dc = $vcm_value
+
+* Repeat both compliance points at exactly 100 uA of x current, since R_in moves with the corner
+alter vin dc = $vin_full_positive
+op
+let x_full_positive_ua = 1e6 * i(vprobe)
+echo "x_full_positive_ua = $&x_full_positive_ua"
+let z_full = i(vz)
+set z_full = "$&z_full"
+alter vz dc = $vdd_value - 0.4
+op
+let compliance_high_100ua_error_pct = 100 * (i(vz) / $z_full - 1)
+echo "compliance_high_100ua_error_pct = $&compliance_high_100ua_error_pct"
+alter vz dc = $vcm_value
+alter vin dc = $vin_full_negative
+op
+let x_full_negative_ua = 1e6 * i(vprobe)
+echo "x_full_negative_ua = $&x_full_negative_ua"
+let z_full = i(vz)
+set z_full = "$&z_full"
+alter vz dc = 0.45
+op
+let compliance_low_100ua_error_pct = 100 * (i(vz) / $z_full - 1)
+echo "compliance_low_100ua_error_pct = $&compliance_low_100ua_error_pct"
 alter vz dc = $vcm_value
 
 * Find Rx at zero input from a current injected into x

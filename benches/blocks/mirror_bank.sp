@@ -6,17 +6,19 @@ vinject inject 0 {vdd}
 vbias_rail bias_rail 0 {vdd}
 vcmo vcmo 0 {vcm}
 
-* bias current, pulled to vdd in power-down from 25 us
-ibias ib_bank 0 pwl(0 10u 25u 10u 25.01u 0)
+* bias current, pulled to vdd in power-down from 25 us and again from 37 us
+* Power-down is released at 30 us and 39 us with 10 ns edges for the wake-up runs.
+ibias ib_bank 0 pwl(0 10u 25u 10u 25.01u 0 30u 0 30.01u 10u 37u 10u 37.01u 0 39u 0 39.01u 10u)
 spd ib_bank bias_rail pd 0 pullup
-vpd pd 0 pwl(0 0 25u 0 25.01u 1.8)
+vpd pd 0 pwl(0 0 25u 0 25.01u 1.8 30u 1.8 30.01u 0 37u 0 37.01u 1.8 39u 1.8 39.01u 0)
 .model pullup sw vt=0.9 vh=0.1 ron=100 roff=1e12
 
 * rectifier cell drains: MD1 out of s, MD3 into n3, each idling at Iq = 0.1 uA
 * Each lobe steps its own source to 100 uA while the other stays at Iq, so the
-* ideal fw change is exactly 100 uA. Both go to zero in power-down.
-iin s 0 dc 0.1u ac 0 pwl(0 0.1u 15u 0.1u 15.01u 100u 20u 100u 20.01u 0.1u 25u 0.1u 25.01u 0)
-iip inject n3 dc 0.1u ac 0 pwl(0 0.1u 5u 0.1u 5.01u 100u 10u 100u 10.01u 0.1u 25u 0.1u 25.01u 0)
+* ideal fw change is exactly 100 uA. Both go to zero in power-down, except that
+* one lobe is held at 100 uA through each wake-up (positive, then negative).
+iin s 0 dc 0.1u ac 0 pwl(0 0.1u 15u 0.1u 15.01u 100u 20u 100u 20.01u 0.1u 25u 0.1u 25.01u 0 38u 0 38.01u 100u)
+iip inject n3 dc 0.1u ac 0 pwl(0 0.1u 5u 0.1u 5.01u 100u 10u 100u 10.01u 0.1u 25u 0.1u 25.01u 0 29u 0 29.01u 100u 37u 100u 37.01u 0)
 
 * outputs: res_high_po to vcmo with 2 pF, current sensed at the pin
 vsense_fw fw fw_load 0
@@ -31,9 +33,12 @@ chwn hwn_load 0 2p
 
 xdut vdd 0 s n3 fw hwp hwn ib_bank mirror_bank
 
+* Gear integration: trapezoidal steps ring in the capacitor current sensed at each pin.
+.option method=gear
+
 .control
-save v(s) v(n3) i(vdd) i(vsense_fw) i(vsense_hwp) i(vsense_hwn)
-tran 5n 30u
+save v(s) v(n3) v(ib_bank) i(vdd) i(vsense_fw) i(vsense_hwp) i(vsense_hwn)
+tran 5n 46u
 
 * rest, positive lobe, negative lobe and power-down windows
 meas tran average_s_v avg v(s) from=4u to=5u
@@ -52,7 +57,7 @@ meas tran average_fw_n avg i(vsense_fw) from=19u to=20u
 meas tran average_hwp_n avg i(vsense_hwp) from=19u to=20u
 meas tran average_hwn_n avg i(vsense_hwn) from=19u to=20u
 meas tran average_supply_rest avg i(vdd) from=4u to=5u
-meas tran average_supply_pd avg i(vdd) from=28u to=30u
+meas tran average_supply_pd avg i(vdd) from=27u to=29u
 
 * derive gains and pedestals
 let s_v = average_s_v
@@ -87,8 +92,36 @@ foreach name s_v n3_v s_v_lobe_p n3_v_lobe_p s_v_lobe_n n3_v_lobe_n fw_rest_ua h
   print $name
 end
 
+* wake-up: settled values over the last microsecond of each window
+meas tran settled_fw_wake_p avg i(vsense_fw) from=36u to=37u
+meas tran settled_hwp_wake_p avg i(vsense_hwp) from=36u to=37u
+meas tran settled_hwn_wake_p avg i(vsense_hwn) from=36u to=37u
+meas tran settled_fw_wake_n avg i(vsense_fw) from=45u to=46u
+meas tran settled_hwp_wake_n avg i(vsense_hwp) from=45u to=46u
+meas tran settled_hwn_wake_n avg i(vsense_hwn) from=45u to=46u
+
+* find the last time any output is 1 uA (1 % of the lobe) from its settled value
+let window_p = (time gt 30u) * (time lt 37u)
+let window_n = (time gt 39u) * (time lt 46u)
+let error_fw_p = abs(i(vsense_fw) - settled_fw_wake_p)
+let error_hwp_p = abs(i(vsense_hwp) - settled_hwp_wake_p)
+let error_hwn_p = abs(i(vsense_hwn) - settled_hwn_wake_p)
+let error_fw_n = abs(i(vsense_fw) - settled_fw_wake_n)
+let error_hwp_n = abs(i(vsense_hwp) - settled_hwp_wake_n)
+let error_hwn_n = abs(i(vsense_hwn) - settled_hwn_wake_n)
+let error_pair_p = (error_fw_p + error_hwp_p + abs(error_fw_p - error_hwp_p)) / 2
+let error_all_p = (error_pair_p + error_hwn_p + abs(error_pair_p - error_hwn_p)) / 2 * window_p
+let error_pair_n = (error_fw_n + error_hwp_n + abs(error_fw_n - error_hwp_n)) / 2
+let error_all_n = (error_pair_n + error_hwn_n + abs(error_pair_n - error_hwn_n)) / 2 * window_n
+meas tran settle_time_p when error_all_p = 1u cross=last
+meas tran settle_time_n when error_all_n = 1u cross=last
+let wake_p_us = (settle_time_p - 30.005u) * 1e6
+let wake_n_us = (settle_time_n - 39.005u) * 1e6
+let wake_us = (wake_p_us + wake_n_us + abs(wake_p_us - wake_n_us)) / 2
+print wake_p_us wake_n_us wake_us
+
 * small-signal current into s, then into n3, read at fw
-save i(vsense_fw)
+save i(vsense_fw) i(vsense_hwp) i(vsense_hwn)
 alter iin acmag = 1
 ac dec 40 100k 1g
 let transfer = mag(i(vsense_fw))
@@ -100,7 +133,11 @@ let pole_s_to_fw_mhz = pole_s_to_fw_hz / 1e6
 let delay_s_to_fw_ns = -phase_s_1mhz / (2 * pi * 1e6) * 1e9
 meas ac transfer_s_max max transfer
 let peaking_s_to_fw_db = 20 * log10(transfer_s_max / transfer[0])
-print pole_s_to_fw_mhz delay_s_to_fw_ns peaking_s_to_fw_db
+let transfer_hwn = mag(i(vsense_hwn))
+let corner_level_hwn = transfer_hwn[0] / sqrt(2)
+meas ac pole_s_to_hwn_hz when transfer_hwn = corner_level_hwn fall=1
+let pole_s_to_hwn_mhz = pole_s_to_hwn_hz / 1e6
+print pole_s_to_fw_mhz delay_s_to_fw_ns peaking_s_to_fw_db pole_s_to_hwn_mhz
 
 alter iin acmag = 0
 alter iip acmag = 1
@@ -114,7 +151,13 @@ let pole_n3_to_fw_mhz = pole_n3_to_fw_hz / 1e6
 let delay_n3_to_fw_ns = -phase_n3_1mhz / (2 * pi * 1e6) * 1e9
 meas ac transfer_n3_max max transfer
 let peaking_n3_to_fw_db = 20 * log10(transfer_n3_max / transfer[0])
-print pole_n3_to_fw_mhz delay_n3_to_fw_ns peaking_n3_to_fw_db
+let transfer_hwp = mag(i(vsense_hwp))
+let corner_level_hwp = transfer_hwp[0] / sqrt(2)
+meas ac pole_n3_to_hwp_hz when transfer_hwp = corner_level_hwp fall=1
+let pole_n3_to_hwp_mhz = pole_n3_to_hwp_hz / 1e6
+meas ac transfer_hwp_max max transfer_hwp
+let peaking_n3_to_hwp_db = 20 * log10(transfer_hwp_max / transfer_hwp[0])
+print pole_n3_to_fw_mhz delay_n3_to_fw_ns peaking_n3_to_fw_db pole_n3_to_hwp_mhz peaking_n3_to_hwp_db
 
 .endc
 
