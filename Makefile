@@ -9,7 +9,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CORNER ?= tt
 
-.PHONY: all deps netlist test pytest signoff sim typical trim-code clean
+.PHONY: all deps netlist test pytest signoff results sim block typical trim-code clean
 
 all: netlist
 
@@ -35,6 +35,11 @@ signoff: netlist
 
 test: netlist pytest signoff
 
+# Per-corner table of the last whole sign-off
+results:
+	$(PYTHON) scripts/results_table.py build/signoff/rectifier/spec/values.csv doc/results.md \
+	  --run "signoff run $(CONFIG)"
+
 # Rectifier at typical, with its waveforms plotted
 typical: deps netlist
 	signoff sim $(CONFIG) fw_dc --corner tt
@@ -44,6 +49,11 @@ typical: deps netlist
 sim: netlist
 	@test -n "$(BENCH)" || { echo "error: give BENCH=name (see $(CONFIG))" >&2; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# One block testbench at one corner
+block: netlist
+	@test -n "$(BLOCK)" || { echo "error: give BLOCK=name (see benches/blocks/blocks.toml)" >&2; exit 2; }
+	signoff sim benches/blocks/blocks.toml $(BLOCK) --corner $(CORNER)
 
 # Typical trim code: the trim search at tt without mismatch
 trim-code: netlist

@@ -9,25 +9,18 @@ Xmacro vdd 0 vin vcm vcmo ibias pd trim0 trim1 trim2 trim3 trim4 fw hwp hwn rect
 
 .control
 op
-let d_rest_v = v(xmacro.xcore.d)
-print d_rest_v
+write headroom_zero.raw v(fw) v(vcmo) v(xmacro.xcore.d)
 
 * positive peak: D high, the PMOS copy sources
 alterparam offset=0.1
 reset
 op
-let d_positive_v = v(xmacro.xcore.d)
-let z_pmos_main_vsd_v = v(vdd) - v(xmacro.xcore.xccii.pz)
-let z_pmos_cascode_vsd_v = v(xmacro.xcore.xccii.pz) - v(xmacro.xcore.d)
-print d_positive_v z_pmos_main_vsd_v z_pmos_cascode_vsd_v
+write headroom_positive.raw v(fw) v(vcmo) v(xmacro.xcore.d) v(vdd) v(xmacro.xcore.xccii.pz)
 
 * negative peak: D low, the NMOS copy sinks
 alterparam offset=-0.1
 reset
 op
-let d_negative_v = v(xmacro.xcore.d)
-let z_nmos_cascode_vds_v = v(xmacro.xcore.d) - v(xmacro.xcore.xccii.nz)
-let z_nmos_main_vds_v = v(xmacro.xcore.xccii.nz)
-print d_negative_v z_nmos_cascode_vds_v z_nmos_main_vds_v
+write headroom_negative.raw v(fw) v(vcmo) v(xmacro.xcore.d) v(xmacro.xcore.xccii.nz)
 .endc
 .end

@@ -14,6 +14,7 @@ import numpy as np
 from .measure import (
     cycle_average,
     ideal_average,
+    lobe_asymmetry,
     rectification_errors,
     settling_time,
     window_average,
@@ -160,6 +161,38 @@ def fw_flat(folder):
     report("droop_db", 20.0 * math.log10(high / low))
 
 
+def headroom(folder):
+    def point(case, names):
+        plot = read_signals(folder / f"headroom_{case}.raw", names)
+        return {name: float(vector[0]) for name, vector in plot.items()}
+
+    zero = point("zero", ["v(fw)", "v(vcmo)", "v(xmacro.xcore.d)"])
+    positive = point("positive", ["v(fw)", "v(vcmo)", "v(xmacro.xcore.d)", "v(vdd)", "v(xmacro.xcore.xccii.pz)"])
+    negative = point("negative", ["v(fw)", "v(vcmo)", "v(xmacro.xcore.d)", "v(xmacro.xcore.xccii.nz)"])
+
+    # Level of D at rest and at both peaks
+    report("d_rest_v", zero["v(xmacro.xcore.d)"])
+    report("d_positive_v", positive["v(xmacro.xcore.d)"])
+    report("d_negative_v", negative["v(xmacro.xcore.d)"])
+
+    # Drain voltage of each Z copy device at its conducting peak
+    margins = {
+        "z_pmos_main_vsd_v": positive["v(vdd)"] - positive["v(xmacro.xcore.xccii.pz)"],
+        "z_pmos_cascode_vsd_v": positive["v(xmacro.xcore.xccii.pz)"] - positive["v(xmacro.xcore.d)"],
+        "z_nmos_cascode_vds_v": negative["v(xmacro.xcore.d)"] - negative["v(xmacro.xcore.xccii.nz)"],
+        "z_nmos_main_vds_v": negative["v(xmacro.xcore.xccii.nz)"],
+    }
+    for name, value in margins.items():
+        report(name, value)
+    report("z_margin_v", min(margins.values()))
+
+    # Untrimmed lobe balance, without mismatch
+    def full_wave(values):
+        return values["v(fw)"] - values["v(vcmo)"]
+
+    report("asymmetry_pct", lobe_asymmetry(full_wave(positive), full_wave(negative), full_wave(zero)))
+
+
 BENCHES = {
     "fw_dc": fw_dc,
     "fw_small": fw_small,
@@ -169,6 +202,7 @@ BENCHES = {
     "powerdown": powerdown,
     "stability": stability,
     "fw_flat": fw_flat,
+    "headroom": headroom,
 }
 
 
