@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=ib_bank}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=n6}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-T {vcn feed: quarter unit} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MBN L=2 W=10 nf=1 mult=1
+T {vcn feed: one unit, charges the NMOS cascode gates on wake-up} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MBN L=2 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -57,8 +57,8 @@ C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=ib_bank}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l19 lab=vcn}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdd}
-T {vcn diode: long, holds NMOS main Vds near 0.3 V} 2040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MCN L=12 W=2 nf=1 mult=1
+T {vcn diode: 8/12 at 10 uA, NMOS main Vds near 0.3 V} 2040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MCN L=12 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -66,8 +66,8 @@ C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 lab=vcn}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vcn}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 lab=vss}
-T {vcp sink: quarter of CM6 input} 2440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MBP L=2 W=5 nf=1 mult=1
+T {vcp sink: half of CM6 input, 5 uA} 2440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MBP L=2 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -75,8 +75,8 @@ C {devices/lab_pin.sym} 2420 -30 0 0 {name=l25 lab=vcp}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 lab=n6}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l28 lab=vss}
-T {vcp diode: narrow, holds CM1 and CM4 main Vsd near 0.2 V} 2840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MCP L=1.5 W=2 nf=1 mult=1
+T {vcp diode: narrow, CM4 main Vsd near 0.2 V} 2840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MCP L=1.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -93,8 +93,8 @@ C {devices/lab_pin.sym} 20 220 0 0 {name=l33 lab=y6}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l34 lab=n6}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l36 lab=vss}
-T {CM6 in cascode: same density as output cascodes} 440 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M6INC L=1 W=150 nf=1 mult=1
+T {CM6 in cascode: half of output cascode, same density} 440 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M6INC L=0.5 W=75 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -120,8 +120,8 @@ C {devices/lab_pin.sym} 1220 220 0 0 {name=l45 lab=y6f}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l46 lab=n6}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l48 lab=vss}
-T {CM6 fw cascode} 1640 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=M6FC L=1 W=300 nf=1 mult=1
+T {CM6 fw cascode: 150/0.5, small gate load on vcn} 1640 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=M6FC L=0.5 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -147,8 +147,8 @@ C {devices/lab_pin.sym} 2420 220 0 0 {name=l57 lab=y6p}
 C {devices/lab_pin.sym} 2380 250 0 0 {name=l58 lab=n6}
 C {devices/lab_pin.sym} 2420 280 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 2420 250 0 0 {name=l60 lab=vss}
-T {CM6 hwp cascode} 2840 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=M6PC L=1 W=300 nf=1 mult=1
+T {CM6 hwp cascode: 150/0.5} 2840 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=M6PC L=0.5 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -165,8 +165,8 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l65 lab=y2}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l66 lab=n3}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l68 lab=vss}
-T {CM2 in cascode: L=1 limits DIBL, diode returns to n3} 440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M2INC L=1 W=300 nf=1 mult=1
+T {CM2 in cascode: 150/1, L=0.5 raised the fw_p gain error to 0.5 %} 440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M2INC L=1 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -183,8 +183,8 @@ C {devices/lab_pin.sym} 820 470 0 0 {name=l73 lab=y2s}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l74 lab=n3}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l76 lab=vss}
-T {CM2 out to s cascode} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M2SC L=1 W=300 nf=1 mult=1
+T {CM2 out to s cascode: 150/1} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M2SC L=1 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -201,8 +201,8 @@ C {devices/lab_pin.sym} 1620 470 0 0 {name=l81 lab=y2h}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=l82 lab=n3}
 C {devices/lab_pin.sym} 1620 530 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1620 500 0 0 {name=l84 lab=vss}
-T {CM2 out to CM4 cascode} 2040 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=M2HC L=1 W=300 nf=1 mult=1
+T {CM2 out to CM4 cascode: 150/1} 2040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=M2HC L=1 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -210,8 +210,8 @@ C {devices/lab_pin.sym} 2020 470 0 0 {name=l85 lab=g4}
 C {devices/lab_pin.sym} 1980 500 0 0 {name=l86 lab=vcn}
 C {devices/lab_pin.sym} 2020 530 0 0 {name=l87 lab=y2h}
 C {devices/lab_pin.sym} 2020 500 0 0 {name=l88 lab=vss}
-T {CM1 in: 0.1 uA/um at rest, weak inversion for headroom} 2440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 500 0 0 {name=M1IN L=0.5 W=200 nf=10 mult=1
+T {CM1 in: lvt 100/1, s near 0.98 V at ss_cold, Vsg 0.27 V at ff_hot} 2440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 500 0 0 {name=M1IN L=1 W=100 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -219,17 +219,17 @@ C {devices/lab_pin.sym} 2420 470 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 2380 500 0 0 {name=l90 lab=s}
 C {devices/lab_pin.sym} 2420 530 0 0 {name=l91 lab=x1}
 C {devices/lab_pin.sym} 2420 500 0 0 {name=l92 lab=vdd}
-T {CM1 in cascode: 300/0.5 weak inversion, small x1 cap avoids peaking} 2840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 500 0 0 {name=M1INC L=0.5 W=300 nf=20 mult=1
+T {CM1 in cascode: 390/0.65, longer peaks at ss_cold, shorter raises the hot pedestals} 2840 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 500 0 0 {name=M1INC L=0.65 W=390 nf=26 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 470 0 0 {name=l93 lab=x1}
-C {devices/lab_pin.sym} 2780 500 0 0 {name=l94 lab=vcp}
+C {devices/lab_pin.sym} 2780 500 0 0 {name=l94 lab=vcp1}
 C {devices/lab_pin.sym} 2820 530 0 0 {name=l95 lab=s}
 C {devices/lab_pin.sym} 2820 500 0 0 {name=l96 lab=vdd}
 T {CM1 fw: copy of CM1 in} 40 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M1F L=0.5 W=200 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M1F L=1 W=100 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -237,17 +237,17 @@ C {devices/lab_pin.sym} 20 720 0 0 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l98 lab=s}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l99 lab=x1f}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l100 lab=vdd}
-T {CM1 fw cascode} 440 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 750 0 0 {name=M1FC L=0.5 W=300 nf=20 mult=1
+T {CM1 fw cascode: matched to CM1 in cascode} 440 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 750 0 0 {name=M1FC L=0.65 W=390 nf=26 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l101 lab=x1f}
-C {devices/lab_pin.sym} 380 750 0 0 {name=l102 lab=vcp}
+C {devices/lab_pin.sym} 380 750 0 0 {name=l102 lab=vcp1}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l103 lab=fw}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l104 lab=vdd}
 T {CM1 out to CM3: copy of CM1 in} 840 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 750 0 0 {name=M1H L=0.5 W=200 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 750 0 0 {name=M1H L=1 W=100 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -255,13 +255,13 @@ C {devices/lab_pin.sym} 820 720 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 780 750 0 0 {name=l106 lab=s}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l107 lab=x1h}
 C {devices/lab_pin.sym} 820 750 0 0 {name=l108 lab=vdd}
-T {CM1 out to CM3 cascode} 1240 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M1HC L=0.5 W=300 nf=20 mult=1
+T {CM1 out to CM3 cascode: matched to CM1 in cascode} 1240 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M1HC L=0.65 W=390 nf=26 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 720 0 0 {name=l109 lab=x1h}
-C {devices/lab_pin.sym} 1180 750 0 0 {name=l110 lab=vcp}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=l110 lab=vcp1}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l111 lab=h3}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l112 lab=vdd}
 T {CM3 in: 96 um2, 20 to 120 uA} 1640 790 0 0 0.2 0.2 {}
@@ -273,8 +273,8 @@ C {devices/lab_pin.sym} 1620 720 0 0 {name=l113 lab=y3}
 C {devices/lab_pin.sym} 1580 750 0 0 {name=l114 lab=h3}
 C {devices/lab_pin.sym} 1620 780 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1620 750 0 0 {name=l116 lab=vss}
-T {CM3 in cascode: wide-swing} 2040 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 750 0 0 {name=M3INC L=1 W=300 nf=1 mult=1
+T {CM3 in cascode: wide-swing, 150/0.5} 2040 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 750 0 0 {name=M3INC L=0.5 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -291,8 +291,8 @@ C {devices/lab_pin.sym} 2420 720 0 0 {name=l121 lab=y3n}
 C {devices/lab_pin.sym} 2380 750 0 0 {name=l122 lab=h3}
 C {devices/lab_pin.sym} 2420 780 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 2420 750 0 0 {name=l124 lab=vss}
-T {CM3 hwn cascode: hwn down to 0.8 V} 2840 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 750 0 0 {name=M3NC L=1 W=300 nf=1 mult=1
+T {CM3 hwn cascode: 150/0.5, hwn down to 0.8 V} 2840 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 750 0 0 {name=M3NC L=0.5 W=150 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -453,3 +453,48 @@ C {devices/lab_pin.sym} 20 1470 0 0 {name=l193 lab=vcn}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l194 lab=enb}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l196 lab=vss}
+T {vcp1 clamp: lvt diode tracks CM1 in, takes over from MCQ when hot} 440 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MCR L=0.5 W=100 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l198 lab=vcr}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l199 lab=vcr}
+C {devices/lab_pin.sym} 420 1500 0 0 {name=l200 lab=vdd}
+T {vcp1 clamp: CM1 cascode density at 20 uA} 840 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MCC L=0.65 W=390 nf=26 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1470 0 0 {name=l201 lab=vcr}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l202 lab=vcp1}
+C {devices/lab_pin.sym} 820 1530 0 0 {name=l203 lab=vcp1}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l204 lab=vdd}
+T {vcp1 sink: two CM6 units, 20 uA settles vcp1 in 0.5 us} 1240 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MBQ L=2 W=40 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l205 lab=vcp1}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l206 lab=n6}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l208 lab=vss}
+T {vcp1 diode: CM1 main Vsd near 0.2 V when cold} 1640 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MCQ L=1.5 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1470 0 0 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l210 lab=vcp1}
+C {devices/lab_pin.sym} 1620 1530 0 0 {name=l211 lab=vcp1}
+C {devices/lab_pin.sym} 1620 1500 0 0 {name=l212 lab=vdd}
+T {clamp vcp1 to vdd in power-down} 2040 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=MKQ L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1470 0 0 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l214 lab=en}
+C {devices/lab_pin.sym} 2020 1530 0 0 {name=l215 lab=vcp1}
+C {devices/lab_pin.sym} 2020 1500 0 0 {name=l216 lab=vdd}

@@ -33,7 +33,7 @@ chwn hwn_load 0 2p
 
 xdut vdd 0 s n3 fw hwp hwn ib_bank mirror_bank
 
-* Gear integration: trapezoidal steps ring in the capacitor current sensed at each pin.
+* Use Gear integration, because trapezoidal steps ring in the capacitor current sensed at each pin.
 .option method=gear
 
 .control
