@@ -9,7 +9,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CORNER ?= tt
 
-.PHONY: all deps netlist test pytest signoff results sim block typical trim-code clean
+.PHONY: all deps netlist test pytest signoff results sim block lobes-long typical trim-code clean
 
 all: netlist
 
@@ -49,6 +49,11 @@ typical: deps netlist
 sim: netlist
 	@test -n "$(BENCH)" || { echo "error: give BENCH=name (see $(CONFIG))" >&2; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Lobe asymmetry over 300 mismatch samples, outside CI
+lobes-long: netlist
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG) lobes --corner tt --samples 300 2>&1 | tee build/lobes_300.log
 
 # One block testbench at one corner
 block: netlist

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
 T {NMOS bias diode, same density as the tail} 1130 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MT L=1 W=14.4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MT L=1 W=15.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -47,8 +47,8 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l16 lab=vss}
-T {tail 40 uA, Vdsat 0.14 V leaves room at vin 0.8 V} 1630 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M1 L=1.5 W=60 nf=1 mult=1
+T {tail 38 uA, sized with the fold sources for the loop gain at ff_hot} 1630 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M1 L=1 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -56,8 +56,8 @@ C {devices/lab_pin.sym} 2020 -30 0 1 {name=l17 lab=fold_l}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=xs}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l20 lab=vss}
-T {input pair: 90 um2 for 0.8 mV sigma} 2130 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 0 0 0 {name=M2 L=1.5 W=60 nf=1 mult=1
+T {input pair: L 1 keeps the x pole high for the cold phase margin} 2130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 0 0 0 {name=M2 L=1 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -65,8 +65,8 @@ C {devices/lab_pin.sym} 2520 -30 0 1 {name=l21 lab=fold_r}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l22 lab=y}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l24 lab=vss}
-T {input pair: 90 um2 for 0.8 mV sigma} 2630 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP3 L=1 W=80 nf=1 mult=1
+T {input pair: L 1 keeps the x pole high for the cold phase margin} 2630 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP3 L=1 W=82.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -74,8 +74,8 @@ C {devices/lab_pin.sym} 20 330 0 1 {name=l25 lab=fold_l}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=ib_ccii}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l28 lab=vdd}
-T {fold source 31 uA, Vdsat 0.11 V under the low PMOS gate} 130 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MP4 L=1 W=80 nf=1 mult=1
+T {fold source 34 uA, leaves 15 uA in the branch} 130 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MP4 L=1 W=82.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 520 330 0 1 {name=l29 lab=fold_r}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l30 lab=ib_ccii}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l32 lab=vdd}
-T {fold source 31 uA, Vdsat 0.11 V under the low PMOS gate} 630 280 0 0 0.2 0.2 {}
+T {fold source 34 uA, leaves 15 uA in the branch} 630 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MP5 L=0.5 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=MP6 L=0.5 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1520 330 0 1 {name=l37 lab=pgate}
+C {devices/lab_pin.sym} 1520 330 0 1 {name=l37 lab=pa}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l38 lab=vbp2}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l39 lab=fold_r}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l40 lab=vdd}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 2480 300 0 0 {name=l46 lab=vbn2}
 C {devices/lab_pin.sym} 2520 330 0 1 {name=l47 lab=bot_r}
 C {devices/lab_pin.sym} 2520 300 0 1 {name=l48 lab=vss}
 T {mirror cascode} 2630 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN7 L=1 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN7 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -128,8 +128,8 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=bot_l}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=mir}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
-T {branch mirror 11 uA, small for the mirror pole} 130 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MN8 L=1 W=8 nf=1 mult=1
+T {branch mirror 15 uA, small gates raise the mirror pole} 130 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MN8 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -137,12 +137,12 @@ C {devices/lab_pin.sym} 520 570 0 1 {name=l53 lab=bot_r}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l54 lab=mir}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l56 lab=vss}
-T {branch mirror 11 uA, small for the mirror pole} 630 580 0 0 0.2 0.2 {}
+T {branch mirror 15 uA, small gates raise the mirror pole} 630 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=MAN1 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l57 lab=pgate}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l57 lab=pa}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l58 lab=vbn_ab}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l59 lab=abn_mid}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l60 lab=vss}
@@ -156,16 +156,16 @@ C {devices/lab_pin.sym} 1480 600 0 0 {name=l62 lab=vbn_ab}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l63 lab=ngate}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l64 lab=vss}
 T {class-AB pair, stacked for power-down leakage} 1630 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MAP1 L=1 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MAP1 L=1 W=3.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l65 lab=abp_mid}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l66 lab=vbp_ab}
-C {devices/lab_pin.sym} 2020 570 0 1 {name=l67 lab=pgate}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l67 lab=pa}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l68 lab=vdd}
-T {class-AB pair, stacked and L 1 for leakage} 2130 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 600 0 0 {name=MAP2 L=1 W=16 nf=1 mult=1
+T {class-AB pair, L 1 for leakage, narrow for the negative-peak margin} 2130 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 600 0 0 {name=MAP2 L=1 W=3.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -173,11 +173,11 @@ C {devices/lab_pin.sym} 2520 630 0 1 {name=l69 lab=ngate}
 C {devices/lab_pin.sym} 2480 600 0 0 {name=l70 lab=vbp_ab}
 C {devices/lab_pin.sym} 2520 570 0 1 {name=l71 lab=abp_mid}
 C {devices/lab_pin.sym} 2520 600 0 1 {name=l72 lab=vdd}
-T {class-AB pair, stacked and L 1 for leakage} 2630 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {class-AB pair, L 1 for leakage, narrow for the negative-peak margin} 2630 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l73 lab=pgate}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l74 lab=ngate}
-T {2 pF keeps both gates loaded near the current peaks} 130 880 0 0 0.2 0.2 {}
+T {6 pF keeps both gates loaded near the current peaks} 130 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=MB4 L=1 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -205,16 +205,16 @@ C {devices/lab_pin.sym} 1480 900 0 0 {name=l84 lab=vbn_ab}
 C {devices/lab_pin.sym} 1520 930 0 1 {name=l85 lab=nrep}
 C {devices/lab_pin.sym} 1520 900 0 1 {name=l86 lab=vss}
 T {pair replica at the density of MAN1 and MAN2} 1630 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MNR L=2 W=14 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 900 0 0 {name=MNR L=1 W=15.9 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 870 0 1 {name=l87 lab=nrep}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l88 lab=nrep}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l90 lab=vss}
-T {MNX replica, W/L ratio sets Iq near 50 uA} 2130 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 900 0 0 {name=MPR L=1 W=42 nf=1 mult=1
+T {MNX replica, W/L ratio sets Iq} 2130 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 900 0 0 {name=MPR L=1.25 W=14.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -222,17 +222,17 @@ C {devices/lab_pin.sym} 2520 930 0 1 {name=l91 lab=prep}
 C {devices/lab_pin.sym} 2480 900 0 0 {name=l92 lab=prep}
 C {devices/lab_pin.sym} 2520 870 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 2520 900 0 1 {name=l94 lab=vdd}
-T {MPX replica, W/L ratio sets Iq near 50 uA} 2630 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MAP3 L=1 W=10.6 nf=1 mult=1
+T {MPX replica, W/L ratio sets Iq} 2630 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MAP3 L=1 W=2.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l95 lab=abp_rep}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l96 lab=vbp_ab}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l97 lab=prep}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l97 lab=prep_shift}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l98 lab=vdd}
 T {pair replica at the density of MAP1 and MAP2} 130 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MAP4 L=1 W=10.6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MAP4 L=1 W=2.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -259,15 +259,15 @@ C {devices/lab_pin.sym} 1480 1200 0 0 {name=l108 lab=nbias}
 C {devices/lab_pin.sym} 1520 1230 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1520 1200 0 1 {name=l110 lab=vss}
 T {cascode bias 5 uA} 1630 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MCP L=1 W=0.75 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MCP L=0.5 W=15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1230 0 1 {name=l111 lab=vcp}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l112 lab=vcp}
-C {devices/lab_pin.sym} 2020 1170 0 1 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l113 lab=cas_ref}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l114 lab=vdd}
-T {narrow diode puts about 0.28 V across MPX at the peak} 2130 1180 0 0 0.2 0.2 {}
+T {cascode diode at the density of MPXC near 100 uA} 2130 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 1200 0 0 {name=MB7 L=1 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 1480 1500 0 0 {name=l131 lab=ib_ccii}
 C {devices/lab_pin.sym} 1520 1470 0 1 {name=l132 lab=vdd}
 C {devices/lab_pin.sym} 1520 1500 0 1 {name=l133 lab=vdd}
 T {fold cascode bias 5 uA} 1630 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MCN2 L=1 W=0.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MCN2 L=1 W=1.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 2020 1470 0 1 {name=l134 lab=vbn2}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l135 lab=vbn2}
 C {devices/lab_pin.sym} 2020 1530 0 1 {name=l136 lab=vss}
 C {devices/lab_pin.sym} 2020 1500 0 1 {name=l137 lab=vss}
-T {narrow diode puts 0.18 V across the branch mirror} 2130 1480 0 0 0.2 0.2 {}
+T {diode puts 0.11 V across the branch mirror, MN10 needs the room at ff_hot} 2130 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 1500 0 0 {name=MCN L=1.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 2480 1500 0 0 {name=l139 lab=vcn}
 C {devices/lab_pin.sym} 2520 1530 0 1 {name=l140 lab=vss}
 C {devices/lab_pin.sym} 2520 1500 0 1 {name=l141 lab=vss}
 T {narrow diode puts 0.28 V across MNX} 2630 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MPX L=1 W=300 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MPX L=1.25 W=180 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -335,8 +335,8 @@ C {devices/lab_pin.sym} 20 1830 0 1 {name=l142 lab=px}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l143 lab=pgate}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l144 lab=vdd}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l145 lab=vdd}
-T {X source: 300 um2, Vdsat 0.13 V at 100 uA} 130 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1800 0 0 {name=MPXC L=0.5 W=300 nf=1 mult=1
+T {X source: 225 um2, W/L 144 trades Z compliance at 125 C against loop gain} 130 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1800 0 0 {name=MPXC L=0.5 W=360 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -344,7 +344,7 @@ C {devices/lab_pin.sym} 520 1830 0 1 {name=l146 lab=x}
 C {devices/lab_pin.sym} 480 1800 0 0 {name=l147 lab=vcp}
 C {devices/lab_pin.sym} 520 1770 0 1 {name=l148 lab=px}
 C {devices/lab_pin.sym} 520 1800 0 1 {name=l149 lab=vdd}
-T {X cascode, standard Vt for low gds and power-down leakage} 630 1780 0 0 0.2 0.2 {}
+T {X cascode, standard Vt for power-down leakage, wide for Z compliance} 630 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MNXC L=0.5 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -354,16 +354,16 @@ C {devices/lab_pin.sym} 980 1800 0 0 {name=l151 lab=vcn}
 C {devices/lab_pin.sym} 1020 1830 0 1 {name=l152 lab=nx}
 C {devices/lab_pin.sym} 1020 1800 0 1 {name=l153 lab=vss}
 T {X cascode, low Vdsat for Z compliance} 1130 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1800 0 0 {name=MNX L=2 W=100 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1800 0 0 {name=MNX L=1 W=200 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1770 0 1 {name=l154 lab=nx}
 C {devices/lab_pin.sym} 1480 1800 0 0 {name=l155 lab=ngate}
 C {devices/lab_pin.sym} 1520 1830 0 1 {name=l156 lab=vss}
 C {devices/lab_pin.sym} 1520 1800 0 1 {name=l157 lab=vss}
-T {X sink: 200 um2, Vdsat 0.14 V at 100 uA} 1630 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MPZ L=1 W=300 nf=1 mult=1
+T {X sink: 200 um2, low Vt frees room for the pair at ss_cold} 1630 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MPZ L=1.25 W=180 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -371,8 +371,8 @@ C {devices/lab_pin.sym} 2020 1830 0 1 {name=l158 lab=pz}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l159 lab=pgate}
 C {devices/lab_pin.sym} 2020 1770 0 1 {name=l160 lab=vdd}
 C {devices/lab_pin.sym} 2020 1800 0 1 {name=l161 lab=vdd}
-T {Z copy of MPX, 300 um2 for 0.7 % sigma} 2130 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 1800 0 0 {name=MPZC L=0.5 W=300 nf=1 mult=1
+T {Z copy of MPX, 225 um2} 2130 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1800 0 0 {name=MPZC L=0.5 W=360 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -390,15 +390,15 @@ C {devices/lab_pin.sym} -20 2100 0 0 {name=l167 lab=vcn}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l168 lab=nz}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l169 lab=vss}
 T {Z cascode, as MNXC} 130 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2100 0 0 {name=MNZ L=2 W=100 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2100 0 0 {name=MNZ L=1 W=200 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 2070 0 1 {name=l170 lab=nz}
 C {devices/lab_pin.sym} 480 2100 0 0 {name=l171 lab=ngate}
 C {devices/lab_pin.sym} 520 2130 0 1 {name=l172 lab=vss}
 C {devices/lab_pin.sym} 520 2100 0 1 {name=l173 lab=vss}
-T {Z copy of MNX, 200 um2 for 0.3 % sigma} 630 2080 0 0 0.2 0.2 {}
+T {Z copy of MNX, 200 um2} 630 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2100 0 0 {name=MI1 L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -516,3 +516,40 @@ C {devices/lab_pin.sym} 980 2700 0 0 {name=l223 lab=pdb}
 C {devices/lab_pin.sym} 1020 2670 0 1 {name=l224 lab=vdd}
 C {devices/lab_pin.sym} 1020 2700 0 1 {name=l225 lab=vdd}
 T {hold bias input at vdd} 1130 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RC W=0.35 L=58 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2970 0 1 {name=l226 lab=vdd}
+C {devices/lab_pin.sym} 0 3030 0 1 {name=l227 lab=cas_ref}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l228 lab=vss}
+T {54 kohm, sets the drop across MPX and MPZ near 0.25 V} 130 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=MLS1 L=1 W=2.4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 3030 0 1 {name=l230 lab=pgate}
+C {devices/lab_pin.sym} 480 3000 0 0 {name=l231 lab=ib_ccii}
+C {devices/lab_pin.sym} 520 2970 0 1 {name=l232 lab=vdd}
+C {devices/lab_pin.sym} 520 3000 0 1 {name=l233 lab=vdd}
+T {1 uA through RLS} 630 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3000 0 0 {name=MLS2 L=1 W=2.4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3030 0 1 {name=l234 lab=mir}
+C {devices/lab_pin.sym} 980 3000 0 0 {name=l235 lab=ib_ccii}
+C {devices/lab_pin.sym} 1020 2970 0 1 {name=l236 lab=vdd}
+C {devices/lab_pin.sym} 1020 3000 0 1 {name=l237 lab=vdd}
+T {returns the RLS current through the mirror so the branches stay balanced} 1130 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 3000 0 0 {name=RLS W=0.35 L=164 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 2970 0 1 {name=l238 lab=pgate}
+C {devices/lab_pin.sym} 1500 3030 0 1 {name=l239 lab=pa}
+C {devices/lab_pin.sym} 1480 3000 0 0 {name=l240 lab=vss}
+T {150 kohm lifts the output gates 0.15 V above the fold output} 1630 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 3000 0 0 {name=RLR W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 2970 0 1 {name=l241 lab=prep}
+C {devices/lab_pin.sym} 2000 3030 0 1 {name=l242 lab=prep_shift}
+C {devices/lab_pin.sym} 1980 3000 0 0 {name=l243 lab=vss}
+T {30 kohm at 5 uA, the RLS drop inside the AB replica loop} 2130 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 3000 0 0 {name=CLS model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 2970 0 1 {name=l244 lab=pgate}
+C {devices/lab_pin.sym} 2500 3030 0 1 {name=l245 lab=pa}
+T {5 pF bypasses RLS above 200 kHz} 2630 2980 0 0 0.2 0.2 {}

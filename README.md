@@ -48,6 +48,7 @@ Both commands install the Python packages of requirements.txt first. Other targe
 | `make netlist` | netlists every schematic in xschem/ into build/netlist/ |
 | `make sim BENCH=fw_dc CORNER=tt` | runs one bench at one corner through `signoff sim` |
 | `make block BLOCK=rect_cell CORNER=tt` | runs one block testbench at one corner |
+| `make lobes-long` | runs the lobes bench over 300 mismatch samples at tt, outside CI (doc/long_runs.md records the result) |
 | `make trim-code` | reruns the trim search at tt without mismatch and rewrites top/trim_code.sp |
 | `make results` | writes doc/results.md from the last whole sign-off |
 

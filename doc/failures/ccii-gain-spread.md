@@ -1,0 +1,5 @@
+# ccii: loop gain spread between ss_cold and ff_hot
+
+The loop gain at 1 MHz is about twice as high at ss_cold as at ff_hot, because the input pair and the outputs run near weak inversion, where gm scales with 1/T. Raising the tail to 60 uA to reach a loop gain of 20 at ff_hot brought the phase margin at ss_cold down to 22 to 29 deg. A larger CC (6 pF) or wider NMOS output cascodes changed the negative-peak margin by about a degree.
+
+The margin at ss_cold was gained from the non-dominant poles instead. The branch mirror MN7 and MN8 was cut from W/L 8/1 to 4/0.5 to raise the mirror pole, the class-AB PMOS pair MAP1 and MAP2 was narrowed from 16 to 3.5 um, and the input pair was shortened to 1 um, which lifts the loop gain without a loss of margin. A wider input pair (90 um) cost about 4 deg at ss_cold. Iq was raised slightly, since Iq lifts the zero-input loop gain more than the gain at the peaks. The tail is now 38 uA. At ss_cold the worst margin is 51.5 deg (positive peak), while the loop gain at ff_hot is 20.8.
