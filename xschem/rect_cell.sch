@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 540 0 0 1 {name=l6 sig_type=std_logic lab=va}
 C {devices/lab_pin.sym} 580 30 0 0 {name=l7 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {MD2: 20 x MD1, with MD4 at 5 x MD3 sets Iq = I1/10} 600 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 0 0 0 {name=MD3 L=0.35 W=37 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 0 0 0 {name=MD3 L=0.6 W=63 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 940 30 0 0 {name=l9 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l10 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 940 -30 0 0 {name=l11 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l12 sig_type=std_logic lab=d}
-T {MD3: IC near 5 at 100 uA, well at D for no body effect} 960 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=MD4 L=0.35 W=185 nf=5 mult=1
+T {MD3: L 0.6 against DIBL at 125 C, well at D for no body effect} 960 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=MD4 L=0.6 W=315 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 1300 30 0 0 {name=l13 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l14 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l15 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l16 sig_type=std_logic lab=vrect}
-T {MD4: 5 x MD3, deep weak inversion keeps vb above 0.4 V at ss_cold} 1320 -60 0 0 0.2 0.2 {}
+T {MD4: 5 x MD3 at the same L, deep weak inversion keeps vb up at ss_cold} 1320 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=MB1 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
