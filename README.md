@@ -62,7 +62,7 @@ Both commands install the Python packages of requirements.txt first. Other targe
 | vcmo | input | output reference and power-down level of every output; read every output against this pin | 0.9 V through its own 1 ohm |
 | ibias | input | bias current, 10 uA into the macro | current source with 10 Mohm in parallel |
 | pd | input | power-down, active high | 1.8 V CMOS level, 10 ns edges, through 1 kohm |
-| trim[4:0] | input | trim[4] is the sign (0 sources current into D), trim[3:0] the magnitude in 0.25 uA steps | static levels through 1 kohm |
+| trim[4:0] | input | trim[4] is the sign (0 sources current into D), trim[3:0] the magnitude in 1/3 uA steps (full scale 5 uA) | static levels through 1 kohm |
 | hwp | output | vcmo + max(vin - vcm, 0) | 2 pF |
 | hwn | output | vcmo + min(vin - vcm, 0) | 2 pF |
 | fw | output | vcmo + abs(vin - vcm) | 2 pF |
