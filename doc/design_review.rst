@@ -15,8 +15,8 @@ The plan of the rectifier was reviewed before any circuit was designed, by revie
    * - R1
      - Lobe asymmetry at tt over 30 samples. A 0.4 uA trim LSB leaves up to 0.2 uA of input current, which is 0.4 % of asymmetry, and the budget summed to 2.10 % against 2 %.
      - serious
-     - LSB cut to 0.25 uA, the trim step and the search's residual put in the budget, and the row closed at 1.7 %.
-     - The lobes bench (lobe_asymmetry row, 30 samples) exists and runs in CI. The 200-sample run as a make target does not exist yet and is listed as pending.
+     - LSB cut to 0.25 uA, the trim step and the search's residual put in the budget, and the row closed at 1.7 %. The design then measured 1.8 uA sigma of untrimmed offset instead of the 1.2 uA planned, and two of 30 samples ran out of range, so the LSB is now 1/3 uA with a full scale of 5 uA.
+     - The lobes bench (lobe_asymmetry row, 30 samples) runs in CI. The longer run is the make target lobes-long (300 samples), and doc/long_runs.md records whether it has been run.
    * - R2
      - The trim search balanced hwp + hwn - 2 vcmo raw, which also holds the standing currents left in each blocked half, and trimmed them into D as an input offset.
      - serious
@@ -55,5 +55,5 @@ The plan of the rectifier was reviewed before any circuit was designed, by revie
    * - S3
      - The Z PMOS copy at the positive peak at ss_hot. D rises as far as it falls, and a cascoded PMOS copy at a gm/I of 8 needs more than the 0.41 V left below vdd.
      - serious
-     - The positive-peak stack is checked with the negative one. The Z copies run at a lower peak Vdsat, and vrect is limited near 0.9 V.
+     - The positive-peak stack is checked with the negative one. The Z copies run at a lower peak Vdsat, and the limit on vrect was lowered to about 0.86 V at tt and 0.88 V at ss_hot, which moves D towards the middle of the two Z limits.
      - Exists: the headroom bench prints D at both peaks and each Z copy's margin at every corner.

@@ -27,7 +27,22 @@ A class-AB CCII turns the input voltage into a current through R_in. The class-A
 
 Every figure below comes from the whole sign-off, `signoff run signoff/rectifier.toml`, on the schematics (no block is drawn yet), at the locked corners tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C). The worst corner is named. doc/results.md has every corner of the same run, and signoff/pending lists what is not met.
 
-RESULTS_TABLE
+| Row | Limit | Result | Worst corner | Bench |
+|---|---|---|---|---|
+| Full-wave DC error, 100 mV peak, 1 MHz, against 63.7 mV | +/-4 % | -0.52 % | ss_cold | fw_dc |
+| Worst half-cycle average of hwp, hwn and fw against ideal rectification | 10 % | 2.68 % | ff_hot | fw_dc |
+| Lobe asymmetry, each sample trimmed, mean +/- 3 sigma of 30 samples | +/-2 % | 1.70 % | tt | lobes |
+| Full-wave offset at zero input, typical code held | +/-2 mV | 1.05 mV | ff_hot | offset |
+| Incremental full-wave output, 10 mV peak, 1 MHz | 5.41 to 7.33 mV | 5.62 mV | ff_hot | fw_small |
+| Wake-up from power-down, +100 mV DC | 2 us | 1.02 us | ss_cold | wakeup |
+| Supply current at zero input (tt only) | 0.9 mA | 0.43 mA | tt | supply |
+| Power-down supply current (ff_hot only) | 2 uA | 0.14 uA | ff_hot | powerdown |
+| ccii phase margin at X currents 0 and +/-100 uA | 45 deg | 50.4 deg | ss_cold | stability |
+| Full-wave output at 5 MHz against 200 kHz (stretch) | +/-1 dB | -0.16 dB | ss_hot | fw_flat |
+| Model against transistors, full-wave DC | +/-2 % | not built | | model |
+| Output noise, 10 Hz to 1 kHz, model estimate (stretch) | 50 uVrms | not built | | model |
+
+The typical trim code is 00000, so the offset before trim equals the trimmed figure. The project adds two rows of its own on the headroom bench: the least drain voltage of a Z copy device at its conducting peak (at least 0.1 V, worst 0.104 V at ss_hot) and the lobe asymmetry at every corner without mismatch (within +/-1 %, worst 0.84 % at ff_hot).
 
 ## Setting up and running
 
