@@ -44,6 +44,10 @@ Every figure below comes from the whole sign-off, `signoff run signoff/rectifier
 
 The typical trim code is 00000, so the offset before trim equals the trimmed figure. The project adds two rows of its own on the headroom bench: the least drain voltage of a Z copy device at its conducting peak (at least 0.1 V, worst 0.104 V at ss_hot) and the lobe asymmetry at every corner without mismatch (within +/-1 %, worst 0.84 % at ff_hot).
 
+![Input and outputs over the last three cycles](doc/fw_dc_tt.png)
+
+The figure shows the input and the three outputs, each against its reference, over the last three cycles of the fw_dc bench at tt on the schematics (`make typical`). Note the small negative pedestal of hwn during the positive lobe, the CM3 and CM4 copies' residual, which the trim search removes from its balance.
+
 ## Setting up and running
 
 The project needs the SKY130 kit under PDK_ROOT, ngspice, xschem and `signoff`, the project's sign-off tool, all of which come with the machine. `signoff` judges every figure against the locked limits in signoff/rectifier.limits.toml. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
