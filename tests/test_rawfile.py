@@ -28,7 +28,7 @@ def write_binary(path, names, table, points=None):
 
 
 def test_ascii_case_reads():
-    signals = read_signals(CASES / "sine_ascii.raw", ["time", "v(fw)"])
+    signals = read_signals(CASES / "sine_ascii_raw.txt", ["time", "v(fw)"])
     assert signals["time"][-1] == pytest.approx(1e-6)
     assert list(signals["v(fw)"]) == pytest.approx([0.9, 1.0, 0.9, 1.0, 0.9])
 
@@ -54,7 +54,7 @@ def test_empty_file_fails(tmp_path):
 
 def test_garbled_value_fails():
     with pytest.raises(RawFileError, match="garbled"):
-        read_raw(CASES / "garbled.raw")
+        read_raw(CASES / "garbled_raw.txt")
 
 
 def test_cut_binary_fails(tmp_path):
@@ -66,4 +66,4 @@ def test_cut_binary_fails(tmp_path):
 
 def test_missing_vector_fails():
     with pytest.raises(RawFileError, match="no vector v\\(hwp\\)"):
-        read_signals(CASES / "sine_ascii.raw", ["time", "v(hwp)"])
+        read_signals(CASES / "sine_ascii_raw.txt", ["time", "v(hwp)"])
