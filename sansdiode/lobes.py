@@ -18,7 +18,7 @@ from .trim import all_corrections, balance, code_bits, code_text, pick_code
 ROOT = Path(__file__).resolve().parents[1]
 PEDESTAL_INPUT = 0.005
 LOBE_INPUT = 0.1
-R_OUT = 1e3
+R_OUT_NOMINAL = 1e3
 RESULT = re.compile(r"^result (\S+) (\S+) (\S+) (\S+) (\S+)$")
 
 
@@ -76,7 +76,7 @@ def write_deck(folder, header, netlist, vdd, vcm, plan):
 def run_deck(folder, deck):
     """Run ngspice and return its result lines by label."""
     completed = subprocess.run(
-        ["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800
+        ["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True
     )
     (folder / "lobes_ngspice.log").write_text(completed.stdout + completed.stderr)
     if completed.returncode != 0:
@@ -148,7 +148,7 @@ def main(arguments):
     print(f"trim_correction_lsb = {chosen}")
     print(f"pedestal_positive_mv = {1e3 * pedestal_positive:.6g}")
     print(f"pedestal_negative_mv = {1e3 * pedestal_negative:.6g}")
-    print(f"residual_current_ua = {1e6 * balances[chosen] / R_OUT:.6g}")
+    print(f"residual_current_ua = {1e6 * balances[chosen] / R_OUT_NOMINAL:.6g}")
     print(f"fw_offset_trimmed_mv = {1e3 * full_wave('lobe_zero'):.6g}")
     print(f"lobe_positive_mv = {1e3 * (full_wave('lobe_positive') - full_wave('lobe_zero')):.6g}")
     print(f"lobe_negative_mv = {1e3 * (full_wave('lobe_negative') - full_wave('lobe_zero')):.6g}")

@@ -26,6 +26,7 @@ AMPLITUDE = 0.1
 SMALL_AMPLITUDE = 0.01
 FREQUENCY = 1e6
 CYCLES = 4
+VCM_ROUTE_OHM = 1.0
 
 
 def report(name, value, digits=6):
@@ -114,19 +115,19 @@ def powerdown(folder):
     report("idd_ua", -1e6 * late(signals["i(vdd)"]))
     deviations = [late(signals[f"v({name})"] - signals["v(vcmo)"]) for name in ("fw", "hwp", "hwn")]
     report("output_offset_mv", 1e3 * abs(worst(deviations)))
-    report("x_current_ua", 1e6 * late(signals["v(vcm)"] - signals["v(ref)"]) / 1.0)
+    report("x_current_ua", 1e6 * late(signals["v(vcm)"] - signals["v(ref)"]) / VCM_ROUTE_OHM)
 
 
 def phase_margin(frequency, loop_output):
     """Phase margin of T = -v(x) with a unit injection at xs."""
     gain = -loop_output
     magnitude = np.abs(gain)
+    if magnitude[0] < 1.0:
+        raise ValueError("the loop gain starts below unity")
     above = np.nonzero(magnitude >= 1.0)[0]
-    if above.size == 0 or above[-1] == magnitude.size - 1:
+    if above[-1] == magnitude.size - 1:
         raise ValueError("the loop gain never crosses unity inside the sweep")
     index = above[-1]
-    if index == 0 and magnitude[0] < 1.0:
-        raise ValueError("the loop gain starts below unity")
     share = (0.0 - np.log(magnitude[index])) / (np.log(magnitude[index + 1]) - np.log(magnitude[index]))
     if np.real(gain[0]) <= 0 or abs(np.angle(gain[0])) > math.radians(30):
         raise ValueError(f"the loop gain at the lowest frequency is {gain[0]:.3g}, not negative feedback")

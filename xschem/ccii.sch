@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 2020 270 0 1 {name=l41 lab=mir}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l42 lab=vbn2}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l43 lab=bot_l}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l44 lab=vss}
-T {mirror cascode} 2130 280 0 0 0.2 0.2 {}
+T {mirror cascode: L 0.5 keeps the mirror pole high} 2130 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MN10 L=0.5 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 2520 270 0 1 {name=l45 lab=ngate}
 C {devices/lab_pin.sym} 2480 300 0 0 {name=l46 lab=vbn2}
 C {devices/lab_pin.sym} 2520 330 0 1 {name=l47 lab=bot_r}
 C {devices/lab_pin.sym} 2520 300 0 1 {name=l48 lab=vss}
-T {mirror cascode} 2630 280 0 0 0.2 0.2 {}
+T {mirror cascode: L 0.5 keeps the mirror pole high} 2630 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN7 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -345,7 +345,7 @@ C {devices/lab_pin.sym} 1620 970 0 0 {name=l145 lab=vdd}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l146 lab=g4}
 C {devices/lab_pin.sym} 1620 1030 0 0 {name=l147 lab=x4n}
 C {devices/lab_pin.sym} 1620 1000 0 0 {name=l148 lab=vdd}
-T {CM4 hwn cascode} 2040 1040 0 0 0.2 0.2 {}
+T {CM4 hwn cascode: as the hwp cascode, hwn down to 0.8 V} 2040 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1000 0 0 {name=M4NC L=0.5 W=300 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 2820 970 0 0 {name=l157 lab=en}
 C {devices/lab_pin.sym} 2780 1000 0 0 {name=l158 lab=ib_bank}
 C {devices/lab_pin.sym} 2820 1030 0 0 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 2820 1000 0 0 {name=l160 lab=vss}
-T {enable inverter} 40 1290 0 0 0.2 0.2 {}
+T {enable inverter: small, static level} 40 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=MIP L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -381,7 +381,7 @@ C {devices/lab_pin.sym} 20 1220 0 0 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} -20 1250 0 0 {name=l162 lab=en}
 C {devices/lab_pin.sym} 20 1280 0 0 {name=l163 lab=enb}
 C {devices/lab_pin.sym} 20 1250 0 0 {name=l164 lab=vdd}
-T {enable inverter} 440 1290 0 0 0.2 0.2 {}
+T {enable inverter: small, static level} 440 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1250 0 0 {name=MIN L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1660 30 0 0 {name=l17 sig_type=std_logic lab=ib_loop_n}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l18 sig_type=std_logic lab=ib_loop_n}
 C {devices/lab_pin.sym} 1660 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {I1 reference: standard Vt, off in power-down} 1680 -60 0 0 0.2 0.2 {}
+T {I1 reference: standard Vt, L 2 for a 1:1 copy at 1 uA} 1680 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MB2 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 220 170 0 0 {name=l25 sig_type=std_logic lab=ib_loop_p}
 C {devices/lab_pin.sym} 180 200 0 1 {name=l26 sig_type=std_logic lab=ib_loop_p}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {I2 reference: standard Vt} 240 140 0 0 0.2 0.2 {}
+T {I2 reference: standard Vt, L 2 for a 1:1 copy at 1 uA} 240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=MB4 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
