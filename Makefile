@@ -8,6 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 SHELL := /bin/bash
 CORNER ?= tt
+SAMPLES ?= 300
 
 .PHONY: all deps netlist test pytest signoff results sim block lobes-long typical trim-code clean
 
@@ -50,10 +51,11 @@ sim: netlist
 	@test -n "$(BENCH)" || { echo "error: give BENCH=name (see $(CONFIG))" >&2; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Lobe asymmetry over 300 mismatch samples, outside CI
+# Held-code lobes over many mismatch samples at one corner, outside CI
 lobes-long: netlist
 	@mkdir -p build
-	set -o pipefail; signoff sim $(CONFIG) lobes --corner tt --samples 300 2>&1 | tee build/lobes_300.log
+	set -o pipefail; signoff sim $(CONFIG) lobes --corner $(CORNER) --samples $(SAMPLES) 2>&1 \
+	  | tee build/lobes_$(CORNER)_$(SAMPLES).log
 
 # One block testbench at one corner
 block: netlist

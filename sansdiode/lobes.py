@@ -1,11 +1,6 @@
-"""Trim search and lobe asymmetry of one sample, in one ngspice session
+"""Trim and lobes of one mismatch sample"""
 
-Run as `python3 -m sansdiode.lobes` in the project root, as the sign-off's
-command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD. It leaves the chosen code as a .param include, trim_code.sp, in
-the run folder, from which make trim-code takes the typical code.
-"""
-
+import math
 import os
 import re
 import subprocess
@@ -13,13 +8,19 @@ import sys
 from pathlib import Path
 
 from .measure import lobe_asymmetry
-from .trim import all_corrections, balance, code_bits, code_text, pick_code
+from .trim import MAGNITUDE_STEPS, TrimError, balance, code_bits, code_text, search_code
 
 ROOT = Path(__file__).resolve().parents[1]
+TRIM_TEMPERATURE = 27.0
+TRIM_SUPPLY = 1.8
 PEDESTAL_INPUT = 0.005
 LOBE_INPUT = 0.1
 R_OUT_NOMINAL = 1e3
-RESULT = re.compile(r"^result (\S+) (\S+) (\S+) (\S+) (\S+)$")
+RESULT_FIELDS = 4
+
+
+class LobesError(Exception):
+    """A sample whose simulation can't give its figures."""
 
 
 def environment(name):
@@ -35,27 +36,9 @@ def fixture_text():
     return text.replace("$ROOT", str(ROOT))
 
 
-def operating_point(label, vin, bits, vdd):
-    lines = [f"alter vsrc dc = {vin:.6f}"]
-    for bit, level in enumerate(bits):
-        lines.append(f"alter vtrim{bit} dc = {level * vdd:.4f}")
-    lines += [
-        "op",
-        "let hp = v(hwp)",
-        "let hn = v(hwn)",
-        "let fwv = v(fw)",
-        "let cmo = v(vcmo)",
-        f'echo "result {label} $&hp $&hn $&fwv $&cmo"',
-    ]
-    return lines
-
-
-def write_deck(folder, header, netlist, vdd, vcm, plan):
-    control = []
-    for label, vin, bits in plan:
-        control += operating_point(label, vin, bits, vdd)
+def write_deck(folder, header, netlist, vcm):
     deck = [
-        "* trim search and lobes of one sample",
+        "* trim and lobes of one sample",
         f".include {header}",
         f".include {netlist}",
         fixture_text(),
@@ -63,9 +46,6 @@ def write_deck(folder, header, netlist, vdd, vcm, plan):
         ".param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0",
         f"Vsrc vsrc 0 {vcm}",
         "Xmacro vdd 0 vin vcm vcmo ibias pd trim0 trim1 trim2 trim3 trim4 fw hwp hwn rectifier",
-        ".control",
-        *control,
-        ".endc",
         ".end",
     ]
     path = folder / "lobes_deck.sp"
@@ -73,36 +53,150 @@ def write_deck(folder, header, netlist, vdd, vcm, plan):
     return path
 
 
-def run_deck(folder, deck):
-    """Run ngspice and return its result lines by label."""
-    completed = subprocess.run(
-        ["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True
+def parse_result(lines, label):
+    """The outputs hwp, hwn and fw against vcmo, in volts, from a labelled result line."""
+    found = None
+    for line in lines:
+        fields = line.split()
+        if fields[:2] == ["result", label]:
+            if found is not None:
+                raise LobesError(f"two results for {label}")
+            found = fields[2:]
+    if found is None:
+        raise LobesError(f"no result for {label}")
+    if len(found) != RESULT_FIELDS:
+        raise LobesError(f"garbled result for {label}: {' '.join(found)!r}")
+    try:
+        values = [float(value) for value in found]
+    except ValueError as error:
+        raise LobesError(f"garbled result for {label}: {' '.join(found)!r}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise LobesError(f"result for {label} is not finite: {' '.join(found)!r}")
+
+    # Microvolts against vcmo; the last field is vcmo itself
+    return tuple(1e-6 * value for value in values[:3])
+
+
+class Session:
+    """One ngspice process in pipe mode, so that the search can steer it."""
+
+    def __init__(self, folder, deck):
+        self.log = open(folder / "lobes_ngspice.log", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(deck)],
+            cwd=folder,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            bufsize=1,
+        )
+        self.batches = 0
+        self.points = 0
+        self.run([])
+
+    def run(self, commands):
+        """Send commands and return what ngspice printed for them."""
+        self.batches += 1
+        marker = f"batch_{self.batches}_done"
+        try:
+            for command in commands + [f"echo {marker}"]:
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise LobesError("ngspice stopped") from error
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise LobesError(f"ngspice stopped; see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line.rstrip("\n"))
+        for line in lines:
+            lowered = line.lower()
+            if re.search(r"\berror\b", lowered) or "singular matrix" in lowered or "no such command" in lowered:
+                raise LobesError(f"ngspice reported '{line.strip()}'")
+        return lines
+
+    def conditions(self, temperature, supply):
+        """Set the temperature and supply for the analyses that follow."""
+        self.supply = supply
+        self.run([f"option temp={temperature:g}", f"alter vdd dc = {supply:g}", f"alter vbench dc = {supply:g}"])
+
+    def point(self, label, vin, correction):
+        """Outputs against vcmo at one input and trim code."""
+        self.points += 1
+        commands = [f"alter vsrc dc = {vin:.6f}"]
+        for bit, level in enumerate(code_bits(correction)):
+            commands.append(f"alter vtrim{bit} dc = {level * self.supply:.4f}")
+        # Drop the last plot first, so a failed op can't leave stale values
+        commands += [
+            "destroy all",
+            "op",
+            "let hp = 1e6 * (v(hwp) - v(vcmo))",
+            "let hn = 1e6 * (v(hwn) - v(vcmo))",
+            "let fo = 1e6 * (v(fw) - v(vcmo))",
+            "let cmo = 1e6 * v(vcmo)",
+            f'echo "result {label} $&hp $&hn $&fo $&cmo"',
+        ]
+        return parse_result(self.run(commands), label)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+def pedestals(session, vcm, tag):
+    """Each half-wave output in its blocked half, code 00000."""
+    positive = session.point(f"pedestal_positive_{tag}", vcm - PEDESTAL_INPUT, 0)[0]
+    negative = session.point(f"pedestal_negative_{tag}", vcm + PEDESTAL_INPUT, 0)[1]
+    return positive, negative
+
+
+def trimmed_balance(session, vcm, correction, pedestal_positive, pedestal_negative, tag):
+    hwp, hwn, _ = session.point(f"balance_{tag}_{correction:+d}", vcm, correction)
+    return balance(hwp, hwn, 0.0, pedestal_positive, pedestal_negative)
+
+
+def measure_sample(session, vcm, corner_temperature, corner_supply):
+    """Trim at 27 C and 1.8 V, then hold the code at the corner."""
+    figures = {}
+
+    # Trim as at production test
+    session.conditions(TRIM_TEMPERATURE, TRIM_SUPPLY)
+    pedestal_positive, pedestal_negative = pedestals(session, vcm, "trim")
+    chosen, balances = search_code(
+        lambda correction: trimmed_balance(session, vcm, correction, pedestal_positive, pedestal_negative, "trim")
     )
-    (folder / "lobes_ngspice.log").write_text(completed.stdout + completed.stderr)
-    if completed.returncode != 0:
-        raise SystemExit(f"error: ngspice exited {completed.returncode}; see {folder / 'lobes_ngspice.log'}")
-    for line in (completed.stdout + completed.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) or "singular matrix" in line.lower():
-            raise SystemExit(f"error: ngspice reported '{line.strip()}'")
-    results = {}
-    for line in completed.stdout.splitlines():
-        match = RESULT.match(line.strip())
-        if match:
-            label = match.group(1)
-            try:
-                results[label] = tuple(float(value) for value in match.groups()[1:])
-            except ValueError as error:
-                raise SystemExit(f"error: unparsed result line '{line.strip()}'") from error
-    return results
+    print(f"lobes: code {code_text(chosen)} ({chosen:+d} LSB) after {len(balances)} balances", flush=True)
+    figures["trim_correction_lsb"] = chosen
+    figures["trim_at_limit"] = int(abs(chosen) == MAGNITUDE_STEPS and chosen * balances[chosen] < 0)
+    figures["pedestal_positive_mv"] = 1e3 * pedestal_positive
+    figures["pedestal_negative_mv"] = 1e3 * pedestal_negative
+    figures["residual_current_ua"] = 1e6 * balances[chosen] / R_OUT_NOMINAL
 
-
-def simulate(folder, header, netlist, vdd, vcm, plan):
-    print(f"lobes: {len(plan)} operating points in one ngspice session", flush=True)
-    results = run_deck(folder, write_deck(folder, header, netlist, vdd, vcm, plan))
-    missing = [label for label, _, _ in plan if label not in results]
-    if missing:
-        raise SystemExit(f"error: no result for {', '.join(missing)}")
-    return results
+    # Hold the code at the corner's temperature and supply
+    session.conditions(corner_temperature, corner_supply)
+    held_positive, held_negative = pedestals(session, vcm, "corner")
+    held = trimmed_balance(session, vcm, chosen, held_positive, held_negative, "corner")
+    figures["held_residual_current_ua"] = 1e6 * held / R_OUT_NOMINAL
+    zero = session.point("lobe_zero", vcm, chosen)[2]
+    positive = session.point("lobe_positive", vcm + LOBE_INPUT, chosen)[2]
+    negative = session.point("lobe_negative", vcm - LOBE_INPUT, chosen)[2]
+    untrimmed = session.point("untrimmed_zero", vcm, 0)[2]
+    figures["fw_offset_trimmed_mv"] = 1e3 * zero
+    figures["untrimmed_offset_mv"] = 1e3 * untrimmed
+    figures["lobe_positive_mv"] = 1e3 * (positive - zero)
+    figures["lobe_negative_mv"] = 1e3 * (negative - zero)
+    figures["asymmetry_pct"] = lobe_asymmetry(positive, negative, zero)
+    return figures
 
 
 def main(arguments):
@@ -111,54 +205,35 @@ def main(arguments):
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    vdd = float(environment("SIGNOFF_VDD"))
+    corner_supply = float(environment("SIGNOFF_VDD"))
+    corner_temperature = float(environment("SIGNOFF_TEMP"))
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
 
-    # Pedestals in the blocked halves, then the balance of every code at zero input
-    zero_code = code_bits(0)
-    plan = [
-        ("pedestal_positive", vcm - PEDESTAL_INPUT, zero_code),
-        ("pedestal_negative", vcm + PEDESTAL_INPUT, zero_code),
-    ]
-    plan += [(f"code_{correction}", vcm, code_bits(correction)) for correction in all_corrections()]
-    results = simulate(folder, header, netlist, vdd, vcm, plan)
+    # Trim and measure in one session, so the sample keeps its mismatch draw
+    print(f"lobes: trim at {TRIM_TEMPERATURE:g} C and {TRIM_SUPPLY:g} V, "
+          f"then {corner_temperature:g} C and {corner_supply:g} V", flush=True)
+    session = Session(folder, write_deck(folder, header, netlist, vcm))
+    try:
+        figures = measure_sample(session, vcm, corner_temperature, corner_supply)
+    except (LobesError, TrimError) as error:
+        raise SystemExit(f"error: {error}") from error
+    finally:
+        session.close()
+    print(f"lobes: {session.points} operating points", flush=True)
 
-    pedestal_positive = results["pedestal_positive"][0] - results["pedestal_positive"][3]
-    pedestal_negative = results["pedestal_negative"][1] - results["pedestal_negative"][3]
-    balances = {}
-    for correction in all_corrections():
-        hwp, hwn, _, vcmo = results[f"code_{correction}"]
-        balances[correction] = balance(hwp, hwn, vcmo, pedestal_positive, pedestal_negative)
-    chosen = pick_code(balances)
-    print(f"lobes: chosen code {code_text(chosen)} ({chosen:+d} LSB)", flush=True)
-
-    # Lobes at +/-100 mV with the chosen code
-    bits = code_bits(chosen)
-    plan = [
-        ("lobe_zero", vcm, bits),
-        ("lobe_positive", vcm + LOBE_INPUT, bits),
-        ("lobe_negative", vcm - LOBE_INPUT, bits),
-    ]
-    lobes = simulate(folder, header, netlist, vdd, vcm, plan)
-
-    def full_wave(label):
-        return lobes[label][2] - lobes[label][3]
-
-    asymmetry = lobe_asymmetry(full_wave("lobe_positive"), full_wave("lobe_negative"), full_wave("lobe_zero"))
-    print(f"trim_correction_lsb = {chosen}")
-    print(f"pedestal_positive_mv = {1e3 * pedestal_positive:.6g}")
-    print(f"pedestal_negative_mv = {1e3 * pedestal_negative:.6g}")
-    print(f"residual_current_ua = {1e6 * balances[chosen] / R_OUT_NOMINAL:.6g}")
-    print(f"fw_offset_trimmed_mv = {1e3 * full_wave('lobe_zero'):.6g}")
-    print(f"lobe_positive_mv = {1e3 * (full_wave('lobe_positive') - full_wave('lobe_zero')):.6g}")
-    print(f"lobe_negative_mv = {1e3 * (full_wave('lobe_negative') - full_wave('lobe_zero')):.6g}")
-    print(f"asymmetry_pct = {asymmetry:.6g}", flush=True)
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
 
     # Leave the code for make trim-code
+    chosen = figures["trim_correction_lsb"]
     lines = [
         "* Typical trim code, written by make trim-code (python3 -m sansdiode.lobes at tt, no mismatch)",
         f"* code {code_text(chosen)}, {chosen:+d} LSB",
-        ".param " + " ".join(f"trim_t{bit}={level}" for bit, level in enumerate(bits)),
+        ".param " + " ".join(f"trim_t{bit}={level}" for bit, level in enumerate(code_bits(chosen))),
     ]
     (folder / "trim_code.sp").write_text("\n".join(lines) + "\n")
     return 0

@@ -3,7 +3,9 @@
 import numpy as np
 import pytest
 
-from sansdiode.trim import TrimError, all_corrections, balance, code_bits, code_text, pick_code
+import math
+
+from sansdiode.trim import TrimError, all_corrections, balance, code_bits, code_text, pick_code, search_code
 
 LSB = 0.25e-6
 R_OUT = 1e3
@@ -21,16 +23,42 @@ def rectify(current, standing_positive, standing_negative):
     return hwp, hwn
 
 
-def search(offset, standing_positive, standing_negative):
-    """Run the search as the lobes bench does, on the synthetic cell."""
+def pedestals(offset, standing_positive, standing_negative):
     test_current = 5e-6
     pedestal_positive = rectify(-test_current + offset, standing_positive, standing_negative)[0] - VCMO
     pedestal_negative = rectify(test_current + offset, standing_positive, standing_negative)[1] - VCMO
-    balances = {}
-    for correction in all_corrections():
+    return pedestal_positive, pedestal_negative
+
+
+def synthetic_balance(offset, standing_positive=0.0, standing_negative=0.0):
+    """The corrected balance of the synthetic cell as a function of the correction."""
+    pedestal_positive, pedestal_negative = pedestals(offset, standing_positive, standing_negative)
+
+    def measure(correction):
         hwp, hwn = rectify(offset + correction * LSB, standing_positive, standing_negative)
-        balances[correction] = balance(hwp, hwn, VCMO, pedestal_positive, pedestal_negative)
-    return pick_code(balances)
+        return balance(hwp, hwn, VCMO, pedestal_positive, pedestal_negative)
+
+    return measure
+
+
+def search(offset, standing_positive, standing_negative):
+    """Sweep every code, as a reference for the bisection."""
+    measure = synthetic_balance(offset, standing_positive, standing_negative)
+    return pick_code({correction: measure(correction) for correction in all_corrections()})
+
+
+def bisect(offset, standing_positive=0.0, standing_negative=0.0):
+    """Run the bisection as the lobes bench does, counting the balances it asks for."""
+    measure = synthetic_balance(offset, standing_positive, standing_negative)
+    asked = []
+
+    def counted(correction):
+        asked.append(correction)
+        return measure(correction)
+
+    chosen, balances = search_code(counted)
+    assert sorted(asked) == sorted(balances)
+    return chosen, asked
 
 
 def test_code_bits_are_sign_magnitude():
@@ -70,3 +98,46 @@ def test_raw_balance_would_trim_the_pedestal():
 def test_missing_balances_fail():
     with pytest.raises(TrimError):
         pick_code({0: 0.0})
+
+
+def test_bisection_finds_the_known_code_in_five_balances():
+    # 1 uA into D needs -4 LSB of 0.25 uA
+    chosen, asked = bisect(1.0e-6)
+    assert chosen == -4
+    assert len(asked) == 5
+
+
+def test_bisection_cancels_the_offset_in_both_signs():
+    assert bisect(1.3e-6)[0] == -5
+    assert bisect(-1.3e-6)[0] == 5
+    assert bisect(-0.6e-6)[0] == 2
+
+
+def test_bisection_agrees_with_the_sweep():
+    for offset in np.linspace(-3.9e-6, 3.9e-6, 53):
+        assert bisect(offset, 0.3e-6, -0.2e-6)[0] == search(offset, 0.3e-6, -0.2e-6)
+
+
+def test_bisection_ignores_the_pedestals():
+    assert bisect(0.5e-6, 0.7e-6, 0.0)[0] == -2
+    assert bisect(-0.5e-6, 0.7e-6, 0.7e-6)[0] == 2
+
+
+def test_bisection_ends_on_the_range_end_in_both_signs():
+    # The last code exactly cancels, or the offset lies beyond the full scale
+    assert bisect(15 * LSB)[0] == -15
+    assert bisect(-15 * LSB)[0] == 15
+    assert bisect(8e-6)[0] == -15
+    assert bisect(-8e-6)[0] == 15
+
+
+def test_bisection_picks_the_closer_neighbour():
+    # 0.3 LSB above a code must round down, 0.7 LSB up
+    assert bisect(-2.3 * LSB)[0] == 2
+    assert bisect(-2.7 * LSB)[0] == 3
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, "0.1", math.inf])
+def test_missing_or_garbled_balance_fails(bad):
+    with pytest.raises(TrimError):
+        search_code(lambda correction: bad)
