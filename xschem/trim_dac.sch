@@ -23,17 +23,17 @@ C {devices/lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=ib_dac}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l2 sig_type=std_logic lab=ib_dac}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {3 unit fingers: 1 uA reference, so 1/3 uA a unit} 240 -60 0 0 0.2 0.2 {}
+T {3 unit fingers: takes the 1 uA bench copy for MPA} 240 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=MPN L=4 W=3 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 30 0 0 {name=l5 sig_type=std_logic lab=nref}
-C {devices/lab_pin.sym} 540 0 0 1 {name=l6 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 540 0 0 1 {name=l6 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 580 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {3 unit fingers: 1 uA into the sink reference} 600 -60 0 0 0.2 0.2 {}
+T {3 unit fingers: copies the reference into the sink reference} 600 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=MNR L=4 W=3 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -50,10 +50,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l13 sig_type=std_logic lab=ps0}
-C {devices/lab_pin.sym} 1260 0 0 1 {name=l14 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 1260 0 0 1 {name=l14 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {1 unit fingers of 1 um, 1/3 uA a unit} 1320 -60 0 0 0.2 0.2 {}
+T {1 unit fingers of 1 um, a third of the reference a unit} 1320 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=MPB0 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 940 170 0 0 {name=l33 sig_type=std_logic lab=ns0}
 C {devices/lab_pin.sym} 900 200 0 1 {name=l34 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 940 230 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {1 unit fingers of 1 um, 1/3 uA a unit} 960 140 0 0 0.2 0.2 {}
+T {1 unit fingers of 1 um, a third of the reference a unit} 960 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 200 0 0 {name=MIP0 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,10 +130,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 230 0 0 {name=l45 sig_type=std_logic lab=ps1}
-C {devices/lab_pin.sym} 1980 200 0 1 {name=l46 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 1980 200 0 1 {name=l46 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 2020 170 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {2 unit fingers of 1 um, 1/3 uA a unit} 2040 140 0 0 0.2 0.2 {}
+T {2 unit fingers of 1 um, a third of the reference a unit} 2040 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MPB1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1660 370 0 0 {name=l65 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l66 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1660 430 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1660 400 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {2 unit fingers of 1 um, 1/3 uA a unit} 1680 340 0 0 0.2 0.2 {}
+T {2 unit fingers of 1 um, a third of the reference a unit} 1680 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MIP1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -210,10 +210,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 630 0 0 {name=l77 sig_type=std_logic lab=ps2}
-C {devices/lab_pin.sym} 540 600 0 1 {name=l78 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 540 600 0 1 {name=l78 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 580 570 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {4 unit fingers of 1 um, 1/3 uA a unit} 600 540 0 0 0.2 0.2 {}
+T {4 unit fingers of 1 um, a third of the reference a unit} 600 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 600 0 0 {name=MPB2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 220 770 0 0 {name=l97 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 180 800 0 1 {name=l98 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 800 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {4 unit fingers of 1 um, 1/3 uA a unit} 240 740 0 0 0.2 0.2 {}
+T {4 unit fingers of 1 um, a third of the reference a unit} 240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 800 0 0 {name=MIP2 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -290,10 +290,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 830 0 0 {name=l109 sig_type=std_logic lab=ps3}
-C {devices/lab_pin.sym} 1260 800 0 1 {name=l110 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 1260 800 0 1 {name=l110 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 1300 770 0 0 {name=l111 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 800 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {8 unit fingers of 1 um, 1/3 uA a unit} 1320 740 0 0 0.2 0.2 {}
+T {8 unit fingers of 1 um, a third of the reference a unit} 1320 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 800 0 0 {name=MPB3 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 940 970 0 0 {name=l129 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 900 1000 0 1 {name=l130 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 940 1030 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 1000 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {8 unit fingers of 1 um, 1/3 uA a unit} 960 940 0 0 0.2 0.2 {}
+T {8 unit fingers of 1 um, a third of the reference a unit} 960 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 1000 0 0 {name=MIP3 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -364,3 +364,49 @@ C {devices/lab_pin.sym} 1620 1000 0 1 {name=l138 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 1660 1030 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1660 1000 0 0 {name=l140 sig_type=std_logic lab=vss}
 T {inverter: static level, minimum size} 1680 940 0 0 0.2 0.2 {}
+T {Reference that follows 1/R_in} -100 1180 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=MPA L=4 W=3 nf=3 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1270 0 0 {name=l200 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 1300 0 1 {name=l201 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 220 1330 0 0 {name=l202 sig_type=std_logic lab=vrg}
+C {devices/lab_pin.sym} 220 1300 0 0 {name=l203 sig_type=std_logic lab=vdd}
+T {3 unit fingers: the 1 uA bench copy into MA} 240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1300 0 0 {name=MA L=6 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1270 0 0 {name=l204 sig_type=std_logic lab=vrg}
+C {devices/lab_pin.sym} 540 1300 0 1 {name=l205 sig_type=std_logic lab=vrg}
+C {devices/lab_pin.sym} 580 1330 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {standard Vt at 1/3 uA a square, near its zero temperature coefficient} 600 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1300 0 0 {name=MF L=6 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 940 1270 0 0 {name=l208 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 900 1300 0 1 {name=l209 sig_type=std_logic lab=vrg}
+C {devices/lab_pin.sym} 940 1330 0 0 {name=l210 sig_type=std_logic lab=vrs}
+C {devices/lab_pin.sym} 940 1300 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {lvt at the density of MA: the threshold difference lands on RD} 960 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 1300 0 0 {name=RD W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 1270 0 0 {name=l212 sig_type=std_logic lab=vrs}
+C {devices/lab_pin.sym} 1280 1330 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 1300 0 1 {name=l214 sig_type=std_logic lab=vss}
+T {res_high_po as R_in, so the reference and every unit scale as 1/R_in} 1320 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 1300 0 0 {name=MPD L=4 W=3 nf=3 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 1270 0 0 {name=l215 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 1300 0 1 {name=l216 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 1660 1330 0 0 {name=l217 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 1660 1300 0 0 {name=l218 sig_type=std_logic lab=vdd}
+T {3 unit fingers: the reference diode of the unit sources} 1680 1240 0 0 0.2 0.2 {}

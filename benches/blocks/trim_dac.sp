@@ -1,4 +1,4 @@
-* trim DAC step and range
+* trim DAC step, range and tracking of R_in
 Xdut vdd 0 out t0 t1 t2 t3 t4 ib_dac trim_dac
 Vdd vdd 0 {vdd}
 Iref ib_dac 0 1u
@@ -10,17 +10,27 @@ Vt2 t2 0 {c2*vdd}
 Vt3 t3 0 {c3*vdd}
 Vt4 t4 0 {c4*vdd}
 
+* R_in of the same corner, read at 100 mV
+Xres rin_a 0 rfw rhp rhn 0 0 res_array
+Vrin rin_a 0 0.1
+Vrfw rfw 0 0
+Vrhp rhp 0 0
+Vrhn rhn 0 0
+
 .control
-* zero code, one LSB, full scale of each sign
+* Read zero code, one LSB and full scale of each sign
 op
 let zero = i(vout)
 set zero_a = "$&zero"
 let zero_na = zero * 1e9
-print zero_na
+let r_in_ohm = -0.1 / i(vrin)
+set r_in = "$&r_in_ohm"
+print zero_na r_in_ohm
 alterparam c0=1
 reset
 op
 let lsb_ua = (i(vout) - $zero_a) * 1e6
+set lsb = "$&lsb_ua"
 print lsb_ua
 alterparam c1=1
 alterparam c2=1
@@ -34,5 +44,9 @@ reset
 op
 let full_negative_ua = (i(vout) - $zero_a) * 1e6
 print full_negative_ua
+
+* Give the step as the input voltage it cancels, which the unit must hold over corners
+let lsb_times_rin_mv = $lsb * $r_in * 1e-3
+print lsb_times_rin_mv
 .endc
 .end
