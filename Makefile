@@ -9,7 +9,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CORNER ?= tt
 
-.PHONY: all deps netlist test pytest signoff results sim block lobes-long typical trim-code clean
+.PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long typical trim-code clean
 
 all: netlist
 
@@ -21,6 +21,26 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
+
+# Draw the laid-out cells with the kit's device generators; any output on
+# Magic's error stream fails the build
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := rect_cell
+
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>build/layout/$*.err \
+	  || { cat build/layout/$*.err >&2; echo "error: Magic failed on $<" >&2; exit 1; }
+	@if [ -s build/layout/$*.err ]; then cat build/layout/$*.err >&2; \
+	  echo "error: Magic reported errors on $< (build/layout/$*.log)" >&2; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "error: Magic wrote no $@" >&2; exit 1; }
+
+# Pictures of the layouts for the documentation
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/rect_cell.gds doc/rect_cell_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/mirror_bank.gds doc/mirror_bank_layout.png
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
