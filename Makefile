@@ -25,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch
 # Draw the laid-out cells with the kit's device generators; any output on
 # Magic's error stream fails the build
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := rect_cell
+LAYOUT_CELLS := rect_cell mirror_bank
 
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 

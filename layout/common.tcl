@@ -197,7 +197,9 @@ proc lay::plan_row {devices pattern well_taps} {
         set first $s
         if {$previous ne {}} {
             set end [lindex [dict get $previous nets] end]
-            if {$end in [list $s $d] && $pitch == [dict get $previous pitch] \
+            # Two gates beside a shared contact need room for both poly contacts
+            set room [expr {$pitch - max([dict get $unit l], 0.33) - 0.21 > -1e-9}]
+            if {$end in [list $s $d] && $pitch == [dict get $previous pitch] && $room \
                     && [dict get $unit b] eq [dict get $previous b]} {
                 set shared 1
                 set first $end
