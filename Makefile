@@ -32,15 +32,16 @@ layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>build/layout/$*.err \
-	  || { cat build/layout/$*.err >&2; echo "error: Magic failed on $<" >&2; exit 1; }
+	  || { cat build/layout/$*.err >&2; echo "error: Magic failed on $<" >&2; rm -f $@; exit 1; }
 	@if [ -s build/layout/$*.err ]; then cat build/layout/$*.err >&2; \
 	  echo "error: Magic reported errors on $< (build/layout/$*.log)" >&2; rm -f $@; exit 1; fi
 	@test -s $@ || { echo "error: Magic wrote no $@" >&2; exit 1; }
 
 # Pictures of the layouts for the documentation
 layout-png: layout
+	@test -n "$(PYTHON_EXE)" || { echo "error: set PYTHON_EXE to a Python with the klayout module" >&2; exit 2; }
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/rect_cell.gds doc/rect_cell_layout.png
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/mirror_bank.gds doc/mirror_bank_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/mirror_bank.gds doc/mirror_bank_layout.png --width 900
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

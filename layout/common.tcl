@@ -669,16 +669,17 @@ proc lay::label_net {net layer x y ports} {
     }
 }
 
-# Write the cell and its generated units as .mag and GDS into a folder
+# Write the cell as GDS into a folder, and it and its generated units as
+# .mag files into a folder of the cell's own, so that two cells can be built at once
 proc lay::write {cell folder} {
     load $cell
     select top cell
-    file mkdir $folder
+    file mkdir $folder/$cell
     set here [pwd]
-    cd $folder
+    cd $folder/$cell
     cellname delete (UNNAMED)
     writeall force
-    gds write $cell.gds
+    gds write ../$cell.gds
     cd $here
 }
 
