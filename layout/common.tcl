@@ -90,7 +90,8 @@ proc lay::unit_cell {model w l nf} {
     set name ${base}_[magic::get_gencell_hash $parameters]
     if {$name in [cellname list allcells]} {fail "generator cell $name exists already"}
 
-    # The generator reads the box in internal units
+    # The generator reads the box in internal units, and complains on the
+    # error stream unless the new cell already has a box
     cellname create $name
     load $name
     box values 0 0 0 0
