@@ -49,10 +49,17 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off; its last line is the verdict
-signoff: netlist
+# Whole sign-off of every configuration; the last line of each log is its verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlist layout
 	@mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff: running $$config"; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
 
 test: netlist pytest signoff
 
