@@ -10,7 +10,7 @@ SHELL := /bin/bash
 CORNER ?= tt
 SAMPLES ?= 300
 
-.PHONY: all deps netlist test pytest signoff results sim block lobes-long typical trim-code clean
+.PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long typical trim-code clean
 
 all: netlist
 
@@ -23,16 +23,44 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
 
+# Draw the laid-out cells with the kit's device generators; any output on
+# Magic's error stream fails the build
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := rect_cell mirror_bank
+
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>build/layout/$*.err \
+	  || { cat build/layout/$*.err >&2; echo "error: Magic failed on $<" >&2; rm -f $@; exit 1; }
+	@if [ -s build/layout/$*.err ]; then cat build/layout/$*.err >&2; \
+	  echo "error: Magic reported errors on $< (build/layout/$*.log)" >&2; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "error: Magic wrote no $@" >&2; exit 1; }
+
+# Pictures of the layouts for the documentation
+layout-png: layout
+	@test -n "$(PYTHON_EXE)" || { echo "error: set PYTHON_EXE to a Python with the klayout module" >&2; exit 2; }
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/rect_cell.gds doc/rect_cell_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/mirror_bank.gds doc/mirror_bank_layout.png --width 900
+
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Whole sign-off; its last line is the verdict
-signoff: netlist
+# Whole sign-off of every configuration; the last line of each log is its verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlist layout
 	@mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff: running $$config"; \
+	  signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
 
 test: netlist pytest signoff
 
