@@ -364,49 +364,183 @@ C {devices/lab_pin.sym} 1620 1000 0 1 {name=l138 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 1660 1030 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1660 1000 0 0 {name=l140 sig_type=std_logic lab=vss}
 T {inverter: static level, minimum size} 1680 940 0 0 0.2 0.2 {}
-T {Reference that follows 1/R_in} -100 1180 0 0 0.4 0.4 {}
+T {Coarse reference, about 1/R} -100 1180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1300 0 0 {name=MPA L=4 W=3 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1270 0 0 {name=l200 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 180 1300 0 1 {name=l201 sig_type=std_logic lab=ib_dac}
-C {devices/lab_pin.sym} 220 1330 0 0 {name=l202 sig_type=std_logic lab=vrg}
-C {devices/lab_pin.sym} 220 1300 0 0 {name=l203 sig_type=std_logic lab=vdd}
-T {3 unit fingers: the 1 uA bench copy into MA} 240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 1300 0 0 {name=MA L=6 W=2 nf=1 mult=1
+C {devices/lab_pin.sym} 220 1270 0 0 {name=l601 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 1300 0 1 {name=l602 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 220 1330 0 0 {name=l603 sig_type=std_logic lab=vrgc}
+C {devices/lab_pin.sym} 220 1300 0 0 {name=l604 sig_type=std_logic lab=vdd}
+T {3 unit fingers as MPR: the 1 uA bench copy into MAC} 240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1300 0 0 {name=MAC L=6 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 1270 0 0 {name=l204 sig_type=std_logic lab=vrg}
-C {devices/lab_pin.sym} 540 1300 0 1 {name=l205 sig_type=std_logic lab=vrg}
-C {devices/lab_pin.sym} 580 1330 0 0 {name=l206 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 580 1300 0 0 {name=l207 sig_type=std_logic lab=vss}
-T {standard Vt at 1/3 uA a square, near its zero temperature coefficient} 600 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1300 0 0 {name=MF L=6 W=3 nf=1 mult=1
+C {devices/lab_pin.sym} 580 1270 0 0 {name=l605 sig_type=std_logic lab=vrgc}
+C {devices/lab_pin.sym} 540 1300 0 1 {name=l606 sig_type=std_logic lab=vrgc}
+C {devices/lab_pin.sym} 580 1330 0 0 {name=l607 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l608 sig_type=std_logic lab=vss}
+T {standard Vt, long for matching, at the density of MFC} 600 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1300 0 0 {name=MFC L=6 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 940 1270 0 0 {name=l208 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 900 1300 0 1 {name=l209 sig_type=std_logic lab=vrg}
-C {devices/lab_pin.sym} 940 1330 0 0 {name=l210 sig_type=std_logic lab=vrs}
-C {devices/lab_pin.sym} 940 1300 0 0 {name=l211 sig_type=std_logic lab=vss}
-T {lvt at the density of MA: the threshold difference lands on RD} 960 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 1300 0 0 {name=RD W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1280 1270 0 0 {name=l212 sig_type=std_logic lab=vrs}
-C {devices/lab_pin.sym} 1280 1330 0 0 {name=l213 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1260 1300 0 1 {name=l214 sig_type=std_logic lab=vss}
-T {res_high_po as R_in, so the reference and every unit scale as 1/R_in} 1320 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 1300 0 0 {name=MPD L=4 W=3 nf=3 mult=1
+C {devices/lab_pin.sym} 940 1270 0 0 {name=l609 sig_type=std_logic lab=pcoarse}
+C {devices/lab_pin.sym} 900 1300 0 1 {name=l610 sig_type=std_logic lab=vrgc}
+C {devices/lab_pin.sym} 940 1330 0 0 {name=l611 sig_type=std_logic lab=vrsc}
+C {devices/lab_pin.sym} 940 1300 0 0 {name=l612 sig_type=std_logic lab=vss}
+T {lvt: the threshold difference lands on RDC} 960 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 1300 0 0 {name=RDC W=0.35 L=62 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 1270 0 0 {name=l613 sig_type=std_logic lab=vrsc}
+C {devices/lab_pin.sym} 1280 1330 0 0 {name=l614 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 1300 0 1 {name=l615 sig_type=std_logic lab=vss}
+T {narrow and long for area; its error is divided by the fine stage} 1320 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 1300 0 0 {name=MPCD L=4 W=3 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1660 1270 0 0 {name=l215 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1620 1300 0 1 {name=l216 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 1660 1330 0 0 {name=l217 sig_type=std_logic lab=pref}
-C {devices/lab_pin.sym} 1660 1300 0 0 {name=l218 sig_type=std_logic lab=vdd}
-T {3 unit fingers: the reference diode of the unit sources} 1680 1240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1660 1270 0 0 {name=l616 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 1300 0 1 {name=l617 sig_type=std_logic lab=pcoarse}
+C {devices/lab_pin.sym} 1660 1330 0 0 {name=l618 sig_type=std_logic lab=pcoarse}
+C {devices/lab_pin.sym} 1660 1300 0 0 {name=l619 sig_type=std_logic lab=vdd}
+T {3 unit fingers: diode of the coarse current} 1680 1240 0 0 0.2 0.2 {}
+T {Fine reference, LSB times R_in held} -100 1480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1600 0 0 {name=MPCM L=4 W=3 nf=3 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1570 0 0 {name=l620 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 1600 0 1 {name=l621 sig_type=std_logic lab=pcoarse}
+C {devices/lab_pin.sym} 220 1630 0 0 {name=l622 sig_type=std_logic lab=vrg}
+C {devices/lab_pin.sym} 220 1600 0 0 {name=l623 sig_type=std_logic lab=vdd}
+T {3 unit fingers: the coarse current, already near 1/R, into MA} 240 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1600 0 0 {name=MA L=6 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1570 0 0 {name=l624 sig_type=std_logic lab=vrg}
+C {devices/lab_pin.sym} 540 1600 0 1 {name=l625 sig_type=std_logic lab=vrg}
+C {devices/lab_pin.sym} 580 1630 0 0 {name=l626 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=l627 sig_type=std_logic lab=vss}
+T {standard Vt at the density of MF, so only the threshold difference remains} 600 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 1600 0 0 {name=MF L=6 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 940 1570 0 0 {name=l628 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 900 1600 0 1 {name=l629 sig_type=std_logic lab=vrg}
+C {devices/lab_pin.sym} 940 1630 0 0 {name=l630 sig_type=std_logic lab=vrs}
+C {devices/lab_pin.sym} 940 1600 0 0 {name=l631 sig_type=std_logic lab=vss}
+T {lvt, 8/6 for the 4 uA of RD at the density of MA} 960 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1600 0 0 {name=MPD L=4 W=12 nf=12 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1570 0 0 {name=l632 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1260 1600 0 1 {name=l633 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 1300 1630 0 0 {name=l634 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 1300 1600 0 0 {name=l635 sig_type=std_logic lab=vdd}
+T {12 unit fingers: 4 uA, so one finger is a third of a uA} 1320 1540 0 0 0.2 0.2 {}
+T {RD: 23 units of R_in's own res_high_po (W 2.85, L 7.79) in series, so that the unit current follows 1/R_in over process and temperature} -100 1720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1820 0 0 {name=RD0 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1790 0 0 {name=l636 sig_type=std_logic lab=vrs}
+C {devices/lab_pin.sym} 200 1850 0 0 {name=l637 sig_type=std_logic lab=rd1}
+C {devices/lab_pin.sym} 180 1820 0 1 {name=l638 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 380 1820 0 0 {name=RD1 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 1790 0 0 {name=l639 sig_type=std_logic lab=rd1}
+C {devices/lab_pin.sym} 380 1850 0 0 {name=l640 sig_type=std_logic lab=rd2}
+C {devices/lab_pin.sym} 360 1820 0 1 {name=l641 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 560 1820 0 0 {name=RD2 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 560 1790 0 0 {name=l642 sig_type=std_logic lab=rd2}
+C {devices/lab_pin.sym} 560 1850 0 0 {name=l643 sig_type=std_logic lab=rd3}
+C {devices/lab_pin.sym} 540 1820 0 1 {name=l644 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 740 1820 0 0 {name=RD3 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 1790 0 0 {name=l645 sig_type=std_logic lab=rd3}
+C {devices/lab_pin.sym} 740 1850 0 0 {name=l646 sig_type=std_logic lab=rd4}
+C {devices/lab_pin.sym} 720 1820 0 1 {name=l647 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 920 1820 0 0 {name=RD4 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 920 1790 0 0 {name=l648 sig_type=std_logic lab=rd4}
+C {devices/lab_pin.sym} 920 1850 0 0 {name=l649 sig_type=std_logic lab=rd5}
+C {devices/lab_pin.sym} 900 1820 0 1 {name=l650 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 1820 0 0 {name=RD5 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 1790 0 0 {name=l651 sig_type=std_logic lab=rd5}
+C {devices/lab_pin.sym} 1100 1850 0 0 {name=l652 sig_type=std_logic lab=rd6}
+C {devices/lab_pin.sym} 1080 1820 0 1 {name=l653 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1280 1820 0 0 {name=RD6 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 1790 0 0 {name=l654 sig_type=std_logic lab=rd6}
+C {devices/lab_pin.sym} 1280 1850 0 0 {name=l655 sig_type=std_logic lab=rd7}
+C {devices/lab_pin.sym} 1260 1820 0 1 {name=l656 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1460 1820 0 0 {name=RD7 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 1790 0 0 {name=l657 sig_type=std_logic lab=rd7}
+C {devices/lab_pin.sym} 1460 1850 0 0 {name=l658 sig_type=std_logic lab=rd8}
+C {devices/lab_pin.sym} 1440 1820 0 1 {name=l659 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1640 1820 0 0 {name=RD8 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1640 1790 0 0 {name=l660 sig_type=std_logic lab=rd8}
+C {devices/lab_pin.sym} 1640 1850 0 0 {name=l661 sig_type=std_logic lab=rd9}
+C {devices/lab_pin.sym} 1620 1820 0 1 {name=l662 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1820 1820 0 0 {name=RD9 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 1790 0 0 {name=l663 sig_type=std_logic lab=rd9}
+C {devices/lab_pin.sym} 1820 1850 0 0 {name=l664 sig_type=std_logic lab=rd10}
+C {devices/lab_pin.sym} 1800 1820 0 1 {name=l665 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 1820 0 0 {name=RD10 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1790 0 0 {name=l666 sig_type=std_logic lab=rd10}
+C {devices/lab_pin.sym} 2000 1850 0 0 {name=l667 sig_type=std_logic lab=rd11}
+C {devices/lab_pin.sym} 1980 1820 0 1 {name=l668 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2180 1820 0 0 {name=RD11 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2180 1790 0 0 {name=l669 sig_type=std_logic lab=rd11}
+C {devices/lab_pin.sym} 2180 1850 0 0 {name=l670 sig_type=std_logic lab=rd12}
+C {devices/lab_pin.sym} 2160 1820 0 1 {name=l671 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1960 0 0 {name=RD12 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1930 0 0 {name=l672 sig_type=std_logic lab=rd12}
+C {devices/lab_pin.sym} 200 1990 0 0 {name=l673 sig_type=std_logic lab=rd13}
+C {devices/lab_pin.sym} 180 1960 0 1 {name=l674 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 380 1960 0 0 {name=RD13 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 380 1930 0 0 {name=l675 sig_type=std_logic lab=rd13}
+C {devices/lab_pin.sym} 380 1990 0 0 {name=l676 sig_type=std_logic lab=rd14}
+C {devices/lab_pin.sym} 360 1960 0 1 {name=l677 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 560 1960 0 0 {name=RD14 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 560 1930 0 0 {name=l678 sig_type=std_logic lab=rd14}
+C {devices/lab_pin.sym} 560 1990 0 0 {name=l679 sig_type=std_logic lab=rd15}
+C {devices/lab_pin.sym} 540 1960 0 1 {name=l680 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 740 1960 0 0 {name=RD15 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 740 1930 0 0 {name=l681 sig_type=std_logic lab=rd15}
+C {devices/lab_pin.sym} 740 1990 0 0 {name=l682 sig_type=std_logic lab=rd16}
+C {devices/lab_pin.sym} 720 1960 0 1 {name=l683 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 920 1960 0 0 {name=RD16 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 920 1930 0 0 {name=l684 sig_type=std_logic lab=rd16}
+C {devices/lab_pin.sym} 920 1990 0 0 {name=l685 sig_type=std_logic lab=rd17}
+C {devices/lab_pin.sym} 900 1960 0 1 {name=l686 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 1960 0 0 {name=RD17 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 1930 0 0 {name=l687 sig_type=std_logic lab=rd17}
+C {devices/lab_pin.sym} 1100 1990 0 0 {name=l688 sig_type=std_logic lab=rd18}
+C {devices/lab_pin.sym} 1080 1960 0 1 {name=l689 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1280 1960 0 0 {name=RD18 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 1930 0 0 {name=l690 sig_type=std_logic lab=rd18}
+C {devices/lab_pin.sym} 1280 1990 0 0 {name=l691 sig_type=std_logic lab=rd19}
+C {devices/lab_pin.sym} 1260 1960 0 1 {name=l692 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1460 1960 0 0 {name=RD19 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 1930 0 0 {name=l693 sig_type=std_logic lab=rd19}
+C {devices/lab_pin.sym} 1460 1990 0 0 {name=l694 sig_type=std_logic lab=rd20}
+C {devices/lab_pin.sym} 1440 1960 0 1 {name=l695 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1640 1960 0 0 {name=RD20 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1640 1930 0 0 {name=l696 sig_type=std_logic lab=rd20}
+C {devices/lab_pin.sym} 1640 1990 0 0 {name=l697 sig_type=std_logic lab=rd21}
+C {devices/lab_pin.sym} 1620 1960 0 1 {name=l698 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1820 1960 0 0 {name=RD21 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 1930 0 0 {name=l699 sig_type=std_logic lab=rd21}
+C {devices/lab_pin.sym} 1820 1990 0 0 {name=l700 sig_type=std_logic lab=rd22}
+C {devices/lab_pin.sym} 1800 1960 0 1 {name=l701 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 1960 0 0 {name=RD22 W=2.85 L=7.79 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 1930 0 0 {name=l702 sig_type=std_logic lab=rd22}
+C {devices/lab_pin.sym} 2000 1990 0 0 {name=l703 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 1960 0 1 {name=l704 sig_type=std_logic lab=vss}

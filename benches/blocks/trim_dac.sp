@@ -38,15 +38,19 @@ alterparam c3=1
 reset
 op
 let full_positive_ua = (i(vout) - $zero_a) * 1e6
+set full_positive = "$&full_positive_ua"
 print full_positive_ua
 alterparam c4=1
 reset
 op
 let full_negative_ua = (i(vout) - $zero_a) * 1e6
+set full_negative = "$&full_negative_ua"
 print full_negative_ua
 
-* Give the step as the input voltage it cancels, which the unit must hold over corners
+* Refer the step and the full scale to the ccii input through R_in
 let lsb_times_rin_mv = $lsb * $r_in * 1e-3
-print lsb_times_rin_mv
+let full_positive_times_rin_mv = $full_positive * $r_in * 1e-3
+let full_negative_times_rin_mv = $full_negative * $r_in * 1e-3
+print lsb_times_rin_mv full_positive_times_rin_mv full_negative_times_rin_mv
 .endc
 .end
