@@ -172,27 +172,32 @@ def measure_sample(session, vcm, corner_temperature, corner_supply):
     # Trim as at production test
     session.conditions(TRIM_TEMPERATURE, TRIM_SUPPLY)
     pedestal_positive, pedestal_negative = pedestals(session, vcm, "trim")
-    chosen, balances = search_code(
-        lambda correction: trimmed_balance(session, vcm, correction, pedestal_positive, pedestal_negative, "trim")
-    )
+
+    def measure(correction):
+        return trimmed_balance(session, vcm, correction, pedestal_positive, pedestal_negative, "trim")
+
+    chosen, balances = search_code(measure)
+    if 0 not in balances:
+        balances[0] = measure(0)
     print(f"lobes: code {code_text(chosen)} ({chosen:+d} LSB) after {len(balances)} balances", flush=True)
     figures["trim_correction_lsb"] = chosen
     figures["trim_at_limit"] = int(abs(chosen) == MAGNITUDE_STEPS and chosen * balances[chosen] < 0)
     figures["pedestal_positive_mv"] = 1e3 * pedestal_positive
     figures["pedestal_negative_mv"] = 1e3 * pedestal_negative
+    figures["untrimmed_current_ua"] = 1e6 * balances[0] / R_OUT_NOMINAL
     figures["residual_current_ua"] = 1e6 * balances[chosen] / R_OUT_NOMINAL
 
     # Hold the code at the corner's temperature and supply
     session.conditions(corner_temperature, corner_supply)
     held_positive, held_negative = pedestals(session, vcm, "corner")
-    held = trimmed_balance(session, vcm, chosen, held_positive, held_negative, "corner")
-    figures["held_residual_current_ua"] = 1e6 * held / R_OUT_NOMINAL
-    zero = session.point("lobe_zero", vcm, chosen)[2]
+    hwp, hwn, zero = session.point("lobe_zero", vcm, chosen)
+    held = balance(hwp, hwn, 0.0, held_positive, held_negative)
     positive = session.point("lobe_positive", vcm + LOBE_INPUT, chosen)[2]
     negative = session.point("lobe_negative", vcm - LOBE_INPUT, chosen)[2]
     untrimmed = session.point("untrimmed_zero", vcm, 0)[2]
+    figures["held_residual_current_ua"] = 1e6 * held / R_OUT_NOMINAL
     figures["fw_offset_trimmed_mv"] = 1e3 * zero
-    figures["untrimmed_offset_mv"] = 1e3 * untrimmed
+    figures["untrimmed_fw_offset_mv"] = 1e3 * untrimmed
     figures["lobe_positive_mv"] = 1e3 * (positive - zero)
     figures["lobe_negative_mv"] = 1e3 * (negative - zero)
     figures["asymmetry_pct"] = lobe_asymmetry(positive, negative, zero)
