@@ -80,10 +80,13 @@ sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Held-code lobes over many mismatch samples at one corner, outside CI
+LOBES_RUNS := build/signoff/rectifier.sim.lobes/spec/lobes
+
 lobes-long: netlist
 	@mkdir -p build
 	set -o pipefail; signoff sim $(CONFIG) lobes --corner $(CORNER) --samples $(SAMPLES) 2>&1 \
 	  | tee build/lobes_$(CORNER)_$(SAMPLES).log
+	$(PYTHON) -m sansdiode.lobes summary $(LOBES_RUNS) $(CORNER) $(SAMPLES) build/lobes_$(CORNER)_$(SAMPLES).md
 
 # One block testbench at one corner
 block: netlist

@@ -204,9 +204,98 @@ def measure_sample(session, vcm, corner_temperature, corner_supply):
     return figures
 
 
+SUMMARY_FIGURES = [
+    ("asymmetry_pct", "Lobe asymmetry at the held code", "%"),
+    ("fw_offset_trimmed_mv", "Full-wave offset at the held code", "mV"),
+    ("untrimmed_fw_offset_mv", "Full-wave offset at code 00000", "mV"),
+    ("untrimmed_current_ua", "Input current at D before trim, 27 C and 1.8 V", "uA"),
+    ("held_residual_current_ua", "Input current at D left at the held code", "uA"),
+]
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_figures(path):
+    """The figures that one sample's run printed, by name."""
+    if not path.is_file():
+        raise LobesError(f"no log {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise LobesError(f"garbled figure in {path}: {line.strip()!r}") from error
+        if not math.isfinite(value):
+            raise LobesError(f"figure in {path} is not finite: {line.strip()!r}")
+        figures[match.group(1)] = value
+    return figures
+
+
+def statistics(values):
+    """Mean and sample standard deviation."""
+    if len(values) < 2:
+        raise LobesError("at least two samples are needed for a sigma")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma
+
+
+def code_histogram(codes):
+    """Count of samples at each correction from the least to the greatest used."""
+    counts = {}
+    for code in codes:
+        if code != int(code) or abs(code) > MAGNITUDE_STEPS:
+            raise LobesError(f"trim correction {code} is not a code")
+        counts[int(code)] = counts.get(int(code), 0) + 1
+    return {code: counts.get(code, 0) for code in range(min(counts), max(counts) + 1)}
+
+
+def summary_text(samples, corner):
+    """A markdown summary of many samples' figures at one corner."""
+    names = [name for name, _, _ in SUMMARY_FIGURES] + ["trim_correction_lsb", "trim_at_limit"]
+    for number, figures in enumerate(samples, 1):
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise LobesError(f"sample {number} has no {', '.join(missing)}")
+
+    lines = [f"# Lobes at {corner}, {len(samples)} samples, code held from 27 C and 1.8 V", ""]
+    lines += ["| Figure | Unit | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |", "|---|---|---|---|---|---|"]
+    for name, title, unit in SUMMARY_FIGURES:
+        mean, sigma = statistics([figures[name] for figures in samples])
+        lines.append(f"| {title} | {unit} | {mean:.4g} | {sigma:.4g} | {mean - 3 * sigma:.4g} | {mean + 3 * sigma:.4g} |")
+
+    at_limit = sum(int(figures["trim_at_limit"]) for figures in samples)
+    lines += ["", f"Samples beyond the trim range: {at_limit}.", ""]
+    lines += ["| Correction (LSB) | Code | Samples |", "|---|---|---|"]
+    for code, count in code_histogram([figures["trim_correction_lsb"] for figures in samples]).items():
+        lines.append(f"| {code:+d} | {code_text(code)} | {count} |")
+    return "\n".join(lines) + "\n"
+
+
+def summarize(arguments):
+    """python3 -m sansdiode.lobes summary RUN_FOLDER CORNER SAMPLES OUTPUT"""
+    if len(arguments) != 4:
+        raise SystemExit("usage: python3 -m sansdiode.lobes summary RUN_FOLDER CORNER SAMPLES OUTPUT")
+    folder, corner, count, output = Path(arguments[0]), arguments[1], int(arguments[2]), Path(arguments[3])
+    print(f"lobes summary: reading {count} samples at {corner} from {folder}", flush=True)
+    try:
+        samples = [read_figures(folder / f"{corner}_sample_{number}" / "command.log") for number in range(1, count + 1)]
+        text = summary_text(samples, corner)
+    except LobesError as error:
+        raise SystemExit(f"error: {error}") from error
+    output.write_text(text)
+    print(text, end="")
+    print(f"lobes summary: written to {output}", flush=True)
+    return 0
+
+
 def main(arguments):
+    if arguments[:1] == ["summary"]:
+        return summarize(arguments[1:])
     if arguments:
-        raise SystemExit("usage: python3 -m sansdiode.lobes (no arguments; run through signoff)")
+        raise SystemExit("usage: python3 -m sansdiode.lobes [summary RUN_FOLDER CORNER SAMPLES OUTPUT]")
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")

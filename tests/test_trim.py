@@ -141,3 +141,23 @@ def test_bisection_picks_the_closer_neighbour():
 def test_missing_or_garbled_balance_fails(bad):
     with pytest.raises(TrimError):
         search_code(lambda correction: bad)
+
+
+def test_closer_neighbour_wins_in_both_orders():
+    # Insertion order must not decide between two unequal balances
+    assert pick_code({2: 0.3e-3, 3: -0.1e-3}, required=[2, 3]) == 3
+    assert pick_code({3: -0.1e-3, 2: 0.3e-3}, required=[2, 3]) == 3
+    assert pick_code({-3: 0.1e-3, -2: -0.3e-3}, required=[-3, -2]) == -3
+    assert pick_code({-2: -0.3e-3, -3: 0.1e-3}, required=[-3, -2]) == -3
+
+
+def test_tie_goes_to_the_smaller_correction():
+    assert pick_code({4: 0.2e-3, 5: -0.2e-3}, required=[4, 5]) == 4
+    assert pick_code({5: -0.2e-3, 4: 0.2e-3}, required=[4, 5]) == 4
+
+
+def test_bisection_reads_the_untrimmed_balance_first():
+    # The lobes bench reports the code-00000 balance as the untrimmed offset
+    chosen, asked = bisect(2.2e-6)
+    assert asked[0] == 0
+    assert chosen == -9
