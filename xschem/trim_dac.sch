@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 580 30 0 0 {name=l5 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l6 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 580 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {3 unit fingers: copies the reference into the sink reference} 600 -60 0 0 0.2 0.2 {}
+T {3 unit fingers: a quarter of MPD, 1 uA into MNR} 600 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=MNR L=4 W=3 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 940 -30 0 0 {name=l9 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l10 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 940 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {3 unit fingers: sink reference} 960 -60 0 0 0.2 0.2 {}
+T {3 unit fingers: sink reference at 1 uA} 960 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MPS0 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1300 30 0 0 {name=l13 sig_type=std_logic lab=ps0}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l14 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {1 unit fingers of 1 um, a third of the reference a unit} 1320 -60 0 0 0.2 0.2 {}
+T {1 unit finger of 1 um, a twelfth of MPD's 4 uA each} 1320 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=MPB0 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 940 170 0 0 {name=l33 sig_type=std_logic lab=ns0}
 C {devices/lab_pin.sym} 900 200 0 1 {name=l34 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 940 230 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {1 unit fingers of 1 um, a third of the reference a unit} 960 140 0 0 0.2 0.2 {}
+T {1 unit finger of 1 um, a third of MNR's 1 uA each} 960 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 200 0 0 {name=MIP0 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 2020 230 0 0 {name=l45 sig_type=std_logic lab=ps1}
 C {devices/lab_pin.sym} 1980 200 0 1 {name=l46 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 2020 170 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {2 unit fingers of 1 um, a third of the reference a unit} 2040 140 0 0 0.2 0.2 {}
+T {2 unit fingers of 1 um, a twelfth of MPD's 4 uA each} 2040 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MPB1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1660 370 0 0 {name=l65 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l66 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 1660 430 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1660 400 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {2 unit fingers of 1 um, a third of the reference a unit} 1680 340 0 0 0.2 0.2 {}
+T {2 unit fingers of 1 um, a third of MNR's 1 uA each} 1680 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MIP1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 580 630 0 0 {name=l77 sig_type=std_logic lab=ps2}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l78 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 580 570 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {4 unit fingers of 1 um, a third of the reference a unit} 600 540 0 0 0.2 0.2 {}
+T {4 unit fingers of 1 um, a twelfth of MPD's 4 uA each} 600 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 600 0 0 {name=MPB2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 220 770 0 0 {name=l97 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 180 800 0 1 {name=l98 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 800 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {4 unit fingers of 1 um, a third of the reference a unit} 240 740 0 0 0.2 0.2 {}
+T {4 unit fingers of 1 um, a third of MNR's 1 uA each} 240 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 800 0 0 {name=MIP2 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 1300 830 0 0 {name=l109 sig_type=std_logic lab=ps3}
 C {devices/lab_pin.sym} 1260 800 0 1 {name=l110 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 1300 770 0 0 {name=l111 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 800 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {8 unit fingers of 1 um, a third of the reference a unit} 1320 740 0 0 0.2 0.2 {}
+T {8 unit fingers of 1 um, a twelfth of MPD's 4 uA each} 1320 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 800 0 0 {name=MPB3 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 940 970 0 0 {name=l129 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 900 1000 0 1 {name=l130 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 940 1030 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 1000 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {8 unit fingers of 1 um, a third of the reference a unit} 960 940 0 0 0.2 0.2 {}
+T {8 unit fingers of 1 um, a third of MNR's 1 uA each} 960 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 1000 0 0 {name=MIP3 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
