@@ -79,14 +79,16 @@ sim: netlist
 	@test -n "$(BENCH)" || { echo "error: give BENCH=name (see $(CONFIG))" >&2; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Held-code lobes over many mismatch samples at one corner, outside CI
+# Held-code lobes over many mismatch samples at one corner, outside CI. The
+# summary is written even when a row misses, so that a failing run is recorded too.
 LOBES_RUNS := build/signoff/rectifier.sim.lobes/spec/lobes
 
 lobes-long: netlist
 	@mkdir -p build
 	set -o pipefail; signoff sim $(CONFIG) lobes --corner $(CORNER) --samples $(SAMPLES) 2>&1 \
-	  | tee build/lobes_$(CORNER)_$(SAMPLES).log
-	$(PYTHON) -m sansdiode.lobes summary $(LOBES_RUNS) $(CORNER) $(SAMPLES) build/lobes_$(CORNER)_$(SAMPLES).md
+	  | tee build/lobes_$(CORNER)_$(SAMPLES).log; status=$$?; \
+	$(PYTHON) -m sansdiode.lobes summary $(LOBES_RUNS) $(CORNER) $(SAMPLES) build/lobes_$(CORNER)_$(SAMPLES).md \
+	  && exit $$status
 
 # One block testbench at one corner
 block: netlist

@@ -278,7 +278,10 @@ def summarize(arguments):
     """python3 -m sansdiode.lobes summary RUN_FOLDER CORNER SAMPLES OUTPUT"""
     if len(arguments) != 4:
         raise SystemExit("usage: python3 -m sansdiode.lobes summary RUN_FOLDER CORNER SAMPLES OUTPUT")
-    folder, corner, count, output = Path(arguments[0]), arguments[1], int(arguments[2]), Path(arguments[3])
+    folder, corner, count, output = Path(arguments[0]), arguments[1], arguments[2], Path(arguments[3])
+    if not count.isdigit() or int(count) < 2:
+        raise SystemExit(f"error: SAMPLES must be a whole number of 2 or more, not {count!r}")
+    count = int(count)
     print(f"lobes summary: reading {count} samples at {corner} from {folder}", flush=True)
     try:
         samples = [read_figures(folder / f"{corner}_sample_{number}" / "command.log") for number in range(1, count + 1)]
