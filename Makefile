@@ -9,7 +9,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CORNER ?= tt
 
-.PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long typical trim-code clean
+.PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long typical trim-code crossings clean
 
 all: netlist
 
@@ -93,6 +93,20 @@ trim-code: netlist
 	signoff sim $(CONFIG) lobes --corner tt --samples 0
 	cp build/signoff/rectifier.sim.lobes/spec/lobes/tt/trim_code.sp top/trim_code.sp
 	@head -2 top/trim_code.sp
+
+# Every block testbench and the short macro benches once at the crossings of
+# the ranges outside the locked corners (benches/crossings/corners.toml)
+CROSSINGS := ss_cold_nominal,ff_hot_low,ff_cold_high,sf,fs,ss_hot_passives_low,ff_hot_passives_high
+BLOCK_BENCHES := ccii rect_cell mirror_bank bias_dist trim_dac res_array
+MACRO_BENCHES := fw_dc fw_small offset wakeup supply powerdown stability headroom
+JOBS ?= 4
+
+crossings: netlist layout
+	@mkdir -p build/crossings
+	set -o pipefail; signoff sim benches/crossings/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) \
+	  -j $(JOBS) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	set -o pipefail; signoff sim benches/crossings/macro.toml $(MACRO_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out build/crossings/macro 2>&1 | tee build/crossings/macro.log
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ Xrect vdd vss d s n3 vrect ib_loop_n ib_loop_p rect_cell
 Xbank vdd vss s n3 fw hwp hwn ib_bank mirror_bank
 Xdac vdd vss d trim0 trim1 trim2 trim3 trim4 ib_dac trim_dac
 Xbias vdd vss ibias pd ib_ccii ib_loop_n ib_loop_p ib_bank ib_dac vrect bias_dist
-Xwires vss x d s n3 fw hwp hwn vrect ib_ccii ib_loop_n ib_loop_p ib_bank ib_dac wire_loads
+Xwires vss x d fw hwp hwn vrect ib_ccii ib_loop_n ib_loop_p ib_bank ib_dac wire_loads
 .ends
 
 * Macro: sense tied to x at R_in
