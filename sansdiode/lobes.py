@@ -93,6 +93,7 @@ class Session:
         )
         self.batches = 0
         self.points = 0
+        self.known = {}
         self.run([])
 
     def run(self, commands):
@@ -122,11 +123,16 @@ class Session:
 
     def conditions(self, temperature, supply):
         """Set the temperature and supply for the analyses that follow."""
+        self.temperature = temperature
         self.supply = supply
         self.run([f"option temp={temperature:g}", f"alter vdd dc = {supply:g}", f"alter vbench dc = {supply:g}"])
 
     def point(self, label, vin, correction):
         """Outputs against vcmo at one input and trim code."""
+        # Reuse a point already solved, as at tt where the corner is the trim condition
+        key = (self.temperature, self.supply, round(vin, 9), correction)
+        if key in self.known:
+            return self.known[key]
         self.points += 1
         commands = [f"alter vsrc dc = {vin:.6f}"]
         for bit, level in enumerate(code_bits(correction)):
@@ -141,7 +147,8 @@ class Session:
             "let cmo = 1e6 * v(vcmo)",
             f'echo "result {label} $&hp $&hn $&fo $&cmo"',
         ]
-        return parse_result(self.run(commands), label)
+        self.known[key] = parse_result(self.run(commands), label)
+        return self.known[key]
 
     def close(self):
         try:
