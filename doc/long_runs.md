@@ -14,6 +14,6 @@ From the R_in-tracking DAC on, `make lobes-long CORNER=name SAMPLES=count` (tt a
 
 | Target | Run | Netlist | Result |
 |---|---|---|---|
-| `make lobes-long CORNER=tt SAMPLES=10` | lobes bench, tt, 10 fixed-seed samples, code held | rect_cell and mirror_bank extracted, other cells schematic | A check of the target, so its rows are not judged on 10 samples. Asymmetry mean +/- 3 sigma -2.02 % to 2.18 %, trimmed full-wave offset -1.25 to 1.79 mV, untrimmed input current 1.49 uA sigma, codes from -11 to +5 LSB, none beyond the range. The 30-sample row at tt gives 1.93 %. |
+| `make lobes-long CORNER=tt SAMPLES=10` | lobes bench, tt, 10 fixed-seed samples, code held | rect_cell and mirror_bank extracted, other cells schematic | A check of the target, so its rows are not judged on 10 samples. Asymmetry mean +/- 3 sigma -2.16 % to 2.56 %, trimmed full-wave offset -1.25 to 1.75 mV, untrimmed input current 1.49 uA sigma, codes from -10 to +5 LSB, none beyond the range. The 30-sample row at tt gives 2.09 %. |
 
 The 300-sample runs at tt, ss_cold, ss_hot and ff_hot are made once the signal path has been resized.

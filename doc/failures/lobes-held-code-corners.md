@@ -4,14 +4,14 @@ Each sample is trimmed at 27 C and 1.8 V on its own process and keeps its code a
 
 | Corner | Lobe asymmetry, mean +/- 3 sigma (%) | Trimmed full-wave offset, mean + 3 sigma (mV) | Input current left at the held code, mean and sigma (uA) |
 |---|---|---|---|
-| tt | -1.81 to 1.93 | 2.008 | -0.01, 0.102 |
-| ss_cold | -2.95 to 2.46 | 2.513 | -0.08, 0.129 |
-| ss_hot | -2.46 to 1.85 | 2.216 | -0.03, 0.183 |
-| ff_hot | -1.19 to 2.02 | 2.177 | 0.29, 0.142 |
+| tt | -1.89 to 2.09 | 2.010 | 0.01, 0.100 |
+| ss_cold | -2.92 to 2.47 | 2.521 | -0.07, 0.135 |
+| ss_hot | -2.42 to 1.87 | 2.235 | -0.02, 0.192 |
+| ff_hot | -1.15 to 2.01 | 2.184 | 0.30, 0.139 |
 
-On the schematics the same samples gave 1.56 %, 2.38 %, 1.91 % and 1.78 % of asymmetry, so the drawn cells add spread of their own.
+On the schematics the asymmetry was 1.56 %, 2.38 %, 1.91 % and 1.78 %, so the drawn cells add spread of their own. The first DAC, with its flat unit current, gives 2.04 % at tt with the drawn cells, so the locked row at tt misses with either DAC. Between the two DAC netlists only the DAC's own mismatch draw differs, and the tt figure moved between 1.93 % and 2.09 % with it.
 
-The held codes keep their correction. The change of the input current from 27 C to the corner has no more than 0.007 uA a code of slope against the code, so the DAC follows R_in to about 2 %. At ff_hot the asymmetry fell from 2.71 % with the flat DAC to 2.02 %.
+The held codes keep their correction. The change of the input current from 27 C to the corner has a slope of at most 0.004 uA a code against the code, so the DAC follows R_in to about 1 %. At ff_hot the asymmetry fell from 2.71 % with the flat DAC to 2.01 %.
 
 What remains lies outside the DAC, so these rows are not fixed here:
 - At ss_cold the lobe asymmetry has 0.90 % sigma that does not follow the input current left after trim. This is the unshared mirror path when cold (the design review, Review of the first cut, R11).
