@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 480 300 0 0 {name=l30 lab=ib_ccii}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l32 lab=vdd}
 T {fold source 34 uA, leaves 15 uA in the branch} 630 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MP5 L=0.5 W=24 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MP5 L=0.75 W=36 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -92,8 +92,8 @@ C {devices/lab_pin.sym} 1020 330 0 1 {name=l33 lab=mir}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l34 lab=vbp2}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l35 lab=fold_l}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l36 lab=vdd}
-T {fold cascode, narrow to keep the fold pole high} 1130 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=MP6 L=0.5 W=24 nf=1 mult=1
+T {fold cascode, L 0.75: its barrier lowering set the ff_hot offset} 1130 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=MP6 L=0.75 W=36 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 1520 330 0 1 {name=l37 lab=pa}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l38 lab=vbp2}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l39 lab=fold_r}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l40 lab=vdd}
-T {fold cascode, narrow to keep the fold pole high} 1630 280 0 0 0.2 0.2 {}
+T {fold cascode, L 0.75: its barrier lowering set the ff_hot offset} 1630 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MN9 L=0.5 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=bot_l}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=mir}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
-T {branch mirror 15 uA, small gates raise the mirror pole} 130 580 0 0 0.2 0.2 {}
+T {branch mirror 15 uA at the triode edge, small gates raise the mirror pole} 130 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MN8 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 520 570 0 1 {name=l53 lab=bot_r}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l54 lab=mir}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l56 lab=vss}
-T {branch mirror 15 uA, small gates raise the mirror pole} 630 580 0 0 0.2 0.2 {}
+T {branch mirror 15 uA at the triode edge, small gates raise the mirror pole} 630 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=MAN1 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -156,24 +156,24 @@ C {devices/lab_pin.sym} 1480 600 0 0 {name=l62 lab=vbn_ab}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l63 lab=ngate}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l64 lab=vss}
 T {class-AB pair, stacked for power-down leakage} 1630 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MAP1 L=1 W=3.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MAP1 L=0.5 W=14 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l65 lab=abp_mid}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l66 lab=vbp_ab}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l67 lab=pa}
-C {devices/lab_pin.sym} 2020 600 0 1 {name=l68 lab=vdd}
-T {class-AB pair, L 1 for leakage, narrow for the negative-peak margin} 2130 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 600 0 0 {name=MAP2 L=1 W=3.5 nf=1 mult=1
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l68 lab=pa}
+T {class-AB pair, stacked for leakage, body on source and W/L 28 for the ss_cold stack} 2130 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 600 0 0 {name=MAP2 L=0.5 W=14 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 630 0 1 {name=l69 lab=ngate}
 C {devices/lab_pin.sym} 2480 600 0 0 {name=l70 lab=vbp_ab}
 C {devices/lab_pin.sym} 2520 570 0 1 {name=l71 lab=abp_mid}
-C {devices/lab_pin.sym} 2520 600 0 1 {name=l72 lab=vdd}
-T {class-AB pair, L 1 for leakage, narrow for the negative-peak margin} 2630 580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2520 600 0 1 {name=l72 lab=abp_mid}
+T {class-AB pair, stacked for leakage, body on source and W/L 28 for the ss_cold stack} 2630 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l73 lab=pgate}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l74 lab=ngate}
@@ -183,10 +183,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l75 lab=vbn_ab}
-C {devices/lab_pin.sym} 480 900 0 0 {name=l76 lab=ib_ccii}
+C {devices/lab_pin.sym} 480 900 0 0 {name=l76 lab=wp}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l78 lab=vdd}
-T {AB loop bias 5 uA} 630 880 0 0 0.2 0.2 {}
+T {AB loop bias, 5 uA at tt, rising with temperature} 630 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 900 0 0 {name=MAN3 L=0.5 W=2.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 1480 900 0 0 {name=l84 lab=vbn_ab}
 C {devices/lab_pin.sym} 1520 930 0 1 {name=l85 lab=nrep}
 C {devices/lab_pin.sym} 1520 900 0 1 {name=l86 lab=vss}
 T {pair replica at the density of MAN1 and MAN2} 1630 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 900 0 0 {name=MNR L=1 W=15.9 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 900 0 0 {name=MNR L=1 W=34 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1980 900 0 0 {name=l88 lab=nrep}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l90 lab=vss}
 T {MNX replica, W/L ratio sets Iq} 2130 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 900 0 0 {name=MPR L=1.25 W=14.2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 900 0 0 {name=MPR L=1.25 W=30 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -223,33 +223,33 @@ C {devices/lab_pin.sym} 2480 900 0 0 {name=l92 lab=prep}
 C {devices/lab_pin.sym} 2520 870 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 2520 900 0 1 {name=l94 lab=vdd}
 T {MPX replica, W/L ratio sets Iq} 2630 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MAP3 L=1 W=2.3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MAP3 L=0.5 W=9.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l95 lab=abp_rep}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l96 lab=vbp_ab}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l97 lab=prep_shift}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l98 lab=vdd}
-T {pair replica at the density of MAP1 and MAP2} 130 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MAP4 L=1 W=2.3 nf=1 mult=1
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l98 lab=prep_shift}
+T {pair replica, body on source as MAP1} 130 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MAP4 L=0.5 W=9.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l99 lab=vbp_ab}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l100 lab=vbp_ab}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l101 lab=abp_rep}
-C {devices/lab_pin.sym} 520 1200 0 1 {name=l102 lab=vdd}
-T {pair replica at the density of MAP1 and MAP2} 630 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MB5 L=1 W=2 nf=1 mult=1
+C {devices/lab_pin.sym} 520 1200 0 1 {name=l102 lab=abp_rep}
+T {pair replica, body on source as MAP2} 630 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MB5 L=1 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1170 0 1 {name=l103 lab=vbp_ab}
-C {devices/lab_pin.sym} 980 1200 0 0 {name=l104 lab=nbias}
+C {devices/lab_pin.sym} 980 1200 0 0 {name=l104 lab=vsink}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l106 lab=vss}
-T {AB loop bias 5 uA} 1130 1180 0 0 0.2 0.2 {}
+T {AB loop sink, W/L 16 so it saturates at 0.1 V when cold} 1130 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=MB6 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 500 1470 0 1 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 500 1530 0 1 {name=l124 lab=fold_ref}
 C {devices/lab_pin.sym} 480 1500 0 0 {name=l125 lab=vss}
 T {40 kohm, 0.2 V across the fold sources at every corner} 630 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1500 0 0 {name=MCP2 L=0.5 W=11 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1500 0 0 {name=MCP2 L=0.75 W=16.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 2020 1470 0 1 {name=l134 lab=vbn2}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l135 lab=vbn2}
 C {devices/lab_pin.sym} 2020 1530 0 1 {name=l136 lab=vss}
 C {devices/lab_pin.sym} 2020 1500 0 1 {name=l137 lab=vss}
-T {diode puts 0.11 V across the branch mirror, MN10 needs the room at ff_hot} 2130 1480 0 0 0.2 0.2 {}
+T {diode puts 0.11 V across the branch mirror: saturating it raised the ff_hot offset from 0.07 to 0.39 uA} 2130 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 1500 0 0 {name=MCN L=1.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -521,7 +521,7 @@ C {devices/lab_pin.sym} 0 2970 0 1 {name=l226 lab=vdd}
 C {devices/lab_pin.sym} 0 3030 0 1 {name=l227 lab=cas_ref}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l228 lab=vss}
 T {54 kohm, sets the drop across MPX and MPZ near 0.25 V} 130 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=MLS1 L=1 W=2.4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=MLS1 L=2.8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -529,8 +529,8 @@ C {devices/lab_pin.sym} 520 3030 0 1 {name=l230 lab=pgate}
 C {devices/lab_pin.sym} 480 3000 0 0 {name=l231 lab=ib_ccii}
 C {devices/lab_pin.sym} 520 2970 0 1 {name=l232 lab=vdd}
 C {devices/lab_pin.sym} 520 3000 0 1 {name=l233 lab=vdd}
-T {1 uA through RLS} 630 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3000 0 0 {name=MLS2 L=1 W=2.4 nf=1 mult=1
+T {1 uA through RLS; the 2.4/1 device gave 1.5 uA from its narrow width} 630 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3000 0 0 {name=MLS2 L=2.8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -553,3 +553,90 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 3000 0 0 {name=CLS model=cap_mim_m3_1 W=5
 C {devices/lab_pin.sym} 2500 2970 0 1 {name=l244 lab=pgate}
 C {devices/lab_pin.sym} 2500 3030 0 1 {name=l245 lab=pa}
 T {5 pF bypasses RLS above 200 kHz} 2630 2980 0 0 0.2 0.2 {}
+T {Temperature-proportional AB loop bias} -100 3180 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=MB11 L=1 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3270 0 1 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l301 lab=ib_ccii}
+C {devices/lab_pin.sym} 20 3330 0 1 {name=l302 lab=wg}
+C {devices/lab_pin.sym} 20 3300 0 1 {name=l303 lab=vdd}
+T {5 uA into the Widlar diode} 130 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3300 0 0 {name=MW1 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 3270 0 1 {name=l304 lab=wg}
+C {devices/lab_pin.sym} 480 3300 0 0 {name=l305 lab=wg}
+C {devices/lab_pin.sym} 520 3330 0 1 {name=l306 lab=vss}
+C {devices/lab_pin.sym} 520 3300 0 1 {name=l307 lab=vss}
+T {Widlar diode, one quarter of MW2} 630 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3300 0 0 {name=MW2 L=1 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3270 0 1 {name=l308 lab=wp}
+C {devices/lab_pin.sym} 980 3300 0 0 {name=l309 lab=wg}
+C {devices/lab_pin.sym} 1020 3330 0 1 {name=l310 lab=ws}
+C {devices/lab_pin.sym} 1020 3300 0 1 {name=l311 lab=vss}
+T {four times MW1: its Vgs difference lands on RW} 1130 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 3300 0 0 {name=RW W=0.35 L=12.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 3270 0 1 {name=l320 lab=ws}
+C {devices/lab_pin.sym} 1500 3330 0 1 {name=l321 lab=vss}
+C {devices/lab_pin.sym} 1480 3300 0 0 {name=l322 lab=vss}
+T {12 kohm sets 5 uA at tt; Iq rising with temperature holds the loop gain at ff_hot} 1630 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3300 0 0 {name=MWP L=1 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 3270 0 1 {name=l323 lab=vdd}
+C {devices/lab_pin.sym} 1980 3300 0 0 {name=l324 lab=wp}
+C {devices/lab_pin.sym} 2020 3330 0 1 {name=l325 lab=wp}
+C {devices/lab_pin.sym} 2020 3300 0 1 {name=l326 lab=vdd}
+T {collects the Widlar current for MB4 and MB10} 2130 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 3300 0 0 {name=MB10 L=1 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 3270 0 1 {name=l327 lab=vdd}
+C {devices/lab_pin.sym} 2480 3300 0 0 {name=l328 lab=wp}
+C {devices/lab_pin.sym} 2520 3330 0 1 {name=l329 lab=vsink}
+C {devices/lab_pin.sym} 2520 3300 0 1 {name=l330 lab=vdd}
+T {feeds the low-density sink diode} 2630 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=MBD L=1 W=16 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3570 0 1 {name=l331 lab=vsink}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l332 lab=vsink}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=l333 lab=vss}
+C {devices/lab_pin.sym} 20 3600 0 1 {name=l334 lab=vss}
+T {sink diode at the density of MB5} 130 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3600 0 0 {name=MS12 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 3570 0 1 {name=l335 lab=vdd}
+C {devices/lab_pin.sym} 480 3600 0 0 {name=l336 lab=pdb}
+C {devices/lab_pin.sym} 520 3630 0 1 {name=l337 lab=wp}
+C {devices/lab_pin.sym} 520 3600 0 1 {name=l338 lab=vdd}
+T {clamp Widlar output line} 630 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3600 0 0 {name=MS13 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3570 0 1 {name=l339 lab=vsink}
+C {devices/lab_pin.sym} 980 3600 0 0 {name=l340 lab=pd}
+C {devices/lab_pin.sym} 1020 3630 0 1 {name=l341 lab=vss}
+C {devices/lab_pin.sym} 1020 3600 0 1 {name=l342 lab=vss}
+T {clamp sink line} 1130 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3600 0 0 {name=MS14 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 3570 0 1 {name=l343 lab=wg}
+C {devices/lab_pin.sym} 1480 3600 0 0 {name=l344 lab=pd}
+C {devices/lab_pin.sym} 1520 3630 0 1 {name=l345 lab=vss}
+C {devices/lab_pin.sym} 1520 3600 0 1 {name=l346 lab=vss}
+T {clamp Widlar diode} 1630 3580 0 0 0.2 0.2 {}

@@ -47,6 +47,49 @@ echo "rest_vcn_v = $&v(xdut.vcn)"
 echo "rest_ib_v = $&v(ib)"
 echo "offset_ua = $&offset_ua"
 
+* Read the quiescent X current and the class-AB pair currents at rest
+let x_quiescent_ua = 1e6 * abs(@m.xdut.xmpx.msky130_fd_pr__pfet_01v8_lvt[id])
+let x_quiescent_n_ua = 1e6 * abs(@m.xdut.xmnx.msky130_fd_pr__nfet_01v8_lvt[id])
+let pair_p_ua = 1e6 * abs(@m.xdut.xmap2.msky130_fd_pr__pfet_01v8_lvt[id])
+let pair_n_ua = 1e6 * abs(@m.xdut.xman1.msky130_fd_pr__nfet_01v8_lvt[id])
+let replica_p_ua = 1e6 * abs(@m.xdut.xmpr.msky130_fd_pr__pfet_01v8_lvt[id])
+let replica_n_ua = 1e6 * abs(@m.xdut.xmnr.msky130_fd_pr__nfet_01v8_lvt[id])
+let zero_z_minus_x_ua = 1e6 * (i(vz) - i(vprobe))
+echo "x_quiescent_ua = $&x_quiescent_ua"
+echo "x_quiescent_n_ua = $&x_quiescent_n_ua"
+echo "pair_p_ua = $&pair_p_ua"
+echo "pair_n_ua = $&pair_n_ua"
+echo "replica_p_ua = $&replica_p_ua"
+echo "replica_n_ua = $&replica_n_ua"
+echo "zero_z_ua = $&offset_ua"
+echo "zero_z_minus_x_ua = $&zero_z_minus_x_ua"
+
+* Check that every bias device is saturated at rest
+* MAP1, MAP3, MAN2 and MAN4 are left out: each is the source half of a split
+* class-AB device and runs in triode under its saturated drain half.
+let bias_margin_v = 10
+foreach device xmb3 xmt xmn7 xmn8 xmn9 xmn10 xmb5 xmb6 xmb8 xmcn2 xmcn xmw1 xmw2 xmbd
+  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+  echo "margin_{$device}_v = $&margin"
+  let bias_margin_v = min(bias_margin_v, margin)
+end
+foreach device xman1 xman3 xmnr
+  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  echo "margin_{$device}_v = $&margin"
+  let bias_margin_v = min(bias_margin_v, margin)
+end
+foreach device xmb1 xmb2 xmp3 xmp4 xmb4 xmcp xmb7 xmb9 xmls1 xmls2 xmb11 xmwp xmb10
+  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "margin_{$device}_v = $&margin"
+  let bias_margin_v = min(bias_margin_v, margin)
+end
+foreach device xmp5 xmp6 xmap2 xmap4 xmpr xmcp2
+  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "margin_{$device}_v = $&margin"
+  let bias_margin_v = min(bias_margin_v, margin)
+end
+echo "bias_margin_v = $&bias_margin_v"
+
 * Measure the PMOS copy at +100 mV and at z = vdd - 0.40 V
 alter vin dc = $vcm_value + 0.1
 op
