@@ -119,7 +119,7 @@ def powerdown(folder):
 
 
 def phase_margin(frequency, loop_output):
-    """Phase margin of T = -v(x) with a unit injection at xs."""
+    """Phase margin of T = -loop_output, which is -v(x) with a unit injection at xs."""
     gain = -loop_output
     magnitude = np.abs(gain)
     if magnitude[0] < 1.0:
@@ -138,9 +138,27 @@ def phase_margin(frequency, loop_output):
     return margin, crossing, float(np.abs(gain[0]))
 
 
+def vrect_loop_gain(folder, case):
+    """Loop gain of the vrect buffer from Middlebrook's voltage and current injections."""
+    voltage = read_raw(folder / f"stability_vrect_{case}_voltage.raw")[-1]
+    current = read_raw(folder / f"stability_vrect_{case}_current.raw")[-1]
+    for plot, name in ((voltage, "v(xmacro.vrect)"), (voltage, "v(xmacro.xbias.vrect_sense)"),
+                       (current, "i(v.xmacro.xbias.vloop)")):
+        if name not in plot:
+            raise ValueError(f"the vrect loop runs of case {case} have no {name}")
+    frequency = np.real(voltage["frequency"])
+
+    # Return over forward voltage, then the current split at the same point
+    voltage_gain = -voltage["v(xmacro.vrect)"] / voltage["v(xmacro.xbias.vrect_sense)"]
+    returned = current["i(v.xmacro.xbias.vloop)"]
+    current_gain = returned / (1.0 - returned)
+    return frequency, (voltage_gain * current_gain - 1.0) / (voltage_gain + current_gain + 2.0)
+
+
 def stability(folder):
     margins = []
     for case in ("zero", "positive", "negative"):
+        # Read the ccii loop, broken at xs
         plot = read_raw(folder / f"stability_{case}.raw")[-1]
         if "v(x)" not in plot:
             raise ValueError(f"stability_{case}.raw has no v(x)")
@@ -150,6 +168,14 @@ def stability(folder):
         report(f"phase_margin_{case}_deg", margin)
         report(f"unity_{case}_mhz", crossing / 1e6)
         report(f"loop_gain_1mhz_{case}", loop_at_carrier)
+        margins.append(margin)
+
+        # Read the vrect buffer loop
+        frequency, loop_gain = vrect_loop_gain(folder, case)
+        margin, crossing, dc_gain = phase_margin(frequency, -loop_gain)
+        report(f"vrect_phase_margin_{case}_deg", margin)
+        report(f"vrect_unity_{case}_mhz", crossing / 1e6)
+        report(f"vrect_loop_gain_dc_{case}", dc_gain)
         margins.append(margin)
     report("phase_margin_deg", min(margins))
 
