@@ -97,10 +97,14 @@ def wakeup(folder):
     report("fw_settled_mv", 1e3 * window_average(time, outputs[0], time[-1] - 1e-6, time[-1]))
 
 
+X_SOURCE_CURRENT = "i(@m.xmacro.xcore.xccii.xmpx.msky130_fd_pr__pfet_01v8_lvt[id])"
+
+
 def supply(folder):
-    signals = read_signals(folder / "supply.raw", ["time", "i(vdd)"])
+    signals = read_signals(folder / "supply.raw", ["time", "i(vdd)", X_SOURCE_CURRENT])
     time = signals["time"]
     report("idd_ma", -1e3 * window_average(time, signals["i(vdd)"], time[-1] - 2e-6, time[-1]))
+    report("x_quiescent_ua", 1e6 * abs(window_average(time, signals[X_SOURCE_CURRENT], time[-1] - 2e-6, time[-1])))
 
 
 def powerdown(folder):
