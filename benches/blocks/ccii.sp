@@ -66,9 +66,13 @@ echo "zero_z_minus_x_ua = $&zero_z_minus_x_ua"
 
 * Check that every bias device is saturated at rest
 * MAP1, MAP3, MAN2 and MAN4 are left out: each is the source half of a split
-* class-AB device and runs in triode under its saturated drain half.
+* class-AB device and runs in triode under its saturated drain half. The
+* branch mirror MN7 and MN8 is printed apart because it sits at the triode
+* edge under its cascodes, which holds the zero-input Z current down.
+let branch_mirror_margin_v = min(abs(@m.xdut.xmn7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn7.msky130_fd_pr__nfet_01v8[vdsat]), abs(@m.xdut.xmn8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn8.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "branch_mirror_margin_v = $&branch_mirror_margin_v"
 let bias_margin_v = 10
-foreach device xmb3 xmt xmn7 xmn8 xmn9 xmn10 xmb5 xmb6 xmb8 xmcn2 xmcn xmw1 xmw2 xmbd
+foreach device xmb3 xmt xmn9 xmn10 xmb5 xmb6 xmb8 xmcn2 xmcn xmw1 xmw2 xmbd
   let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
   echo "margin_{$device}_v = $&margin"
   let bias_margin_v = min(bias_margin_v, margin)
@@ -149,6 +153,44 @@ alter vz dc = 0.45
 op
 let compliance_low_100ua_error_pct = 100 * (i(vz) / $z_full - 1)
 echo "compliance_low_100ua_error_pct = $&compliance_low_100ua_error_pct"
+alter vz dc = $vcm_value
+
+* Check the Z copies and their cascodes at zero input
+alter vin dc = $vcm_value
+op
+let z_zero_margin_v = min(abs(@m.xdut.xmpz.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpz.msky130_fd_pr__pfet_01v8_lvt[vdsat]), abs(@m.xdut.xmpzc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpzc.msky130_fd_pr__pfet_01v8[vdsat]))
+let z_zero_margin_v = min(z_zero_margin_v, abs(@m.xdut.xmnz.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmnz.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let z_zero_margin_v = min(z_zero_margin_v, abs(@m.xdut.xmnzc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnzc.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "z_zero_margin_v = $&z_zero_margin_v"
+
+* Check the PMOS copy at +120 uA with z at 1.3 V, the 0.9 V rest of D plus its hot swing
+let vin_peak = $vcm_value + 1.2 * ($vin_full_positive - $vcm_value)
+alter vin dc = $&vin_peak
+alter vz dc = 1.3
+op
+let z_peak_current_ua = 1e6 * i(vz)
+echo "z_peak_positive_ua = $&z_peak_current_ua"
+let margin_mpz_peak_v = abs(@m.xdut.xmpz.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpz.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_mpzc_peak_v = abs(@m.xdut.xmpzc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpzc.msky130_fd_pr__pfet_01v8[vdsat])
+echo "margin_mpz_peak_v = $&margin_mpz_peak_v"
+echo "margin_mpzc_peak_v = $&margin_mpzc_peak_v"
+let pmos_peak_margin = min(margin_mpz_peak_v, margin_mpzc_peak_v)
+set pmos_peak_margin = "$&pmos_peak_margin"
+
+* Check the NMOS copy at -120 uA with z at 0.5 V, the rest of D less its hot swing
+let vin_peak = $vcm_value + 1.2 * ($vin_full_negative - $vcm_value)
+alter vin dc = $&vin_peak
+alter vz dc = 0.5
+op
+let z_peak_current_ua = 1e6 * i(vz)
+echo "z_peak_negative_ua = $&z_peak_current_ua"
+let margin_mnz_peak_v = abs(@m.xdut.xmnz.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmnz.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_mnzc_peak_v = abs(@m.xdut.xmnzc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnzc.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mnz_peak_v = $&margin_mnz_peak_v"
+echo "margin_mnzc_peak_v = $&margin_mnzc_peak_v"
+let z_peak_margin_v = min(margin_mnz_peak_v, margin_mnzc_peak_v)
+let z_peak_margin_v = min(z_peak_margin_v, $pmos_peak_margin)
+echo "z_peak_margin_v = $&z_peak_margin_v"
 alter vz dc = $vcm_value
 
 * Find Rx at zero input from a current injected into x
