@@ -516,11 +516,11 @@ C {devices/lab_pin.sym} 980 2700 0 0 {name=l223 lab=pdb}
 C {devices/lab_pin.sym} 1020 2670 0 1 {name=l224 lab=vdd}
 C {devices/lab_pin.sym} 1020 2700 0 1 {name=l225 lab=vdd}
 T {hold bias input at vdd} 1130 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RC W=0.35 L=58 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RC W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 2970 0 1 {name=l226 lab=vdd}
 C {devices/lab_pin.sym} 0 3030 0 1 {name=l227 lab=cas_ref}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l228 lab=vss}
-T {54 kohm, sets the drop across MPX and MPZ near 0.25 V} 130 2980 0 0 0.2 0.2 {}
+T {51 kohm, about 0.25 V across MPX and MPZ: balances MPZ at ff_hot against MPZC at ss_hot} 130 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=MLS1 L=2.8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

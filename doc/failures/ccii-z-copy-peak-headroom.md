@@ -4,13 +4,15 @@ The ccii block testbench checks each Z copy device and its cascode at zero input
 
 | Corner | MPZ (mV) | MPZC (mV) | MNZ (mV) | MNZC (mV) |
 |---|---|---|---|---|
-| tt | 87 | 131 | 151 | 168 |
-| ss_cold | 130 | 54 | 159 | 203 |
-| ss_hot | 90 | -19 | 203 | 56 |
-| ff_hot | 5 | 215 | 120 | 126 |
-| ff, 125 C, 1.71 V | -1 | 44 | 124 | 127 |
+| tt | 72 | 145 | 151 | 168 |
+| ss_cold | 117 | 67 | 159 | 203 |
+| ss_hot | 76 | -4 | 203 | 56 |
+| ff_hot | -9 | 229 | 120 | 126 |
+| ss, -40 C, low resistors | 44 | 132 | 154 | 205 |
+| ff, 125 C, 1.71 V | -15 | 57 | 124 | 127 |
+| fs, 27 C | 47 | 143 | 159 | 154 |
 
-At ss_hot MPZ needs a Vdsat of 0.22 V and MPZC 0.12 V at 120 uA, so with 50 mV each the stack needs 0.44 V, and only 0.41 V is left below vdd. The split between the two is set by the 5 uA through RC, whose drop falls at ff_hot (low resistors) just where the Vdsat of MPZ is highest (0.26 V). A longer RC saves MPZ at ff_hot and pushes MPZC further into triode at ss_hot, and a lvt PMOS in triode in place of RC tracked no better.
+At ss_hot MPZ needs a Vdsat of 0.22 V and MPZC 0.12 V at 120 uA, so with 50 mV each the stack needs 0.44 V, and only 0.41 V is left below vdd. The split between the two is set by the 5 uA through RC, whose drop falls at ff_hot (low resistors) just where the Vdsat of MPZ is highest (0.26 V). A longer RC saves MPZ at ff_hot and pushes MPZC further into triode at ss_hot, and a lvt PMOS in triode in place of RC tracked no better. RC was shortened from 54 to 51 kohm so that the two failures are about equal. In the macro at +100 mV this left MPZC 7 mV over its Vdsat at ss_hot and MPZ 9 mV at ff_hot, where 54 kohm gave -8 and 23 mV, and the least Z copy drain voltage of the headroom testbench at ss_hot went from 0.096 V back to 0.110 V.
 
 Reshaping MPX, MPZ and MPR to W/L 255 at the same area (240/0.94) lowers the Vdsat of MPZ by about 50 mV, but costs 2 deg of phase margin at ss_cold and still leaves only 24 mV of slack at ss_hot to share out. The remaining room must come from D, for example a vrect about 50 mV lower when hot, which the NMOS copy can afford (MNZ has 0.2 V to spare at ss_hot if vcn is lowered with it). This is not done yet.
 
