@@ -8,9 +8,9 @@ A version with the plain 5 uA bias from ib_ccii was simulated as well. It left M
 
 | Corner | X quiescent (uA) | MAP2 (uA) | MPR (uA) | Least bias margin (mV) | Phase margin (deg) |
 |---|---|---|---|---|---|
-| tt | 43.1 | 6.5 | 4.9 | 119 | 52.7 |
-| ss_cold | 21.7 | 3.8 | 3.8 | 83 | 50.1 |
-| ss_hot | 48.1 | 6.3 | 5.1 | 133 | 52.9 |
-| ff_hot | 80.9 | 8.1 | 6.1 | 79 | 58.4 |
+| tt | 43.0 | 6.5 | 4.9 | 119 | 52.7 |
+| ss_cold | 21.6 | 3.8 | 3.8 | 83 | 50.1 |
+| ss_hot | 48.0 | 6.3 | 5.1 | 133 | 53.0 |
+| ff_hot | 80.6 | 8.1 | 6.1 | 79 | 58.5 |
 
 The figures come from the ccii block testbench. The least bias margin is |Vds| - |Vdsat| over every bias device at rest, and leaves out MAP1, MAP3, MAN2 and MAN4, which are the source halves of split devices, and the branch mirror (see ccii-fold-cascode-offset.md). At the crossings (ss at -40 C with low resistors, ff at 125 C and 1.71 V, ff at -40 C and 1.89 V, sf and fs at 27 C) the least bias margin is 72 mV.
