@@ -97,7 +97,10 @@ trim-code: netlist
 # Every block testbench and the short macro benches once at the crossings of
 # the ranges outside the locked corners (benches/crossings/corners.toml)
 CROSSINGS := ss_cold_nominal,ff_hot_low,ff_cold_high,sf,fs,ss_hot_passives_low,ff_hot_passives_high
-BLOCK_BENCHES := ccii rect_cell mirror_bank bias_dist trim_dac res_array
+# res_array has no supply, so its deck never reads the corner supply and signoff
+# refuses it at corners that differ in vdd; its resistors see only res high
+# and low, which the locked corners already reach
+BLOCK_BENCHES := ccii rect_cell mirror_bank bias_dist trim_dac
 MACRO_BENCHES := fw_dc fw_small offset wakeup supply powerdown stability headroom
 JOBS ?= 4
 
