@@ -48,11 +48,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1300 30 0 0 {name=l13 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l13 sig_type=std_logic lab=vbd}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l14 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l15 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l16 sig_type=std_logic lab=vrect}
-T {MD4: 5 x MD3 at the same L, deep weak inversion keeps vb up at ss_cold} 1320 -60 0 0 0.2 0.2 {}
+T {MD4: 5 x MD3 at the same L, deep weak inversion keeps vb up at ss_cold, drain at vbd below its gate} 1320 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=MB1 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -88,8 +88,38 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 170 0 0 {name=l29 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 580 170 0 0 {name=l29 sig_type=std_logic lab=vbd}
 C {devices/lab_pin.sym} 540 200 0 1 {name=l30 sig_type=std_logic lab=ib_loop_p}
 C {devices/lab_pin.sym} 580 230 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {I2 = 1 uA out of MD4, saturated above 0.15 V} 600 140 0 0 0.2 0.2 {}
+T {I2 sink, first of two units: MD4's 1 uA plus the shift current} 600 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 200 0 0 {name=MB5 L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 200 0 1 {name=l34 sig_type=std_logic lab=ib_loop_n}
+C {devices/lab_pin.sym} 940 230 0 0 {name=l35 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 940 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {shift current: copy of I1 through RLS1 and RLS2 into vbd} 960 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 200 0 0 {name=MB6 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 170 0 0 {name=l37 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 1260 200 0 1 {name=l38 sig_type=std_logic lab=ib_loop_p}
+C {devices/lab_pin.sym} 1300 230 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 200 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {I2 sink, second unit} 1320 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1640 200 0 0 {name=RLS1 W=0.35 L=118 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1640 170 0 0 {name=l41 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 1640 230 0 0 {name=l42 sig_type=std_logic lab=vbr}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=l43 sig_type=std_logic lab=vss}
+T {RLS1: 0.23 V shift at 1 uA with RLS2, MD4's Vsg goes below zero at ff_hot} 1680 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RLS2 W=0.35 L=118 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 170 0 0 {name=l44 sig_type=std_logic lab=vbr}
+C {devices/lab_pin.sym} 2000 230 0 0 {name=l45 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 1980 200 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {RLS2: second half, vbd stays 60 mV above MB4's Vdsat at ss_cold} 2040 140 0 0 0.2 0.2 {}

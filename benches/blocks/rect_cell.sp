@@ -1,24 +1,43 @@
-* rectifier cell: level of D and the loop's idle current
-Xdut vdd 0 d s n3 vrect ib_loop_n ib_loop_p rect_cell
+* rectifier cell: level of D, idle currents and diode drains
+Xdut vdd 0 d s_in n3_in vrect ib_loop_n ib_loop_p rect_cell
 Vdd vdd 0 {vdd}
-Vs s 0 {vdd-0.4}
-Vn3 n3 0 0.6
-Vrect vrect 0 {vcm}
+
+* Load s and n3 with the mirror bank's input diodes and standing current I_S,
+* and hold vrect at its rest level in the macro, so that MD2 and MD4 see the
+* same drains as in the macro rather than forced nodes
+Vmeter_s s s_in 0
+Vmeter_n3 n3_in n3 0
+XM1IN s s vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=5 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM2IN n3 n3 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=36 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+Istanding_s s 0 20u
+Istanding_n3 vdd n3 20u
+Vrect vrect 0 {vcm-0.04}
 Iloop_n ib_loop_n 0 1u
 Iloop_p vdd ib_loop_p 1u
 Iz 0 d 0
 
 .control
 dc iz -100u 100u 1u
-let i_s = -i(vs)
-let i_n3 = i(vn3)
+
+* level of D
 meas dc d_negative_v find v(d) at=-99.5u
 meas dc d_positive_v find v(d) at=99.5u
 meas dc d_rest_v find v(d) at=0
-meas dc iq_md1 find i_s at=0
-meas dc iq_md3 find i_n3 at=0
+
+* idle currents of MD1 and MD3
+let i_md1 = i(vmeter_s)
+let i_md3 = i(vmeter_n3)
+meas dc iq_md1 find i_md1 at=0
+meas dc iq_md3 find i_md3 at=0
 let iq_md1_ua = iq_md1 * 1e6
 let iq_md3_ua = iq_md3 * 1e6
 print iq_md1_ua iq_md3_ua
+
+* drains of the diodes MD2 and MD4 against their sources
+meas dc va_rest_v find v(xdut.va) at=0
+meas dc vbd_rest_v find v(xdut.vbd) at=0
+let md2_vds_v = va_rest_v - v(vrect)[0]
+let md4_vsd_v = v(vrect)[0] - vbd_rest_v
+print md2_vds_v md4_vsd_v
 .endc
 .end
