@@ -6,6 +6,7 @@ with SIGNOFF_DIR naming the run folder (signoff's post hook sets it).
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -162,36 +163,87 @@ def fw_flat(folder):
     report("droop_db", 20.0 * math.log10(high / low))
 
 
-def headroom(folder):
-    def point(case, names):
-        plot = read_signals(folder / f"headroom_{case}.raw", names)
-        return {name: float(vector[0]) for name, vector in plot.items()}
+BOLTZMANN_OVER_Q = 8.617333e-5
+SATURATION_PROBE = re.compile(r"@m\.(?:xmacro\.xcore\.xccii\.)?x(?:shadow_)?(\w+)\.m\S+\[(vds|vdsat|id)\]")
+CASES = {"zero": "zero input", "positive": "+100 mV", "negative": "-100 mV"}
 
-    zero = point("zero", ["v(fw)", "v(vcmo)", "v(xmacro.xcore.d)"])
-    positive = point("positive", ["v(fw)", "v(vcmo)", "v(xmacro.xcore.d)", "v(vdd)", "v(xmacro.xcore.xccii.pz)"])
-    negative = point("negative", ["v(fw)", "v(vcmo)", "v(xmacro.xcore.d)", "v(xmacro.xcore.xccii.nz)"])
+
+def operating_points(plot):
+    """Group the saved device quantities of one operating point by device."""
+    devices = {}
+    for name, vector in plot.items():
+        match = SATURATION_PROBE.search(name)
+        if match:
+            devices.setdefault(match.group(1), {})[match.group(2)] = float(vector[0])
+    return devices
+
+
+def signal_path(device, case):
+    """Whether a device carries the signal in this case: MD1 and MD3 only while they conduct."""
+    if device == "md1":
+        return case != "positive"
+    if device == "md3":
+        return case != "negative"
+    return True
+
+
+def device_group(device):
+    if device.startswith(("mpz", "mnz")):
+        return "z_copy"
+    if device.startswith("md"):
+        return "rectifier"
+    if device.startswith("ms"):
+        return "cm5"
+    return f"cm{device[1]}"
+
+
+def headroom(folder):
+    plots = {case: read_raw(folder / f"headroom_{case}.raw")[-1] for case in CASES}
+    values = {case: {name: float(vector[0]) for name, vector in plot.items()} for case, plot in plots.items()}
 
     # Level of D at rest and at both peaks
-    report("d_rest_v", zero["v(xmacro.xcore.d)"])
-    report("d_positive_v", positive["v(xmacro.xcore.d)"])
-    report("d_negative_v", negative["v(xmacro.xcore.d)"])
+    report("d_rest_v", values["zero"]["v(xmacro.xcore.d)"])
+    report("d_positive_v", values["positive"]["v(xmacro.xcore.d)"])
+    report("d_negative_v", values["negative"]["v(xmacro.xcore.d)"])
 
-    # Drain voltage of each Z copy device at its conducting peak
-    margins = {
-        "z_pmos_main_vsd_v": positive["v(vdd)"] - positive["v(xmacro.xcore.xccii.pz)"],
-        "z_pmos_cascode_vsd_v": positive["v(xmacro.xcore.xccii.pz)"] - positive["v(xmacro.xcore.d)"],
-        "z_nmos_cascode_vds_v": negative["v(xmacro.xcore.d)"] - negative["v(xmacro.xcore.xccii.nz)"],
-        "z_nmos_main_vds_v": negative["v(xmacro.xcore.xccii.nz)"],
-    }
-    for name, value in margins.items():
-        report(name, value)
-    report("z_margin_v", min(margins.values()))
+    # Least |Vds| - |Vdsat| of each group over the three inputs
+    least = {}
+    worst = None
+    for case, plot in plots.items():
+        for device, point in operating_points(plot).items():
+            if not signal_path(device, case):
+                continue
+            margin = abs(point["vds"]) - abs(point["vdsat"])
+            group = device_group(device)
+            least[group] = min(least.get(group, margin), margin)
+            if worst is None or margin < worst[0]:
+                worst = (margin, device, case)
+    if worst is None:
+        raise ValueError("no device operating points in the headroom raw files")
+    for group in sorted(least):
+        report(f"{group}_margin_v", least[group])
+    print(f"least margin: {worst[1].upper()} at {CASES[worst[2]]}", flush=True)
+    report("saturation_margin_v", worst[0])
+
+    # Drains of the diodes MD2 and MD4 against 4 kT/q
+    zero = values["zero"]
+    md2_vds = zero["v(xmacro.xcore.xrect.va)"] - zero["v(xmacro.xcore.vrect)"]
+    md4_vsd = zero["v(xmacro.xcore.vrect)"] - zero["v(xmacro.xcore.xrect.vbd)"]
+    four_kt_q = 4 * BOLTZMANN_OVER_Q * (zero["v(temp_c)"] + 273.15)
+    report("md2_vds_v", md2_vds)
+    report("md4_vsd_v", md4_vsd)
+    report("diode_drain_margin_v", min(md2_vds, md4_vsd) - four_kt_q)
+
+    # Idle currents of MD1 and MD3 at zero input
+    rest = operating_points(plots["zero"])
+    report("iq_md1_ua", 1e6 * abs(rest["md1"]["id"]))
+    report("iq_md3_ua", 1e6 * abs(rest["md3"]["id"]))
 
     # Untrimmed lobe balance, without mismatch
-    def full_wave(values):
-        return values["v(fw)"] - values["v(vcmo)"]
+    def full_wave(case):
+        return values[case]["v(fw)"] - values[case]["v(vcmo)"]
 
-    report("asymmetry_pct", lobe_asymmetry(full_wave(positive), full_wave(negative), full_wave(zero)))
+    report("asymmetry_pct", lobe_asymmetry(full_wave("positive"), full_wave("negative"), full_wave("zero")))
 
 
 BENCHES = {
