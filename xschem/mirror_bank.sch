@@ -12,8 +12,8 @@ C {devices/iopin.sym} -300 -520 0 0 {name=p5 lab=fw}
 C {devices/iopin.sym} -300 -500 0 0 {name=p6 lab=hwp}
 C {devices/iopin.sym} -300 -480 0 0 {name=p7 lab=hwn}
 C {devices/iopin.sym} -300 -460 0 0 {name=p8 lab=ib_bank}
-T {bias diode: 10 uA unit, ib_bank above 0.45 V at ss_cold} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB0 L=2 W=40 nf=1 mult=1
+T {bias diode: 10 uA unit of 157 um2, ib_bank above 0.45 V at ss_cold} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB0 L=2.8 W=56 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -21,8 +21,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_bank}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=ib_bank}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {CM5: two units give I_S, standard Vt for power-down} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MS5A L=2 W=40 nf=1 mult=1
+T {CM5: two units give I_S, twice the first area for the standing-current match} 440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MS5A L=2.8 W=56 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=ib_bank}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=n3}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
 T {CM5: second unit} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MS5B L=2 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MS5B L=2.8 W=56 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=ib_bank}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=n3}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
 T {CM6 feed: one unit, same Vsd as CM5} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MS6 L=2 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MS6 L=2.8 W=56 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=ib_bank}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=n6}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
 T {vcn feed: one unit, charges the NMOS cascode gates on wake-up} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MBN L=2 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MBN L=2.8 W=56 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -57,17 +57,17 @@ C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=ib_bank}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l19 lab=vcn}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdd}
-T {vcn diode: 8/12 at 10 uA, NMOS main Vds near 0.3 V} 2040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MCN L=12 W=8 nf=1 mult=1
+T {vcn diode: 20/2 in moderate inversion, follows the NMOS threshold over corners} 2040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MCN L=2 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 lab=vcn}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vcn}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 lab=vcd}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vcd}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 lab=vss}
 T {vcp sink: half of CM6 input, 5 uA} 2440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MBP L=2 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MBP L=2.8 W=14 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -75,8 +75,8 @@ C {devices/lab_pin.sym} 2420 -30 0 0 {name=l25 lab=vcp}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 lab=n6}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l28 lab=vss}
-T {vcp diode: narrow, CM4 main Vsd near 0.2 V} 2840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MCP L=1.5 W=4 nf=1 mult=1
+T {vcp diode: 2/3 at 5 uA, CM4 mains near 0.45 V at rest} 2840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MCP L=3 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -84,8 +84,8 @@ C {devices/lab_pin.sym} 2820 -30 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l30 lab=vcp}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l31 lab=vcp}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l32 lab=vdd}
-T {CM6 in: 40 um2 units for standing-current match} 40 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M6IN L=2 W=20 nf=1 mult=1
+T {CM6 in: 78 um2 units for the standing-current match, small enough for wake-up} 40 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M6IN L=2.8 W=28 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 380 250 0 0 {name=l38 lab=vcn}
 C {devices/lab_pin.sym} 420 280 0 0 {name=l39 lab=y6}
 C {devices/lab_pin.sym} 420 250 0 0 {name=l40 lab=vss}
 T {CM6 fw: two units sink I_S} 840 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=M6FA L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=M6FA L=2.8 W=28 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 780 250 0 0 {name=l42 lab=n6}
 C {devices/lab_pin.sym} 820 280 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l44 lab=vss}
 T {CM6 fw: second unit} 1240 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M6FB L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M6FB L=2.8 W=28 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1580 250 0 0 {name=l50 lab=vcn}
 C {devices/lab_pin.sym} 1620 280 0 0 {name=l51 lab=y6f}
 C {devices/lab_pin.sym} 1620 250 0 0 {name=l52 lab=vss}
 T {CM6 hwp: two units sink I_S} 2040 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=M6PA L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 250 0 0 {name=M6PA L=2.8 W=28 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1980 250 0 0 {name=l54 lab=n6}
 C {devices/lab_pin.sym} 2020 280 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 2020 250 0 0 {name=l56 lab=vss}
 T {CM6 hwp: second unit} 2440 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=M6PB L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=M6PB L=2.8 W=28 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -156,8 +156,8 @@ C {devices/lab_pin.sym} 2820 220 0 0 {name=l61 lab=hwp}
 C {devices/lab_pin.sym} 2780 250 0 0 {name=l62 lab=vcn}
 C {devices/lab_pin.sym} 2820 280 0 0 {name=l63 lab=y6p}
 C {devices/lab_pin.sym} 2820 250 0 0 {name=l64 lab=vss}
-T {CM2 in: 144 um2 for 0.25 % lobe matching} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M2IN L=4 W=36 nf=1 mult=1
+T {CM2 in: 225 um2 for lobe matching, W/L 36 for Vdsat at 120 uA, pole above 10 MHz} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M2IN L=2.5 W=90 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -165,17 +165,17 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l65 lab=y2}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l66 lab=n3}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l68 lab=vss}
-T {CM2 in cascode: 150/1, L=0.5 raised the fw_p gain error to 0.5 %} 440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M2INC L=1 W=150 nf=1 mult=1
+T {CM2 in cascode: 300/0.5 on vcn2, its small Vdsat leaves room for CM2 in at rest} 440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M2INC L=0.5 W=300 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 0 {name=l69 lab=n3}
-C {devices/lab_pin.sym} 380 500 0 0 {name=l70 lab=vcn}
+C {devices/lab_pin.sym} 380 500 0 0 {name=l70 lab=vcn2}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l71 lab=y2}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l72 lab=vss}
 T {CM2 out to s: matched to CM2 in} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=M2S L=4 W=36 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=M2S L=2.5 W=90 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -183,17 +183,17 @@ C {devices/lab_pin.sym} 820 470 0 0 {name=l73 lab=y2s}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l74 lab=n3}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l76 lab=vss}
-T {CM2 out to s cascode: 150/1} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M2SC L=1 W=150 nf=1 mult=1
+T {CM2 out to s cascode: matched to CM2 in cascode} 1240 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M2SC L=0.5 W=300 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l77 lab=s}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l78 lab=vcn}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l78 lab=vcn2}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=l79 lab=y2s}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l80 lab=vss}
 T {CM2 out to CM4: full size keeps the 1:1 ratio} 1640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 500 0 0 {name=M2H L=4 W=36 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 500 0 0 {name=M2H L=2.5 W=90 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -201,17 +201,17 @@ C {devices/lab_pin.sym} 1620 470 0 0 {name=l81 lab=y2h}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=l82 lab=n3}
 C {devices/lab_pin.sym} 1620 530 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1620 500 0 0 {name=l84 lab=vss}
-T {CM2 out to CM4 cascode: 150/1} 2040 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=M2HC L=1 W=150 nf=1 mult=1
+T {CM2 out to CM4 cascode: matched to CM2 in cascode} 2040 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=M2HC L=0.5 W=300 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 470 0 0 {name=l85 lab=g4}
-C {devices/lab_pin.sym} 1980 500 0 0 {name=l86 lab=vcn}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l86 lab=vcn2}
 C {devices/lab_pin.sym} 2020 530 0 0 {name=l87 lab=y2h}
 C {devices/lab_pin.sym} 2020 500 0 0 {name=l88 lab=vss}
-T {CM1 in: lvt 100/1, s near 0.98 V at ss_cold, Vsg 0.27 V at ff_hot} 2440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 500 0 0 {name=M1IN L=1 W=100 nf=5 mult=1
+T {CM1 in: lvt 140/1.4, twice the area for the standing-current match, W/L kept for headroom} 2440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 500 0 0 {name=M1IN L=1.4 W=140 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 2780 500 0 0 {name=l94 lab=vcp1}
 C {devices/lab_pin.sym} 2820 530 0 0 {name=l95 lab=s}
 C {devices/lab_pin.sym} 2820 500 0 0 {name=l96 lab=vdd}
 T {CM1 fw: copy of CM1 in} 40 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M1F L=1 W=100 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M1F L=1.4 W=140 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 380 750 0 0 {name=l102 lab=vcp1}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l103 lab=fw}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l104 lab=vdd}
 T {CM1 out to CM3: copy of CM1 in} 840 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 750 0 0 {name=M1H L=1 W=100 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 750 0 0 {name=M1H L=1.4 W=140 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -355,7 +355,7 @@ C {devices/lab_pin.sym} 1980 1000 0 0 {name=l150 lab=vcp}
 C {devices/lab_pin.sym} 2020 1030 0 0 {name=l151 lab=hwn}
 C {devices/lab_pin.sym} 2020 1000 0 0 {name=l152 lab=vdd}
 T {enable source: half unit, beats MEW at ff_hot} 2440 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=MEN L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=MEN L=2.8 W=28 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -453,16 +453,7 @@ C {devices/lab_pin.sym} 20 1470 0 0 {name=l193 lab=vcn}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l194 lab=enb}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l195 lab=vss}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l196 lab=vss}
-T {vcp1 clamp: lvt diode tracks CM1 in, takes over from MCQ when hot} 440 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MCR L=0.5 W=100 nf=10 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 1470 0 0 {name=l197 lab=vdd}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l198 lab=vcr}
-C {devices/lab_pin.sym} 420 1530 0 0 {name=l199 lab=vcr}
-C {devices/lab_pin.sym} 420 1500 0 0 {name=l200 lab=vdd}
-T {vcp1 clamp: CM1 cascode density at 20 uA} 840 1540 0 0 0.2 0.2 {}
+T {vcp1 stack: CM1 cascode density at 20 uA, body at vdd as in CM1} 840 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MCC L=0.65 W=390 nf=26 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -472,7 +463,7 @@ C {devices/lab_pin.sym} 780 1500 0 0 {name=l202 lab=vcp1}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l203 lab=vcp1}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l204 lab=vdd}
 T {vcp1 sink: two CM6 units, 20 uA settles vcp1 in 0.5 us} 1240 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MBQ L=2 W=40 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MBQ L=2.8 W=56 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -480,15 +471,6 @@ C {devices/lab_pin.sym} 1220 1470 0 0 {name=l205 lab=vcp1}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l206 lab=n6}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l207 lab=vss}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l208 lab=vss}
-T {vcp1 diode: CM1 main Vsd near 0.2 V when cold} 1640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MCQ L=1.5 W=16 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1470 0 0 {name=l209 lab=vdd}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l210 lab=vcp1}
-C {devices/lab_pin.sym} 1620 1530 0 0 {name=l211 lab=vcp1}
-C {devices/lab_pin.sym} 1620 1500 0 0 {name=l212 lab=vdd}
 T {clamp vcp1 to vdd in power-down} 2040 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=MKQ L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -498,3 +480,18 @@ C {devices/lab_pin.sym} 2020 1470 0 0 {name=l213 lab=vdd}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l214 lab=en}
 C {devices/lab_pin.sym} 2020 1530 0 0 {name=l215 lab=vcp1}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l216 lab=vdd}
+T {vcn above vcn2: 0.1 V at 10 uA, CM3 and CM6 mains near 0.3 V at rest} 480 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 440 1750 0 0 {name=RCN W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 440 1720 0 0 {name=l217 lab=vcn}
+C {devices/lab_pin.sym} 440 1780 0 0 {name=l218 lab=vcn2}
+C {devices/lab_pin.sym} 420 1750 0 0 {name=l219 lab=vss}
+T {vcn2 above the diode: 0.25 V, balances the CM2 mains at the peak against the lobes at ff_hot} 880 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1750 0 0 {name=RCN2 W=0.35 L=26 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 1720 0 0 {name=l220 lab=vcn2}
+C {devices/lab_pin.sym} 840 1780 0 0 {name=l221 lab=vcd}
+C {devices/lab_pin.sym} 820 1750 0 0 {name=l222 lab=vss}
+T {vcp1 stack: 0.32 V at 20 uA over the cascode replica, CM1 mains near 0.3 V at rest} 1280 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1240 1750 0 0 {name=RCP W=0.35 L=16.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1240 1720 0 0 {name=l223 lab=vdd}
+C {devices/lab_pin.sym} 1240 1780 0 0 {name=l224 lab=vcr}
+C {devices/lab_pin.sym} 1220 1750 0 0 {name=l225 lab=vss}

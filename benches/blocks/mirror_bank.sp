@@ -137,7 +137,12 @@ let transfer_hwn = mag(i(vsense_hwn))
 let corner_level_hwn = transfer_hwn[0] / sqrt(2)
 meas ac pole_s_to_hwn_hz when transfer_hwn = corner_level_hwn fall=1
 let pole_s_to_hwn_mhz = pole_s_to_hwn_hz / 1e6
-print pole_s_to_fw_mhz delay_s_to_fw_ns peaking_s_to_fw_db pole_s_to_hwn_mhz
+let phase_s_hwn = ph(-i(vsense_hwn))
+meas ac phase_s_hwn_1mhz find phase_s_hwn at=1meg
+let delay_s_to_hwn_ns = -phase_s_hwn_1mhz / (2 * pi * 1e6) * 1e9
+print pole_s_to_fw_mhz delay_s_to_fw_ns peaking_s_to_fw_db pole_s_to_hwn_mhz delay_s_to_hwn_ns
+set delay_s_fw = "$&delay_s_to_fw_ns"
+set delay_s_hwn = "$&delay_s_to_hwn_ns"
 
 alter iin acmag = 0
 alter iip acmag = 1
@@ -157,7 +162,19 @@ meas ac pole_n3_to_hwp_hz when transfer_hwp = corner_level_hwp fall=1
 let pole_n3_to_hwp_mhz = pole_n3_to_hwp_hz / 1e6
 meas ac transfer_hwp_max max transfer_hwp
 let peaking_n3_to_hwp_db = 20 * log10(transfer_hwp_max / transfer_hwp[0])
-print pole_n3_to_fw_mhz delay_n3_to_fw_ns peaking_n3_to_fw_db pole_n3_to_hwp_mhz peaking_n3_to_hwp_db
+let phase_n3_hwp = ph(i(vsense_hwp))
+meas ac phase_n3_hwp_1mhz find phase_n3_hwp at=1meg
+let delay_n3_to_hwp_ns = -phase_n3_hwp_1mhz / (2 * pi * 1e6) * 1e9
+print pole_n3_to_fw_mhz delay_n3_to_fw_ns peaking_n3_to_fw_db pole_n3_to_hwp_mhz peaking_n3_to_hwp_db delay_n3_to_hwp_ns
+
+* one pole a mirror at its standing current, from each mirror's own share of the group delay
+* CM5 and CM6 carry only the standing current and no signal, so the wake-up
+* figure stands for their speed.
+let pole_cm1_mhz = 1e3 / (2 * pi * $delay_s_fw)
+let pole_cm2_mhz = 1e3 / (2 * pi * (delay_n3_to_fw_ns - $delay_s_fw))
+let pole_cm3_mhz = 1e3 / (2 * pi * ($delay_s_hwn - $delay_s_fw))
+let pole_cm4_mhz = 1e3 / (2 * pi * (delay_n3_to_hwp_ns - delay_n3_to_fw_ns + $delay_s_fw))
+print pole_cm1_mhz pole_cm2_mhz pole_cm3_mhz pole_cm4_mhz
 
 .endc
 
