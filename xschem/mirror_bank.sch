@@ -210,8 +210,8 @@ C {devices/lab_pin.sym} 2020 470 0 0 {name=l85 lab=g4}
 C {devices/lab_pin.sym} 1980 500 0 0 {name=l86 lab=vcn2}
 C {devices/lab_pin.sym} 2020 530 0 0 {name=l87 lab=y2h}
 C {devices/lab_pin.sym} 2020 500 0 0 {name=l88 lab=vss}
-T {CM1 in: lvt 140/1.4, twice the area for the standing-current match, W/L kept for headroom} 2440 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 500 0 0 {name=M1IN L=1.4 W=140 nf=7 mult=1
+T {CM1 in: lvt 120/1.2, W/L kept for headroom, area as large as the 10 MHz pole at ff_hot allows} 2440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 500 0 0 {name=M1IN L=1.2 W=120 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 2780 500 0 0 {name=l94 lab=vcp1}
 C {devices/lab_pin.sym} 2820 530 0 0 {name=l95 lab=s}
 C {devices/lab_pin.sym} 2820 500 0 0 {name=l96 lab=vdd}
 T {CM1 fw: copy of CM1 in} 40 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M1F L=1.4 W=140 nf=7 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M1F L=1.2 W=120 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 380 750 0 0 {name=l102 lab=vcp1}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l103 lab=fw}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l104 lab=vdd}
 T {CM1 out to CM3: copy of CM1 in} 840 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 750 0 0 {name=M1H L=1.4 W=140 nf=7 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 750 0 0 {name=M1H L=1.2 W=120 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
