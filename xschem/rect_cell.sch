@@ -122,4 +122,4 @@ C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RLS2 W=0.35 L=118 model=res_
 C {devices/lab_pin.sym} 2000 170 0 0 {name=l44 sig_type=std_logic lab=vbr}
 C {devices/lab_pin.sym} 2000 230 0 0 {name=l45 sig_type=std_logic lab=vbd}
 C {devices/lab_pin.sym} 1980 200 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {RLS2: second half, vbd stays 60 mV above MB4's Vdsat at ss_cold} 2040 140 0 0 0.2 0.2 {}
+T {RLS2: second half, vbd stays 75 mV above MB4's Vdsat at ss_cold} 2040 140 0 0 0.2 0.2 {}

@@ -1,0 +1,19 @@
+# mirror_bank: mains in triode at the peak, and no room for CM1 when hot
+
+At +/-100 mV every mirror carries about 120 uA, six times its standing current. Each cascode's gate was fixed, so its Vgs rose with the current and took the drain voltage of its main. The CM1 mains ran in triode at every corner (Vds 0.16 V against Vdsat 0.22 V at tt) and the CM2 mains sat 96 to 150 mV inside triode. At ff_hot the vcp1 stack, led by a wide lvt diode, left the CM1 mains only 5 mV out of triode even at rest.
+
+Each cascode gate now comes from a stack that follows its own mirror over corners. Sweeps of ideal bias levels at each corner gave the window that keeps every main and cascode 50 mV out of triode, and the stacks were sized to fall inside it. The NMOS cascodes of CM3 and CM6 take vcn and those of CM2 take vcn2. Both come from one 20/2 diode in moderate inversion (MCN) with RCN2 and RCN above it, so they follow the NMOS threshold with a weaker temperature slope than a weakly inverted diode. CM4's vcp comes from a 2/3 diode at 5 uA. CM1's vcp1 is a replica of its cascode at the cascode's density with 0.32 V of res_high_po (RCP) above it. A resistor is used because the CM1 window moves with temperature but hardly with process, while an lvt diode moved 0.2 V between ss_hot and ff_hot. CM2's mains are now 90/2.5 um with 300/0.5 um cascodes, so their Vdsat at the peak is lower.
+
+Least abs(Vds) - abs(Vdsat) of each mirror over zero input and +/-100 mV, from the headroom bench:
+
+| Mirror | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| CM1 | 59 mV | 139 mV | -29 mV | -81 mV |
+| CM2 | 102 mV | 141 mV | 19 mV | 29 mV |
+| CM3 | 134 mV | 197 mV | 66 mV | 51 mV |
+| CM4 | 207 mV | 176 mV | 156 mV | 242 mV |
+| CM6 | 193 mV | 251 mV | 71 mV | 111 mV |
+
+CM1 still fails when hot, and no bias level can fix it. Its input cascode sits between the mains' drain and their gate, so main and cascode share the mains' Vsg. The mains must then have a Vsg of at least the peak Vdsat of the main, plus the rest Vdsat of the cascode, plus the cascode's rise in Vsg up to the peak, plus 100 mV. That is about 0.45 V, and the lvt mains give 0.29 V at ff_hot and 0.44 V at ss_hot. Standard-Vt mains would give the room when hot but would lift s by about 0.25 V at ss_cold, where the stack down to n3 has no room left. A fix needs a change of architecture, for example an input branch without a cascode and output cascodes biased from s.
+
+CM2 is 19 mV out of triode at ss_hot and 29 mV at ff_hot. vcn2 is set for the best lobe balance at ff_hot (0.89 % in the headroom bench, limit 1 %), and a higher vcn2 moves CM2 away from triode at ff_hot but gives away the lobe balance.
