@@ -156,11 +156,11 @@ C {devices/lab_pin.sym} 2820 220 0 0 {name=l61 lab=hwp}
 C {devices/lab_pin.sym} 2780 250 0 0 {name=l62 lab=vcn}
 C {devices/lab_pin.sym} 2820 280 0 0 {name=l63 lab=y6p}
 C {devices/lab_pin.sym} 2820 250 0 0 {name=l64 lab=vss}
-T {CM2 in: 225 um2 for lobe matching, W/L 36 for Vdsat at 120 uA, pole above 10 MHz} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M2IN L=2.5 W=90 nf=3 mult=1
+T {CM2 in: standard Vt so its Vgs at rest leaves its cascode room when hot, 225 um2 for lobe matching} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M2IN L=2.5 W=90 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l65 lab=y2}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l66 lab=n3}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l67 lab=vss}
@@ -175,10 +175,10 @@ C {devices/lab_pin.sym} 380 500 0 0 {name=l70 lab=vcn2}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l71 lab=y2}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l72 lab=vss}
 T {CM2 out to s: matched to CM2 in} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 500 0 0 {name=M2S L=2.5 W=90 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M2S L=2.5 W=90 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l73 lab=y2s}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l74 lab=n3}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l75 lab=vss}
@@ -193,10 +193,10 @@ C {devices/lab_pin.sym} 1180 500 0 0 {name=l78 lab=vcn2}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=l79 lab=y2s}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l80 lab=vss}
 T {CM2 out to CM4: full size keeps the 1:1 ratio} 1640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 500 0 0 {name=M2H L=2.5 W=90 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M2H L=2.5 W=90 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 470 0 0 {name=l81 lab=y2h}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=l82 lab=n3}
 C {devices/lab_pin.sym} 1620 530 0 0 {name=l83 lab=vss}
@@ -480,13 +480,13 @@ C {devices/lab_pin.sym} 2020 1470 0 0 {name=l213 lab=vdd}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l214 lab=en}
 C {devices/lab_pin.sym} 2020 1530 0 0 {name=l215 lab=vcp1}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l216 lab=vdd}
-T {vcn above vcn2: 0.1 V at 10 uA, CM3 and CM6 mains near 0.3 V at rest} 480 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 440 1750 0 0 {name=RCN W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
+T {vcn above vcn2: CM3 and CM6 mains near 0.3 V at rest} 480 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 440 1750 0 0 {name=RCN W=0.35 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 440 1720 0 0 {name=l217 lab=vcn}
 C {devices/lab_pin.sym} 440 1780 0 0 {name=l218 lab=vcn2}
 C {devices/lab_pin.sym} 420 1750 0 0 {name=l219 lab=vss}
-T {vcn2 above the diode: 0.25 V, balances the CM2 mains at the peak against the lobes at ff_hot} 880 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1750 0 0 {name=RCN2 W=0.35 L=26 model=res_high_po spiceprefix=X mult=1}
+T {vcn2 above the diode: raised with the standard-Vt CM2 mains for their Vds at the peak} 880 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1750 0 0 {name=RCN2 W=0.35 L=29 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 1720 0 0 {name=l220 lab=vcn2}
 C {devices/lab_pin.sym} 840 1780 0 0 {name=l221 lab=vcd}
 C {devices/lab_pin.sym} 820 1750 0 0 {name=l222 lab=vss}
