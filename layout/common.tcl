@@ -10,6 +10,7 @@ namespace eval lay {
     variable well_ring_margin 1.6
     variable band_clear 1.5
     variable ring_width 0.5
+    variable resistor_pitch 0.83
     variable cells {}
     variable serial 0
 }
@@ -80,8 +81,12 @@ proc lay::unit_cell {model w l nf} {
     if {[dict exists $cells $key]} {
         return [dict get $cells $key]
     }
-    set parameters [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 1 viagate 0 \
-        viasrc 100 viadrn 100]
+    if {[string match res* $model]} {
+        set parameters [list w $w l $l m 1 nx 1 guard 0]
+    } else {
+        set parameters [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 1 viagate 0 \
+            viasrc 100 viadrn 100]
+    }
     if {$l < 0.26 && $nf > 1} {
         lappend parameters min_effl 0.26 min_allc 0
     }
@@ -116,6 +121,14 @@ proc lay::expand {devices pattern} {
         }
         lassign [split $token :] name nf
         if {![dict exists $devices $name]} {fail "unknown device $name"}
+        if {[string match res* [lindex [dict get $devices $name] 0]]} {
+            lassign [dict get $devices $name] model w total segments a z body
+            set l [expr {double($total) / $segments}]
+            if {abs([g $l] - $l) > 1e-9} {fail "$name segment length $l um is off the grid"}
+            lappend units [dict create dummy 0 name $name model $model w $w l [g $l] nf $nf \
+                d $a g {} s $z b $body]
+            continue
+        }
         lassign [dict get $devices $name] model total l fingers d gate s b
         set w [expr {double($total) / $fingers}]
         if {abs([g $w] - $w) > 1e-9} {fail "$name finger width $w um is off the grid"}
@@ -184,6 +197,9 @@ proc lay::plan_row {devices pattern well_taps} {
     variable track_pitch
     set units [expand $devices $pattern]
     set count [llength $units]
+    if {[string match res* [dict get [lindex $units 0] model]]} {
+        return [plan_resistor_row $units $pattern]
+    }
 
     # Orient each unit to share diffusion with its left neighbour where the nets allow
     set previous {}
@@ -324,6 +340,9 @@ proc lay::plan_row {devices pattern well_taps} {
 # {net y x_low x_high}
 proc lay::draw_row {plan x0 y0} {
     variable serial
+    if {[dict get $plan model] eq "resistor"} {
+        return [draw_resistor_row $plan $x0 $y0]
+    }
     set top [expr {$y0 + [dict get $plan top]}]
     set bottom [expr {$y0 - [dict get $plan top]}]
     set bar_y [expr {$y0 + [dict get $plan bar_y]}]
@@ -427,6 +446,144 @@ proc lay::draw_row {plan x0 y0} {
                 via1 $x $y
                 lappend xs $x
             }
+        }
+        lappend drawn [list $net [g $y] [g [tcl::mathfunc::min {*}$xs]] [g [tcl::mathfunc::max {*}$xs]]]
+    }
+    return $drawn
+}
+
+# Plan a resistor row: one upright segment a unit finger, bottom contacts on
+# y = 0, each device's segments joined in series top and bottom alternately.
+# Ends at the bottom go down to metal 2 tracks under the row, ends at the top
+# up to tracks over it.
+proc lay::plan_resistor_row {units pattern} {
+    variable track_pitch
+    variable resistor_pitch
+
+    # Place the segments and find each end's net
+    set segments {}
+    set joints {}
+    set straps {}
+    set shorts {}
+    set x 0.0
+    set previous {}
+    foreach unit $units {
+        if {![string match res* [dict get $unit model]]} {fail "row {$pattern} mixes resistors and transistors"}
+        set nf [dict get $unit nf]
+        set cell [unit_cell [dict get $unit model] [dict get $unit w] [dict get $unit l] 1]
+        set end [resistor_end $cell]
+        set first [dict get $unit d]
+        set last [dict get $unit s]
+        if {$previous eq $last} {
+            lassign [list $last $first] first last
+        }
+        set xs {}
+        for {set i 0} {$i < $nf} {incr i} {
+            lappend segments [list [g $x] $cell $end]
+            lappend xs [g $x]
+            set x [expr {$x + $resistor_pitch}]
+        }
+        if {[dict get $unit dummy]} {
+            foreach xd $xs {
+                lappend shorts [list $xd $end]
+                lappend straps [list $xd 0.0 $first bottom]
+            }
+            set previous {}
+            continue
+        }
+        for {set i 0} {$i + 1 < $nf} {incr i} {
+            lappend joints [list [lindex $xs $i] [lindex $xs [expr {$i + 1}]] \
+                [expr {$i % 2 == 0 ? 2.0 * $end : 0.0}]]
+        }
+        lappend straps [list [lindex $xs 0] 0.0 $first bottom]
+        if {$nf % 2 == 0} {
+            lappend straps [list [lindex $xs end] 0.0 $last bottom]
+        } else {
+            lappend straps [list [lindex $xs end] [g [expr {2.0 * $end}]] $last top]
+        }
+        set previous $last
+    }
+
+    # Tracks, one a net on each side
+    set high_contact 0.0
+    foreach segment $segments {
+        set high_contact [expr {max($high_contact, 2.0 * [lindex $segment 2])}]
+    }
+    set tracks {}
+    set below [expr {-0.75}]
+    set above [expr {$high_contact + 0.75}]
+    foreach side {bottom top} {
+        set nets {}
+        foreach strap $straps {
+            lassign $strap sx sy net strap_side
+            if {$strap_side eq $side && $net ni $nets} {lappend nets $net}
+        }
+        foreach net $nets {
+            if {$side eq "bottom"} {
+                lappend tracks [list $net [g $below] $side]
+                set below [expr {$below - $track_pitch}]
+            } else {
+                lappend tracks [list $net [g $above] $side]
+                set above [expr {$above + $track_pitch}]
+            }
+        }
+    }
+    set low [expr {$below + $track_pitch - 0.6}]
+    set high [expr {max($above - $track_pitch + 0.6, $high_contact + 0.8)}]
+    set right [lindex $segments end 0]
+    return [dict create model resistor segments $segments joints $joints straps $straps \
+        shorts $shorts tracks $tracks box [list -0.8 [g $low] [g [expr {$right + 0.8}]] [g $high]]]
+}
+
+# Height of a generated resistor's contact centres over its own centre
+proc lay::resistor_end {cell} {
+    variable top
+    load $cell
+    box values -1000 -1000 1000 1000
+    select area mcon
+    set end [expr {[lindex [select bbox] 3] - 0.085}]
+    select clear
+    load $top
+    return $end
+}
+
+proc lay::draw_resistor_row {plan x0 y0} {
+    variable serial
+    foreach segment [dict get $plan segments] {
+        lassign $segment x cell end
+        getcell $cell child 0 0 parent [g [expr {$x0 + $x}]] [g [expr {$y0 + $end}]]
+        identify unit_[incr serial]
+    }
+
+    # Join the segments and short the dummies
+    foreach joint [dict get $plan joints] {
+        lassign $joint xa xb y
+        rect m1 [expr {$x0 + $xa - 0.115}] [expr {$y0 + $y - 0.115}] \
+            [expr {$x0 + $xb + 0.115}] [expr {$y0 + $y + 0.115}]
+    }
+    foreach short [dict get $plan shorts] {
+        lassign $short x end
+        rect m1 [expr {$x0 + $x - 0.115}] $y0 [expr {$x0 + $x + 0.115}] [expr {$y0 + 2.0 * $end}]
+    }
+
+    # Straps to the tracks
+    set drawn {}
+    foreach track [dict get $plan tracks] {
+        lassign $track net y side
+        set y [expr {$y0 + $y}]
+        set xs {}
+        foreach strap [dict get $plan straps] {
+            lassign $strap x contact strap_net strap_side
+            if {$strap_net ne $net || $strap_side ne $side} continue
+            set x [expr {$x0 + $x}]
+            set contact [expr {$y0 + $contact}]
+            if {$side eq "bottom"} {
+                rect m1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $contact
+            } else {
+                rect m1 [expr {$x - 0.115}] $contact [expr {$x + 0.115}] [expr {$y + 0.16}]
+            }
+            via1 $x $y
+            lappend xs $x
         }
         lappend drawn [list $net [g $y] [g [tcl::mathfunc::min {*}$xs]] [g [tcl::mathfunc::max {*}$xs]]]
     }

@@ -1,35 +1,36 @@
 # mirror_bank layout
 
-# Devices: model, total width and length (um), fingers drawn, drain gate source bulk
+# Transistors: model, total width and length (um), fingers drawn, drain gate source bulk.
+# Resistors: model, width, total length (um), segments drawn, both ends and body.
 set devices {
-    MB0   {pfet_01v8       40  2     4  ib_bank ib_bank vdd  vdd}
-    MS5A  {pfet_01v8       40  2     4  n3      ib_bank vdd  vdd}
-    MS5B  {pfet_01v8       40  2     4  n3      ib_bank vdd  vdd}
-    MS6   {pfet_01v8       40  2     4  n6      ib_bank vdd  vdd}
-    MBN   {pfet_01v8       40  2     4  vcn     ib_bank vdd  vdd}
-    MEN   {pfet_01v8       20  2     2  en      ib_bank vdd  vdd}
-    MCN   {nfet_01v8        8 12     1  vcn     vcn     vss  vss}
-    MBP   {nfet_01v8       10  2     1  vcp     n6      vss  vss}
-    MCP   {pfet_01v8        4  1.5   1  vcp     vcp     vdd  vdd}
-    M6IN  {nfet_01v8       20  2     2  y6      n6      vss  vss}
+    MB0   {pfet_01v8       56  2.8   4  ib_bank ib_bank vdd  vdd}
+    MS5A  {pfet_01v8       56  2.8   4  n3      ib_bank vdd  vdd}
+    MS5B  {pfet_01v8       56  2.8   4  n3      ib_bank vdd  vdd}
+    MS6   {pfet_01v8       56  2.8   4  n6      ib_bank vdd  vdd}
+    MBN   {pfet_01v8       56  2.8   4  vcn     ib_bank vdd  vdd}
+    MEN   {pfet_01v8       28  2.8   2  en      ib_bank vdd  vdd}
+    MCN   {nfet_01v8       20  2     2  vcd     vcd     vss  vss}
+    MBP   {nfet_01v8       14  2.8   1  vcp     n6      vss  vss}
+    MCP   {pfet_01v8        2  3     1  vcp     vcp     vdd  vdd}
+    M6IN  {nfet_01v8       28  2.8   2  y6      n6      vss  vss}
     M6INC {nfet_01v8       75  0.5   5  n6      vcn     y6   vss}
-    M6FA  {nfet_01v8       20  2     2  y6f     n6      vss  vss}
-    M6FB  {nfet_01v8       20  2     2  y6f     n6      vss  vss}
+    M6FA  {nfet_01v8       28  2.8   2  y6f     n6      vss  vss}
+    M6FB  {nfet_01v8       28  2.8   2  y6f     n6      vss  vss}
     M6FC  {nfet_01v8      150  0.5  10  fw      vcn     y6f  vss}
-    M6PA  {nfet_01v8       20  2     2  y6p     n6      vss  vss}
-    M6PB  {nfet_01v8       20  2     2  y6p     n6      vss  vss}
+    M6PA  {nfet_01v8       28  2.8   2  y6p     n6      vss  vss}
+    M6PB  {nfet_01v8       28  2.8   2  y6p     n6      vss  vss}
     M6PC  {nfet_01v8      150  0.5  10  hwp     vcn     y6p  vss}
-    M2IN  {nfet_01v8_lvt   36  4     4  y2      n3      vss  vss}
-    M2INC {nfet_01v8      150  1    10  n3      vcn     y2   vss}
-    M2S   {nfet_01v8_lvt   36  4     4  y2s     n3      vss  vss}
-    M2SC  {nfet_01v8      150  1    10  s       vcn     y2s  vss}
-    M2H   {nfet_01v8_lvt   36  4     4  y2h     n3      vss  vss}
-    M2HC  {nfet_01v8      150  1    10  g4      vcn     y2h  vss}
-    M1IN  {pfet_01v8_lvt  100  1     8  x1      s       vdd  vdd}
+    M2IN  {nfet_01v8_lvt   90  2.5   6  y2      n3      vss  vss}
+    M2INC {nfet_01v8      300  0.5  20  n3      vcn2    y2   vss}
+    M2S   {nfet_01v8_lvt   90  2.5   6  y2s     n3      vss  vss}
+    M2SC  {nfet_01v8      300  0.5  20  s       vcn2    y2s  vss}
+    M2H   {nfet_01v8_lvt   90  2.5   6  y2h     n3      vss  vss}
+    M2HC  {nfet_01v8      300  0.5  20  g4      vcn2    y2h  vss}
+    M1IN  {pfet_01v8_lvt  120  1.2   8  x1      s       vdd  vdd}
     M1INC {pfet_01v8      390  0.65 20  s       vcp1    x1   vdd}
-    M1F   {pfet_01v8_lvt  100  1     8  x1f     s       vdd  vdd}
+    M1F   {pfet_01v8_lvt  120  1.2   8  x1f     s       vdd  vdd}
     M1FC  {pfet_01v8      390  0.65 20  fw      vcp1    x1f  vdd}
-    M1H   {pfet_01v8_lvt  100  1     8  x1h     s       vdd  vdd}
+    M1H   {pfet_01v8_lvt  120  1.2   8  x1h     s       vdd  vdd}
     M1HC  {pfet_01v8      390  0.65 20  h3      vcp1    x1h  vdd}
     M3IN  {nfet_01v8       48  2     4  y3      h3      vss  vss}
     M3INC {nfet_01v8      150  0.5  10  h3      vcn     y3   vss}
@@ -51,24 +52,28 @@ set devices {
     MK3   {nfet_01v8        0.42 0.15 1 h3      enb     vss  vss}
     MK6   {nfet_01v8        0.42 0.15 1 n6      enb     vss  vss}
     MKN   {nfet_01v8        0.42 0.15 1 vcn     enb     vss  vss}
-    MCR   {pfet_01v8_lvt  100  0.5  10  vcr     vcr     vdd  vdd}
     MCC   {pfet_01v8      390  0.65 20  vcp1    vcp1    vcr  vdd}
-    MBQ   {nfet_01v8       40  2     4  vcp1    n6      vss  vss}
-    MCQ   {pfet_01v8       16  1.5   4  vcp1    vcp1    vdd  vdd}
+    MBQ   {nfet_01v8       56  2.8   4  vcp1    n6      vss  vss}
     MKQ   {pfet_01v8        1  0.15  1  vcp1    en      vdd  vdd}
+    RCN   {res_high_po_0p35 0.35 10.5 2 vcn   vcn2    vss}
+    RCN2  {res_high_po_0p35 0.35 26   2 vcn2  vcd     vss}
+    RCP   {res_high_po_0p35 0.35 16.5 2 vdd   vcr     vss}
 }
 
 # Placement: side of the column band, ring net, rows from the bottom up, each
 # row's units left to right as DEVICE:FINGERS, with X for a dummy finger
 set groups {
     left vss {
-        {X MCN:1 X}
+        {X RCN:2 RCN2:2 RCP:2 X}
+        {X MCN:2 X}
         {X MEW:1 MIN:1 MK2:1 MK3:1 MK6:1 MKN:1 X}
     }
     left vss {
         {X M2IN:2 M2S:2 M2H:2 X}
-        {X M2H:2 M2S:2 M2IN:2 X}
+        {X M2S:2 M2H:2 M2IN:2 X}
+        {X M2H:2 M2IN:2 M2S:2 X}
         {X M2INC:5 M2SC:5 M2HC:5 M2HC:5 M2SC:5 M2INC:5 X}
+        {X M2HC:5 M2SC:5 M2INC:5 M2INC:5 M2SC:5 M2HC:5 X}
     }
     left vdd {
         {X MBN:2 MS6:2 MS5A:2 MB0:2 MS5B:2 MEN:2 MS5B:2 MB0:2 MS5A:2 MS6:2 MBN:2 X}
@@ -82,14 +87,13 @@ set groups {
         {X M3INC:5 M3NC:5 M3NC:5 M3INC:5 X}
     }
     right vdd {
-        {X MCQ:2 MCP:1 MCQ:2 X}
+        {X MCP:1 X}
         {X MIP:1 MKS:1 MK4:1 MKP:1 MKQ:1 X}
     }
     right vdd {
         {X M1IN:2 M1F:2 M1H:2 M1IN:2 M1F:2 M1H:2 M1H:2 M1F:2 M1IN:2 M1H:2 M1F:2 M1IN:2 X}
         {X M1INC:5 M1FC:5 M1HC:5 MCC:5 MCC:5 M1HC:5 M1FC:5 M1INC:5 X}
         {X MCC:5 M1HC:5 M1FC:5 M1INC:5 M1INC:5 M1FC:5 M1HC:5 MCC:5 X}
-        {X MCR:10 X}
     }
     right vdd {
         {X M4IN:2 M4P:2 M4N:2 M4IN:2 M4P:2 M4N:2 M4N:2 M4P:2 M4IN:2 M4N:2 M4P:2 M4IN:2 X}
