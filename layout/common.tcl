@@ -2,8 +2,8 @@
 
 namespace eval lay {
     variable grid 0.005
-    variable track_pitch 0.7
-    variable column_pitch 0.8
+    variable track_pitch 1.0
+    variable column_pitch 1.2
     variable row_gap 0.6
     variable group_gap 2.0
     variable ring_margin 0.6

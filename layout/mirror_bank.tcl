@@ -69,11 +69,11 @@ set groups {
         {X MEW:1 MIN:1 MK2:1 MK3:1 MK6:1 MKN:1 X}
     }
     left vss {
+        {X M2INC:5 M2SC:5 M2HC:5 M2HC:5 M2SC:5 M2INC:5 X}
+        {X M2HC:5 M2SC:5 M2INC:5 M2INC:5 M2SC:5 M2HC:5 X}
         {X M2IN:2 M2S:2 M2H:2 X}
         {X M2S:2 M2H:2 M2IN:2 X}
         {X M2H:2 M2IN:2 M2S:2 X}
-        {X M2INC:5 M2SC:5 M2HC:5 M2HC:5 M2SC:5 M2INC:5 X}
-        {X M2HC:5 M2SC:5 M2INC:5 M2INC:5 M2SC:5 M2HC:5 X}
     }
     left vdd {
         {X MBN:2 MS6:2 MS5A:2 MB0:2 MS5B:2 MEN:2 MS5B:2 MB0:2 MS5A:2 MS6:2 MBN:2 X}
