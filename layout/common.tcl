@@ -10,6 +10,7 @@ namespace eval lay {
     variable well_ring_margin 1.6
     variable band_clear 1.5
     variable ring_width 0.5
+    # The generator's own spacing of 0.48 um between 0.35 um resistor bodies
     variable resistor_pitch 0.83
     variable cells {}
     variable serial 0
@@ -452,8 +453,8 @@ proc lay::draw_row {plan x0 y0} {
     return $drawn
 }
 
-# Plan a resistor row: one upright segment a unit finger, bottom contacts on
-# y = 0, each device's segments joined in series top and bottom alternately.
+# Plan a resistor row: upright segments with their bottom contacts on y = 0,
+# each device's segments joined in series top and bottom alternately.
 # Ends at the bottom go down to metal 2 tracks under the row, ends at the top
 # up to tracks over it.
 proc lay::plan_resistor_row {units pattern} {
@@ -504,7 +505,7 @@ proc lay::plan_resistor_row {units pattern} {
         set previous $last
     }
 
-    # Tracks, one a net on each side
+    # Give each end net one track on its side
     set high_contact 0.0
     foreach segment $segments {
         set high_contact [expr {max($high_contact, 2.0 * [lindex $segment 2])}]
