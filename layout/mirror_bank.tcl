@@ -20,11 +20,11 @@ set devices {
     M6PA  {nfet_01v8       28  2.8   2  y6p     n6      vss  vss}
     M6PB  {nfet_01v8       28  2.8   2  y6p     n6      vss  vss}
     M6PC  {nfet_01v8      150  0.5  10  hwp     vcn     y6p  vss}
-    M2IN  {nfet_01v8_lvt   90  2.5   6  y2      n3      vss  vss}
+    M2IN  {nfet_01v8       90  2.5   6  y2      n3      vss  vss}
     M2INC {nfet_01v8      300  0.5  20  n3      vcn2    y2   vss}
-    M2S   {nfet_01v8_lvt   90  2.5   6  y2s     n3      vss  vss}
+    M2S   {nfet_01v8       90  2.5   6  y2s     n3      vss  vss}
     M2SC  {nfet_01v8      300  0.5  20  s       vcn2    y2s  vss}
-    M2H   {nfet_01v8_lvt   90  2.5   6  y2h     n3      vss  vss}
+    M2H   {nfet_01v8       90  2.5   6  y2h     n3      vss  vss}
     M2HC  {nfet_01v8      300  0.5  20  g4      vcn2    y2h  vss}
     M1IN  {pfet_01v8_lvt  120  1.2   8  x1      s       vdd  vdd}
     M1INC {pfet_01v8      390  0.65 20  s       vcp1    x1   vdd}
@@ -55,8 +55,8 @@ set devices {
     MCC   {pfet_01v8      390  0.65 20  vcp1    vcp1    vcr  vdd}
     MBQ   {nfet_01v8       56  2.8   4  vcp1    n6      vss  vss}
     MKQ   {pfet_01v8        1  0.15  1  vcp1    en      vdd  vdd}
-    RCN   {res_high_po_0p35 0.35 10.5 2 vcn   vcn2    vss}
-    RCN2  {res_high_po_0p35 0.35 26   2 vcn2  vcd     vss}
+    RCN   {res_high_po_0p35 0.35 7.5  2 vcn   vcn2    vss}
+    RCN2  {res_high_po_0p35 0.35 29   2 vcn2  vcd     vss}
     RCP   {res_high_po_0p35 0.35 16.5 2 vdd   vcr     vss}
 }
 
