@@ -16,4 +16,14 @@ Least abs(Vds) - abs(Vdsat) of each mirror over zero input and +/-100 mV, from t
 
 CM1 still fails when hot, and no bias level can fix it. Its input cascode sits between the mains' drain and their gate, so main and cascode share the mains' Vsg. The mains must then have a Vsg of at least the peak Vdsat of the main, plus the rest Vdsat of the cascode, plus the cascode's rise in Vsg up to the peak, plus 100 mV. That is about 0.45 V, and the lvt mains give 0.29 V at ff_hot and 0.44 V at ss_hot. Standard-Vt mains would give the room when hot but would lift s by about 0.25 V at ss_cold, where the stack down to n3 has no room left. A fix needs a change of architecture, for example an input branch without a cascode and output cascodes biased from s.
 
-CM2 is 19 mV out of triode at ss_hot and 29 mV at ff_hot. vcn2 is set for the best lobe balance at ff_hot (0.89 % in the headroom bench, limit 1 %), and a higher vcn2 moves CM2 away from triode at ff_hot but gives away the lobe balance.
+CM2 was 19 mV out of triode at ss_hot and 29 mV at ff_hot, and it had the same limit as CM1 in a milder form: its input cascode M2INC kept only 20 to 30 mV at rest when hot, and raising vcn2 for the mains at the peak took it from the cascode. The CM2 mains are now standard-Vt nfet_01v8 at the same 90/2.5 um. Their higher Vgs at rest leaves M2INC 90 mV or more at every corner, so vcn2 could be raised (RCN 7.5 um, RCN2 29 um) until the mains keep 58 mV at the ff_hot peak. ss_cold still closes, because MD1 and MD3 keep 130 mV at rest there. The standard-Vt device also matches better (4.7 against 7.7 mV um), which helps the lobes and the standing current.
+
+## CM1, three attempts
+
+CM1 stays out of reach of the 50 mV row when hot. These attempts were made, each checked with the headroom bench at ss_hot and ff_hot:
+
+1. Cascode bias stacks sized from sweeps of ideal bias levels at each corner. No level of vcp1 holds both M1INC at rest and the mains at the peak, because both share the Vsg of the mains (least -81 mV at ff_hot, -29 mV at ss_hot).
+2. Standard-Vt CM1 mains, worked through the ss_cold stack. They would give the room when hot, but s would fall by about 0.25 V at ss_cold, where MD1 and MD3 keep only 130 mV at rest.
+3. The input cascode M1INC removed, with M1IN a plain diode on s and vcp1 lowered (RCP 22 um). Every CM1 device then kept 70 mV or more at every corner, but the output mains no longer saw the Vsd of the input diode, and channel-length modulation cut CM1's gain by 5 %: fw_dc_error at tt fell to -5.3 % against +/-4 %. The cascode was put back.
+
+A fix needs an output cascode whose gate follows s (so the output mains see the Vsd of the input diode) with no input cascode, or a larger standing current with the pole kept above 10 MHz. Both change the architecture of the bank and are not done.
