@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
 T {NMOS bias diode, same density as the tail} 1130 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MT L=1 W=15.2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MT L=1 W=19.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l16 lab=vss}
-T {tail 38 uA, sized with the fold sources for the loop gain at ff_hot} 1630 -20 0 0 0.2 0.2 {}
+T {tail 49 uA, sized with the fold sources for the loop gain at 1 MHz with the 550 um2 X and Z sources} 1630 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M1 L=1 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 2480 0 0 0 {name=l22 lab=y}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 2520 0 0 1 {name=l24 lab=vss}
 T {input pair: L 1 keeps the x pole high for the cold phase margin} 2630 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP3 L=1 W=82.3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP3 L=1 W=95.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -74,8 +74,8 @@ C {devices/lab_pin.sym} 20 330 0 1 {name=l25 lab=fold_l}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=ib_ccii}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l28 lab=vdd}
-T {fold source 34 uA, leaves 15 uA in the branch} 130 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MP4 L=1 W=82.3 nf=1 mult=1
+T {fold source 40 uA, leaves 15 uA in the branch} 130 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MP4 L=1 W=95.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 520 330 0 1 {name=l29 lab=fold_r}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l30 lab=ib_ccii}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l32 lab=vdd}
-T {fold source 34 uA, leaves 15 uA in the branch} 630 280 0 0 0.2 0.2 {}
+T {fold source 40 uA, leaves 15 uA in the branch} 630 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MP5 L=0.75 W=36 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1980 900 0 0 {name=l88 lab=nrep}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l90 lab=vss}
 T {MNX replica, W/L ratio sets Iq} 2130 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 900 0 0 {name=MPR L=1.25 W=30 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 900 0 0 {name=MPR L=1.25 W=78 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 2520 930 0 1 {name=l91 lab=prep}
 C {devices/lab_pin.sym} 2480 900 0 0 {name=l92 lab=prep}
 C {devices/lab_pin.sym} 2520 870 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 2520 900 0 1 {name=l94 lab=vdd}
-T {MPX replica, W/L ratio sets Iq} 2630 880 0 0 0.2 0.2 {}
+T {MPX replica, W/L ratio sets Iq near 45 uA} 2630 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MAP3 L=0.5 W=9.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1480 1200 0 0 {name=l108 lab=nbias}
 C {devices/lab_pin.sym} 1520 1230 0 1 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 1520 1200 0 1 {name=l110 lab=vss}
 T {cascode bias 5 uA} 1630 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MCP L=0.5 W=15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MCP L=0.35 W=21.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 2020 1230 0 1 {name=l111 lab=vcp}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l112 lab=vcp}
 C {devices/lab_pin.sym} 2020 1170 0 1 {name=l113 lab=cas_ref}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l114 lab=vdd}
-T {cascode diode at the density of MPXC near 100 uA} 2130 1180 0 0 0.2 0.2 {}
+T {cascode diode at the density of MPZC at 120 uA} 2130 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 1200 0 0 {name=MB7 L=1 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} 2480 1500 0 0 {name=l139 lab=vcn}
 C {devices/lab_pin.sym} 2520 1530 0 1 {name=l140 lab=vss}
 C {devices/lab_pin.sym} 2520 1500 0 1 {name=l141 lab=vss}
 T {narrow diode puts 0.28 V across MNX} 2630 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MPX L=1.25 W=180 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MPX L=1.25 W=440 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -335,8 +335,8 @@ C {devices/lab_pin.sym} 20 1830 0 1 {name=l142 lab=px}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l143 lab=pgate}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l144 lab=vdd}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l145 lab=vdd}
-T {X source: 225 um2, W/L 144 trades Z compliance at 125 C against loop gain} 130 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1800 0 0 {name=MPXC L=0.5 W=360 nf=1 mult=1
+T {X source: 550 um2 for the lobe budget, W/L 352 lowers Vdsat for Z compliance at 125 C} 130 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1800 0 0 {name=MPXC L=0.35 W=520 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -344,7 +344,7 @@ C {devices/lab_pin.sym} 520 1830 0 1 {name=l146 lab=x}
 C {devices/lab_pin.sym} 480 1800 0 0 {name=l147 lab=vcp}
 C {devices/lab_pin.sym} 520 1770 0 1 {name=l148 lab=px}
 C {devices/lab_pin.sym} 520 1800 0 1 {name=l149 lab=vdd}
-T {X cascode, standard Vt for power-down leakage, wide for Z compliance} 630 1780 0 0 0.2 0.2 {}
+T {X cascode, standard Vt for power-down leakage, short and wide for Z compliance at 125 C} 630 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MNXC L=0.5 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} 1480 1800 0 0 {name=l155 lab=ngate}
 C {devices/lab_pin.sym} 1520 1830 0 1 {name=l156 lab=vss}
 C {devices/lab_pin.sym} 1520 1800 0 1 {name=l157 lab=vss}
 T {X sink: 200 um2, low Vt frees room for the pair at ss_cold} 1630 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MPZ L=1.25 W=180 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MPZ L=1.25 W=440 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -371,8 +371,8 @@ C {devices/lab_pin.sym} 2020 1830 0 1 {name=l158 lab=pz}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l159 lab=pgate}
 C {devices/lab_pin.sym} 2020 1770 0 1 {name=l160 lab=vdd}
 C {devices/lab_pin.sym} 2020 1800 0 1 {name=l161 lab=vdd}
-T {Z copy of MPX, 225 um2} 2130 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 1800 0 0 {name=MPZC L=0.5 W=360 nf=1 mult=1
+T {Z copy of MPX, 550 um2} 2130 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1800 0 0 {name=MPZC L=0.35 W=520 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} 2520 1830 0 1 {name=l162 lab=z}
 C {devices/lab_pin.sym} 2480 1800 0 0 {name=l163 lab=vcp}
 C {devices/lab_pin.sym} 2520 1770 0 1 {name=l164 lab=pz}
 C {devices/lab_pin.sym} 2520 1800 0 1 {name=l165 lab=vdd}
-T {Z cascode, as MPXC} 2630 1780 0 0 0.2 0.2 {}
+T {Z cascode, as MPXC; two fingers keep the drain area on D at that of one 360 um finger} 2630 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MNZC L=0.5 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -516,11 +516,11 @@ C {devices/lab_pin.sym} 980 2700 0 0 {name=l223 lab=pdb}
 C {devices/lab_pin.sym} 1020 2670 0 1 {name=l224 lab=vdd}
 C {devices/lab_pin.sym} 1020 2700 0 1 {name=l225 lab=vdd}
 T {hold bias input at vdd} 1130 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RC W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RC W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 2970 0 1 {name=l226 lab=vdd}
 C {devices/lab_pin.sym} 0 3030 0 1 {name=l227 lab=cas_ref}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l228 lab=vss}
-T {51 kohm, about 0.25 V across MPX and MPZ: balances MPZ at ff_hot against MPZC at ss_hot} 130 2980 0 0 0.2 0.2 {}
+T {upper leg of the cascode divider: 0.15 vdd across MPX and MPZ, a resistor ratio, so it does not move with the resistor corner} 130 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=MLS1 L=2.8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -539,16 +539,16 @@ C {devices/lab_pin.sym} 980 3000 0 0 {name=l235 lab=ib_ccii}
 C {devices/lab_pin.sym} 1020 2970 0 1 {name=l236 lab=vdd}
 C {devices/lab_pin.sym} 1020 3000 0 1 {name=l237 lab=vdd}
 T {returns the RLS current through the mirror so the branches stay balanced} 1130 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 3000 0 0 {name=RLS W=0.35 L=164 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 3000 0 0 {name=RLS W=0.35 L=210 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 2970 0 1 {name=l238 lab=pgate}
 C {devices/lab_pin.sym} 1500 3030 0 1 {name=l239 lab=pa}
 C {devices/lab_pin.sym} 1480 3000 0 0 {name=l240 lab=vss}
-T {150 kohm lifts the output gates 0.15 V above the fold output} 1630 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 3000 0 0 {name=RLR W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+T {195 kohm lifts the output gates 0.23 V above the fold output, so MP6 stays saturated at ff_hot under the wider MPX} 1630 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 3000 0 0 {name=RLR W=0.35 L=41 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 2970 0 1 {name=l241 lab=prep}
 C {devices/lab_pin.sym} 2000 3030 0 1 {name=l242 lab=prep_shift}
 C {devices/lab_pin.sym} 1980 3000 0 0 {name=l243 lab=vss}
-T {30 kohm at 5 uA, the RLS drop inside the AB replica loop} 2130 2980 0 0 0.2 0.2 {}
+T {38 kohm at 5 uA, the RLS drop inside the AB replica loop} 2130 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 3000 0 0 {name=CLS model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 2970 0 1 {name=l244 lab=pgate}
 C {devices/lab_pin.sym} 2500 3030 0 1 {name=l245 lab=pa}
@@ -640,3 +640,27 @@ C {devices/lab_pin.sym} 1480 3600 0 0 {name=l344 lab=pd}
 C {devices/lab_pin.sym} 1520 3630 0 1 {name=l345 lab=vss}
 C {devices/lab_pin.sym} 1520 3600 0 1 {name=l346 lab=vss}
 T {clamp Widlar diode} 1630 3580 0 0 0.2 0.2 {}
+T {Z cascode divider} -100 3780 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3900 0 0 {name=MB12 L=1 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3930 0 1 {name=l347 lab=cas_ref}
+C {devices/lab_pin.sym} -20 3900 0 0 {name=l348 lab=ib_ccii}
+C {devices/lab_pin.sym} 20 3870 0 1 {name=l349 lab=vdd}
+C {devices/lab_pin.sym} 20 3900 0 1 {name=l350 lab=vdd}
+T {feeds MCP's 5 uA, so the divider carries no bias current} 130 3880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 3900 0 0 {name=RCB W=0.35 L=280 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 3870 0 1 {name=l351 lab=cas_ref}
+C {devices/lab_pin.sym} 500 3930 0 1 {name=l352 lab=cas_low}
+C {devices/lab_pin.sym} 480 3900 0 0 {name=l353 lab=vss}
+T {lower leg, 256 kohm, about 6 uA} 630 3880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3900 0 0 {name=MS15 L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3870 0 1 {name=l354 lab=cas_low}
+C {devices/lab_pin.sym} 980 3900 0 0 {name=l355 lab=pdb}
+C {devices/lab_pin.sym} 1020 3930 0 1 {name=l356 lab=vss}
+C {devices/lab_pin.sym} 1020 3900 0 1 {name=l357 lab=vss}
+T {opens the divider in power-down} 1130 3880 0 0 0.2 0.2 {}

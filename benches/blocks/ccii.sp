@@ -27,7 +27,7 @@ Cz z 0 0.3p
 Vz z_source 0 {vcm}
 
 .save v(vdd) i(vdd) i(vz) i(vprobe) v(x) v(xs) v(y) v(vcm)
-+ v(xdut.pgate) v(xdut.ngate) v(xdut.vcp) v(xdut.vcn) v(ib)
++ v(xdut.pgate) v(xdut.ngate) v(xdut.vcp) v(xdut.vcn) v(ib) v(xdut.pz)
 
 .control
 set wr_singlescale
@@ -82,7 +82,7 @@ foreach device xman1 xman3 xmnr
   echo "margin_{$device}_v = $&margin"
   let bias_margin_v = min(bias_margin_v, margin)
 end
-foreach device xmb1 xmb2 xmp3 xmp4 xmb4 xmcp xmb7 xmb9 xmls1 xmls2 xmb11 xmwp xmb10
+foreach device xmb1 xmb2 xmp3 xmp4 xmb4 xmcp xmb7 xmb9 xmls1 xmls2 xmb11 xmwp xmb10 xmb12
   let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "margin_{$device}_v = $&margin"
   let bias_margin_v = min(bias_margin_v, margin)
@@ -174,6 +174,14 @@ let margin_mpz_peak_v = abs(@m.xdut.xmpz.msky130_fd_pr__pfet_01v8_lvt[vds]) - ab
 let margin_mpzc_peak_v = abs(@m.xdut.xmpzc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpzc.msky130_fd_pr__pfet_01v8[vdsat])
 echo "margin_mpz_peak_v = $&margin_mpz_peak_v"
 echo "margin_mpzc_peak_v = $&margin_mpzc_peak_v"
+let vdsat_mpz_peak_v = abs(@m.xdut.xmpz.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vdsat_mpzc_peak_v = abs(@m.xdut.xmpzc.msky130_fd_pr__pfet_01v8[vdsat])
+let vsd_mpz_peak_v = v(vdd) - v(xdut.pz)
+let vsg_mpzc_peak_v = v(xdut.pz) - v(xdut.vcp)
+echo "vdsat_mpz_peak_v = $&vdsat_mpz_peak_v"
+echo "vdsat_mpzc_peak_v = $&vdsat_mpzc_peak_v"
+echo "vsd_mpz_peak_v = $&vsd_mpz_peak_v"
+echo "vsg_mpzc_peak_v = $&vsg_mpzc_peak_v"
 let pmos_peak_margin = min(margin_mpz_peak_v, margin_mpzc_peak_v)
 set pmos_peak_margin = "$&pmos_peak_margin"
 
