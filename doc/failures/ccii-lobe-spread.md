@@ -4,4 +4,4 @@ With the PMOS half of the class-AB loop working again (ccii-ab-replica-cold.md),
 
 The off side of the output stage now carries more current at the negative peak. At tt the PMOS output keeps 24 uA at -100 mV instead of 7.7 uA, while the NMOS output keeps 18 uA at +100 mV instead of 34 uA, so the less well matched PMOS Z copy (225 um2) now adds its error to the negative lobe. Lowering Iq by a quarter (MPR and MNR 33 % wider) brought these currents to 17 and 13 uA, but the spread grew to 2.17 %, so the off-side current is not the whole cause. A narrower MAP pair lowers the PMOS current at the peak but takes back the room that MB5 needs at ss_cold.
 
-The lvt PMOS Z copy at its budgeted area (ccii-z-copy-peak-headroom.md) is the expected cure.
+MPX and MPZ now have the budgeted 550 um2 (see "ccii: PMOS Z copy out of room at the 120 uA peak"), which is the expected cure. The figures above are still those of the 225 um2 copy, because the lobes testbench has not been run on the larger one yet.

@@ -1,19 +1,48 @@
 # ccii: PMOS Z copy out of room at the 120 uA peak
 
-The ccii block testbench checks each Z copy device and its cascode at zero input and at 120 uA, with z held at 1.3 V for the PMOS copy and at 0.5 V for the NMOS copy (the 0.9 V rest of D and its 0.4 V swing when hot). The NMOS copy keeps at least 56 mV at every corner. The PMOS copy does not.
+The ccii block testbench checks each Z copy device and its cascode at zero input and at 120 uA, with z held at 1.3 V for the PMOS copy and at 0.5 V for the NMOS copy (the 0.9 V rest of D and its 0.4 V swing when hot). It also prints the Vdsat of MPZ and MPZC at the peak, so you can see how the stack shares its room. The NMOS copy kept at least 56 mV at every corner. The PMOS copy did not.
 
-| Corner | MPZ (mV) | MPZC (mV) | MNZ (mV) | MNZC (mV) |
-|---|---|---|---|---|
-| tt | 72 | 145 | 151 | 168 |
-| ss_cold | 117 | 67 | 159 | 203 |
-| ss_hot | 76 | -4 | 203 | 56 |
-| ff_hot | -9 | 229 | 120 | 126 |
-| ss, -40 C, low resistors | 44 | 132 | 154 | 205 |
-| ff, 125 C, 1.71 V | -15 | 57 | 124 | 127 |
-| fs, 27 C | 47 | 143 | 159 | 154 |
+## Cause
 
-At ss_hot MPZ needs a Vdsat of 0.22 V and MPZC 0.12 V at 120 uA, so with 50 mV each the stack needs 0.44 V, and only 0.41 V is left below vdd. The split between the two is set by the 5 uA through RC, whose drop falls at ff_hot (low resistors) just where the Vdsat of MPZ is highest (0.26 V). A longer RC saves MPZ at ff_hot and pushes MPZC further into triode at ss_hot, and a lvt PMOS in triode in place of RC tracked no better. RC was shortened from 54 to 51 kohm so that the two failures are about equal. In the macro at +100 mV this left MPZC 7 mV over its Vdsat at ss_hot and MPZ 9 mV at ff_hot, where 54 kohm gave -8 and 23 mV, and the least Z copy drain voltage of the headroom testbench at ss_hot went from 0.096 V back to 0.110 V.
+The drop across MPX and MPZ was set by 5 uA through the 51 kohm RC above the diode MCP. That drop is smallest at ff_hot, where the resistors are low and the Vdsat of MPZ is highest (0.26 V at 120 uA), so MPZ fell to -9 mV there and to -15 mV at ff, 125 C and 1.71 V. At 1.71 V and 125 C only 0.41 V is left below vdd, and MPZ (0.22 to 0.25 V) and MPZC (0.11 V) needed 0.44 to 0.46 V with 50 mV each. No split of the drop could close ss_hot, ff at 125 C and 1.71 V, and ss at 125 C with low resistors together, so MPZC was at -4 mV at ss_hot.
 
-Reshaping MPX, MPZ and MPR to W/L 255 at the same area (240/0.94) lowers the Vdsat of MPZ by about 50 mV, but costs 2 deg of phase margin at ss_cold and still leaves only 24 mV of slack at ss_hot to share out. Both failures together call for a cascode bias whose drop follows the Vdsat of MPZ, which is highest at ff_hot, in place of a resistor drop that is smallest there, and for about 50 mV more room at ss_hot. The room can come from D, for example a vrect about 50 mV lower when hot, which the NMOS copy can afford at ss_hot (MNZ has 0.2 V to spare if vcn is lowered with it) but not at ff_hot. Lowering vrect alone cannot close both corners. This is not done yet.
+## Fix
 
-The lvt PMOS Z copy also falls short of its matching budget. MPZ and MPX are 225 um2 each against the 550 um2 that 0.25 % of lobe asymmetry asks for, while MNZ (200 um2) meets its 150 um2. Raising MPX, MPZ and MPR to 555 um2 (300/1.85) put 2.4 times the gate capacitance on pgate and cut the loop gain at 1 MHz to 17 at tt and 12 at ff_hot (positive peak), against 20, so the output stage needs its compensation reworked before it can grow.
+The room at 1.71 V and 125 C comes from a lower Vdsat in both devices.
+
+| Device | Before | Now |
+|---|---|---|
+| MPX, MPZ (lvt) | 180/1.25, 225 um2 | 440/1.25, 550 um2 |
+| MPXC, MPZC | 360/0.5 | 520/0.35, two fingers |
+| MCP | 15/0.5 | 21.7/0.35, the density of MPZC at 120 uA |
+| MPR | 30/1.25 | 78/1.25 |
+
+The two fingers of MPZC keep its drain area on D at that of the old single finger. MPX and MPZ now meet the 550 um2 that the lobe budget asks of the lvt PMOS Z copy.
+
+The drop across MPX and MPZ is now a resistor ratio of the supply. RC (50 um) and the new RCB (280 um) form a divider from vdd, and the new MB12 feeds the 5 uA of MCP into the tap, so the divider carries no bias current. The drop is 0.15 vdd whatever the resistor corner, and it rises with vdd, where the room rises too. MS15 opens the divider in power-down. The drop does not follow temperature. The cold corners do not need it, because they have 0.1 V more room than the hot ones.
+
+The wider gates load pgate and pa 2.4 times as much, which cut the loop gain at 1 MHz to 17 at sf. The tail (MT, 19.5 um) and the fold sources (MP3 and MP4, 95.5 um) were raised by a quarter, which gives 49 uA in the tail and keeps 15 uA in each branch. RLS was lengthened to 210 um and RLR to 41 um, so the output gates sit 0.23 V above pa. Without that, MP6 kept only 8 mV at ff_hot with the high resistors.
+
+## Results
+
+Margins are abs(Vds) - abs(Vdsat) from the ccii block testbench. The loop gain at 1 MHz is the least of zero input and the two peaks.
+
+| Corner | MPZ peak (mV) | MPZC peak (mV) | MNZ peak (mV) | MNZC peak (mV) | Z copies at zero input (mV) | Loop gain at 1 MHz | Phase margin (deg) | X quiescent (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 125 | 165 | 150 | 168 | 226 | 30.2 | 53.2 | 49 |
+| ss_cold | 133 | 110 | 159 | 203 | 246 | 26.4 | 49.3 | 24 |
+| ss_hot | 85 | 71 | 202 | 57 | 197 | 26.7 | 53.6 | 55 |
+| ff_hot | 86 | 224 | 110 | 128 | 155 | 23.7 | 57.0 | 103 |
+| ss, -40 C, 1.71 V, nominal passives | 131 | 110 | 157 | 204 | 232 | 30.8 | 51.3 | 34 |
+| ff, 125 C, 1.71 V | 70 | 72 | 131 | 126 | 174 | 21.4 | 57.5 | 64 |
+| ff, -40 C, 1.89 V | 160 | 252 | 115 | 246 | 189 | 31.4 | 52.9 | 37 |
+| sf, 27 C | 140 | 165 | 141 | 183 | 234 | 20.6 | 58.6 | 31 |
+| fs, 27 C | 101 | 167 | 153 | 155 | 180 | 35.2 | 47.1 | 77 |
+| ss_hot, low passives | 60 | 79 | 176 | 60 | 132 | 26.5 | 54.3 | 103 |
+| ff_hot, high passives | 113 | 215 | 137 | 124 | 225 | 23.0 | 56.4 | 55 |
+
+In the macro headroom testbench at +100 mV, MPZ has 0.268 V and MPZC 0.296 V at tt, 0.262 V and 0.170 V at ss_hot, and 0.276 V and 0.413 V at ff_hot. The macro stability testbench gives 53.0 deg at tt, 48.3 deg at ss_cold, 53.2 deg at ss_hot and 57.3 deg at ff_hot, with a loop gain at 1 MHz of at least 23.9 at ff_hot, where it was 19.3 before.
+
+## Costs
+
+The ccii draws 241 uA at tt instead of 212 uA, and the supply testbench gives 0.46 mA at tt. Iq reaches 103 uA at ff_hot, inside the 12 to 150 uA window of the X quiescent current. The phase margin at the positive peak at ss_cold is now the weakest case of the locked corners (48.3 deg in the macro). The zero-input Z current at ff_hot rose from 0.07 to 0.22 uA in the block testbench, while the full-wave offset at ff_hot stays at 1.05 mV.
