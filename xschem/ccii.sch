@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1980 900 0 0 {name=l88 lab=nrep}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l90 lab=vss}
 T {MNX replica, W/L ratio sets Iq} 2130 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 900 0 0 {name=MPR L=1.25 W=78 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 900 0 0 {name=MPR L=1.25 W=72 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 2520 930 0 1 {name=l91 lab=prep}
 C {devices/lab_pin.sym} 2480 900 0 0 {name=l92 lab=prep}
 C {devices/lab_pin.sym} 2520 870 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 2520 900 0 1 {name=l94 lab=vdd}
-T {MPX replica, W/L ratio sets Iq near 45 uA} 2630 880 0 0 0.2 0.2 {}
+T {MPX replica, W/L ratio sets Iq near 50 uA, high enough for the loop gain at sf} 2630 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MAP3 L=0.5 W=9.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
