@@ -520,7 +520,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RC W=0.35 L=50 model=res_high_
 C {devices/lab_pin.sym} 0 2970 0 1 {name=l226 lab=vdd}
 C {devices/lab_pin.sym} 0 3030 0 1 {name=l227 lab=cas_ref}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l228 lab=vss}
-T {upper leg of the cascode divider: 0.15 vdd across MPX and MPZ, a resistor ratio, so it does not move with the resistor corner} 130 2980 0 0 0.2 0.2 {}
+T {upper leg of the cascode divider: about 0.14 vdd across MPX and MPZ, a resistor ratio, so it does not move with the resistor corner} 130 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 3000 0 0 {name=MLS1 L=2.8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -543,7 +543,7 @@ C {sky130_fd_pr/res_high_po.sym} 1500 3000 0 0 {name=RLS W=0.35 L=210 model=res_
 C {devices/lab_pin.sym} 1500 2970 0 1 {name=l238 lab=pgate}
 C {devices/lab_pin.sym} 1500 3030 0 1 {name=l239 lab=pa}
 C {devices/lab_pin.sym} 1480 3000 0 0 {name=l240 lab=vss}
-T {195 kohm lifts the output gates 0.23 V above the fold output, so MP6 stays saturated at ff_hot under the wider MPX} 1630 2980 0 0 0.2 0.2 {}
+T {195 kohm lifts the output gates 0.2 V above the fold output, so MP6 stays saturated at ff_hot under the wider MPX} 1630 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 3000 0 0 {name=RLR W=0.35 L=41 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 2970 0 1 {name=l241 lab=prep}
 C {devices/lab_pin.sym} 2000 3030 0 1 {name=l242 lab=prep_shift}
