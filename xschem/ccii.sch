@@ -649,7 +649,7 @@ C {devices/lab_pin.sym} 20 3930 0 1 {name=l347 lab=cas_ref}
 C {devices/lab_pin.sym} -20 3900 0 0 {name=l348 lab=ib_ccii}
 C {devices/lab_pin.sym} 20 3870 0 1 {name=l349 lab=vdd}
 C {devices/lab_pin.sym} 20 3900 0 1 {name=l350 lab=vdd}
-T {feeds MCP's 5 uA, so the divider carries no bias current} 130 3880 0 0 0.2 0.2 {}
+T {5 uA like MB7, feeds MCP so the divider carries no bias current} 130 3880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 3900 0 0 {name=RCB W=0.35 L=280 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 3870 0 1 {name=l351 lab=cas_ref}
 C {devices/lab_pin.sym} 500 3930 0 1 {name=l352 lab=cas_low}
@@ -663,4 +663,4 @@ C {devices/lab_pin.sym} 1020 3870 0 1 {name=l354 lab=cas_low}
 C {devices/lab_pin.sym} 980 3900 0 0 {name=l355 lab=pdb}
 C {devices/lab_pin.sym} 1020 3930 0 1 {name=l356 lab=vss}
 C {devices/lab_pin.sym} 1020 3900 0 1 {name=l357 lab=vss}
-T {opens the divider in power-down} 1130 3880 0 0 0.2 0.2 {}
+T {opens the divider in power-down, standard Vt for leakage, W 2 keeps its drop near 4 mV} 1130 3880 0 0 0.2 0.2 {}
