@@ -70,12 +70,12 @@ results:
 	  --run "signoff run $(CONFIG)"
 
 # Rectifier at typical, with its waveforms plotted
-typical: deps netlist
+typical: deps netlist layout
 	signoff sim $(CONFIG) fw_dc --corner tt
 	$(PYTHON) scripts/plot_fw_dc.py build/signoff/rectifier.sim.fw_dc/spec/fw_dc/tt/fw_dc.raw doc/fw_dc_tt.png
 
 # One bench at one corner while designing
-sim: netlist
+sim: netlist layout
 	@test -n "$(BENCH)" || { echo "error: give BENCH=name (see $(CONFIG))" >&2; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -83,7 +83,7 @@ sim: netlist
 # summary is written even when a row misses, so that a failing run is recorded too.
 LOBES_RUNS := build/signoff/rectifier.sim.lobes/spec/lobes
 
-lobes-long: netlist
+lobes-long: netlist layout
 	@mkdir -p build
 	set -o pipefail; signoff sim $(CONFIG) lobes --corner $(CORNER) --samples $(SAMPLES) 2>&1 \
 	  | tee build/lobes_$(CORNER)_$(SAMPLES).log; status=$$?; \
@@ -96,7 +96,7 @@ block: netlist
 	signoff sim benches/blocks/blocks.toml $(BLOCK) --corner $(CORNER)
 
 # Typical trim code: the trim search at tt without mismatch
-trim-code: netlist
+trim-code: netlist layout
 	signoff sim $(CONFIG) lobes --corner tt --samples 0
 	cp build/signoff/rectifier.sim.lobes/spec/lobes/tt/trim_code.sp top/trim_code.sp
 	@head -2 top/trim_code.sp
