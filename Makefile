@@ -67,7 +67,8 @@ test: netlist pytest signoff
 # Per-corner table of the last whole sign-off
 results:
 	$(PYTHON) scripts/results_table.py build/signoff/rectifier/spec/values.csv doc/results.md \
-	  --run "signoff run $(CONFIG)"
+	  --run "signoff run $(CONFIG)" \
+	  --netlist "rect_cell and mirror_bank are simulated extracted (capacitance only), the other cells as schematics."
 
 # Rectifier at typical, with its waveforms plotted
 typical: deps netlist layout

@@ -16,7 +16,7 @@ The plan of the rectifier was reviewed before any circuit was designed, by revie
      - Lobe asymmetry at tt over 30 samples. A 0.4 uA trim LSB leaves up to 0.2 uA of input current, which is 0.4 % of asymmetry, and the budget summed to 2.10 % against 2 %.
      - serious
      - LSB cut to 0.25 uA, the trim step and the search's residual put in the budget, and the row closed at 1.7 %. The design then measured 1.8 uA sigma of untrimmed offset instead of the 1.2 uA planned, and two of 30 samples ran out of range, so the LSB is now 1/3 uA with a full scale of 5 uA.
-     - The lobes bench (lobe_asymmetry row, 30 samples) runs in CI. The longer run is the make target lobes-long (300 samples), and doc/long_runs.md records whether it has been run.
+     - The lobes bench (lobe_asymmetry row, 30 samples) runs in CI. The longer runs are the make target lobes-long, recorded in doc/long_runs.md.
    * - R2
      - The trim search balanced hwp + hwn - 2 vcmo raw, which also holds the standing currents left in each blocked half, and trimmed them into D as an input offset.
      - serious
@@ -46,14 +46,84 @@ The plan of the rectifier was reviewed before any circuit was designed, by revie
      - Power-down entered from operation at +100 mV. With no pd input the ccii's output gates would hold their last voltage on several pF and keep sourcing about 100 uA into R_in for milliseconds, while a bench that starts in power-down never sees it.
      - serious
      - pd is routed to the ccii, which clamps each output-stage gate to its off rail. The powerdown bench starts active at +100 mV, then asserts pd, and prints the supply current, the worst output offset from vcmo and the X current.
-     - Exists: the powerdown bench (powerdown_current row at ff_hot), with the outputs and the X current printed at every corner.
+     - Exists: the powerdown bench, with the powerdown_current row at ff_hot and the project's rows on the output offset and the X current at every corner (R13).
    * - S2
      - The full-wave DC row could pass on a schematic core although the requirement names the extracted core, because nothing puts the extracted rect_cell and mirror_bank into the fw_dc deck.
      - serious
-     - fw_dc and fw_flat are to instantiate the extracted rect_cell and mirror_bank in the full top level at every corner and fail if either extracted netlist is missing.
-     - Not built yet: the layout does not exist. Listed as pending.
+     - Every bench of the rectifier's sign-off simulates the extracted rect_cell and mirror_bank inside the full top level at every corner, and fails if either layout is missing.
+     - Exists: the layout keys of both cells in the rectifier's sign-off configuration. A run with rect_cell's GDS removed was checked to fail every row of fw_dc.
    * - S3
      - The Z PMOS copy at the positive peak at ss_hot. D rises as far as it falls, and a cascoded PMOS copy at a gm/I of 8 needs more than the 0.41 V left below vdd.
      - serious
      - The positive-peak stack is checked with the negative one. The Z copies run at a lower peak Vdsat, and the limit on vrect was lowered to about 0.86 V at tt and 0.88 V at ss_hot, which moves D towards the middle of the two Z limits.
      - Exists: the headroom bench prints D at both peaks and each Z copy's margin at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed again before its corners were closed and its core drawn, from its operating points at +100 mV, -100 mV and zero input at every locked corner and from trimmed mismatch samples at the hot and cold corners. Figures below are from the extracted rect_cell and mirror_bank in the full top level unless marked schematic. Where a fix fell short, the row stands in signoff/pending with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R7
+     - CM1 and CM2 mains in triode at the +/-100 mV peak at every corner, and hwn at -9 mV in its blocked half at ff_hot.
+     - serious
+     - Each cascode gate comes from its own stack that follows its mirror over corners (vcn, vcn2 from a resistor divider over a moderate-inversion diode, vcp1 from a replica under a res_high_po drop). CM2's mains are standard-Vt 90/2.5 um, so its input cascode keeps its room when hot. CM2 to CM6 keep at least 50 mV everywhere. CM1 does not at ss_hot and ff_hot, because its input cascode shares the Vsg of the lvt mains. Three attempts are recorded in doc/failures/mirror_bank-cascode-bias-hot.md, and the fix needs a change of the bank's architecture.
+     - signal_path_saturation row at every corner (pending for CM1 with its figure).
+   * - R8
+     - z_copy_headroom took the least Vds, not Vds - Vdsat.
+     - serious
+     - The row is replaced by signal_path_saturation, the least abs(Vds) - abs(Vdsat) over the Z copies, the conducting MD1 or MD3 and every mirror main and cascode, held to 50 mV. The ccii's Z copies are probed directly. Each drawn device is read through a shadow copy in the bench, driven from the nets that the layouts label, so the figure holds on the extracted core.
+     - headroom bench at every corner, extracted core.
+   * - R9
+     - The ccii's class-AB PMOS replica starved at ss_cold (MB5 at 17 mV), so the loop ran on its NMOS half.
+     - serious
+     - The replica pair takes its body on its own source and is reshaped, MB5 is 16/1 on its own sink bias, and a temperature-rising bias feeds the AB loop. Every bias device keeps at least 58 mV at every corner and crossing in the ccii block testbench, except the MN7/MN8 branch mirror, which is left at the triode edge on purpose (saturating it raised the zero-input Z current at ff_hot).
+     - x_quiescent_current row at every corner (supply bench); ccii block testbench at the crossings.
+   * - R10
+     - The vrect buffer was a loop with no stability figure.
+     - serious
+     - The stability bench breaks the vrect loop at its feedback gate as well as the ccii at xs, and phase_margin_deg is the worst of both.
+     - loop_stability on the extracted core at every corner.
+   * - R11
+     - Lobe asymmetry 1.87 % over 300 samples at tt only, unshared path at the triode edge when hot.
+     - serious
+     - CM2 standard-Vt at 225 um2 a device, the PMOS Z copy and MPX at 550 um2 with divider-biased cascodes. 30 samples give 1.80 % at tt, but the held-code figure stays above 1.5 % at the other corners.
+     - lobe_asymmetry at tt and lobe_asymmetry_held at the other corners in CI; make lobes-long at four corners, recorded in doc/long_runs.md.
+   * - R12
+     - The trim search reached the end of its range over 300 samples.
+     - minor
+     - Not met. With 15 steps a sign, a full scale of 4 sigma (8 uA) needs an LSB of 0.53 uA, and an LSB of 0.495 uA took the asymmetry at tt to 2.17 %. The LSB stays near 0.34 uA (full scale 5.1 uA, 2.6 sigma), and the code histogram of each long run is recorded. A sixth trim bit or a lower untrimmed offset is needed.
+     - code histogram of make lobes-long (doc/long_runs.md); listed in signoff/pending.
+   * - R13
+     - Power-down seen at ff_hot alone.
+     - minor
+     - Project rows on the output offset and the X current in power-down at every corner. as_printed stays on the bench for idd_ua and the output offset, with its reason beside it.
+     - powerdown bench at every corner.
+   * - R14
+     - A trimmed part drifted out of its rows at the hot corners, because the DAC's unit current was flat while the offset follows R_in.
+     - serious
+     - The DAC unit comes from a threshold difference across res_high_po units drawn like R_in, so LSB times R_in moves by -4.6 % to +3.1 % over every corner and crossing. The lobes bench trims each sample at 27 C and 1.8 V and measures at the corner with the code held. The ccii's fold cascodes were lengthened, which cut the zero-input Z current at ff_hot from 0.29 to 0.07 uA, but the larger Z copy of R11 brought it back to 0.22 uA.
+     - lobe_asymmetry_held and fw_offset_trimmed rows over 30 samples in CI (pending where missed); make lobes-long.
+   * - R15
+     - Full-wave offset after trim near or over 2 mV at 3 sigma.
+     - serious
+     - CM1, CM2, CM5 and CM6 enlarged and CM2 standard-Vt. The standing current's error at fw fell from 0.45 to 0.38 uA sigma in the mirror_bank testbench before the CM2 change, not by half, because at a fixed pole the error falls only with the square root of the standing current.
+     - fw_offset_trimmed row at every corner (pending where missed).
+   * - R16
+     - MD4 out of saturation when hot, so MD1 and MD3 idled well above 0.1 uA at ff_hot.
+     - serious
+     - MD4's drain returns through a 0.23 V res_high_po level shift carried by a third copy of I1 and a second unit of I2. The rect_cell testbench drives the cell as the macro does.
+     - loop_diode_drains, md1_idle_current and md3_idle_current rows at every corner (headroom bench).
+   * - R17
+     - offset_untrimmed reported the trimmed circuit, because the typical code is 00000.
+     - minor
+     - The lobes bench prints each sample's full-wave offset at code 00000.
+     - untrimmed_fw_offset stretch row (30 samples).
