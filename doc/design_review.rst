@@ -100,7 +100,7 @@ The first cut was reviewed again before its corners were closed and its core dra
    * - R12
      - The trim search reached the end of its range over 300 samples.
      - minor
-     - Not met. With 15 steps a sign, a full scale of 4 sigma (8 uA) needs an LSB of 0.53 uA, and an LSB of 0.495 uA took the asymmetry at tt to 2.17 %. The LSB stays near 0.34 uA (full scale 5.1 uA, 2.6 sigma), and the code histogram of each long run is recorded. A sixth trim bit or a lower untrimmed offset is needed.
+     - Not met. With 15 steps a sign, a full scale of 4 sigma (8 uA) needs an LSB of 0.53 uA, and an LSB of 0.495 uA took the asymmetry at tt to 2.17 %. The LSB stays near 0.34 uA (full scale 5.1 uA, 2.9 sigma of the 1.74 uA measured over 300 samples at tt). No sample of the long runs reached the end of the range, and their code histograms are recorded. A sixth trim bit or a lower untrimmed offset is needed.
      - code histogram of make lobes-long (doc/long_runs.md); listed in signoff/pending.
    * - R13
      - Power-down seen at ff_hot alone.
@@ -121,7 +121,7 @@ The first cut was reviewed again before its corners were closed and its core dra
      - MD4 out of saturation when hot, so MD1 and MD3 idled well above 0.1 uA at ff_hot.
      - serious
      - MD4's drain returns through a 0.23 V res_high_po level shift carried by a third copy of I1 and a second unit of I2. The rect_cell testbench drives the cell as the macro does.
-     - loop_diode_drains, md1_idle_current and md3_idle_current rows at every corner (headroom bench).
+     - loop_diode_drains, md1_idle_current and md3_idle_current rows at every corner (headroom bench). MD3 idles at 0.37 uA at ff_hot, over its 0.3 uA, because of the zero-input Z current of R14, and that row is pending.
    * - R17
      - offset_untrimmed reported the trimmed circuit, because the typical code is 00000.
      - minor

@@ -17,3 +17,7 @@ What remains lies outside the DAC, so these rows are not fixed here:
 - The input current at the corner drifts by 0.14 to 0.17 uA sigma from sample to sample whatever the code, and at ff_hot every sample also keeps 0.14 uA on average. This comes from the ccii's offset and zero-input Z current (the design review, Review of the first cut, R14), and adds up to 0.5 % sigma to the asymmetry.
 - At ss_cold and tt the lobe asymmetry keeps 0.6 % sigma that does not follow the input current, which is the unshared mirror path (R11).
 - The trimmed full-wave offset is the standing current's ratio error through CM5, CM2, CM1 and CM6 (R15), which the trim cannot see.
+
+## After the signal-path and Z-copy repairs
+
+With CM2 standard-Vt, MPX and MPZ at 550 um2 and both cells extracted, the locked row at tt is met again (1.80 % over its 30 samples, 1.81 % over 300). The held-code rows still miss at the other corners: over the long runs the asymmetry reaches 2.41 % at ss_cold (300 samples), 2.23 % at ss_hot and 2.39 % at ff_hot (100 samples each), and the trimmed full-wave offset 2.10 mV at ss_cold and 2.04 mV at ff_hot (doc/long_runs.md). At ss_cold and ff_hot the residual current at the held code spreads to 0.20 and 0.21 uA sigma, against 0.09 uA at tt, and it moves the asymmetry by about 3 % a uA. A lower temperature drift of the ccii's own offset, or a trim at two temperatures, is what these rows still need.

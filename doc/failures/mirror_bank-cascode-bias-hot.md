@@ -20,10 +20,6 @@ CM2 was 19 mV out of triode at ss_hot and 29 mV at ff_hot, and it had the same l
 
 ## CM1, three attempts
 
-CM1 stays out of reach of the 50 mV row when hot. These attempts were made, each checked with the headroom bench at ss_hot and ff_hot:
-
-1. Cascode bias stacks sized from sweeps of ideal bias levels at each corner. No level of vcp1 holds both M1INC at rest and the mains at the peak, because both share the Vsg of the mains (least -81 mV at ff_hot, -29 mV at ss_hot).
-2. Standard-Vt CM1 mains, worked through the ss_cold stack. They would give the room when hot, but s would fall by about 0.25 V at ss_cold, where MD1 and MD3 keep only 130 mV at rest.
-3. The input cascode M1INC removed, with M1IN a plain diode on s and vcp1 lowered (RCP 22 um). Every CM1 device then kept 70 mV or more at every corner, but the output mains no longer saw the Vsd of the input diode, and channel-length modulation cut CM1's gain by 5 %: fw_dc_error at tt fell to -5.3 % against +/-4 %. The cascode was put back.
+CM1 stays out of reach of the 50 mV row when hot. Each attempt has its own record: mirror_bank-cm1-attempt-bias-stacks.md, mirror_bank-cm1-attempt-standard-vt.md and mirror_bank-cm1-attempt-no-input-cascode.md.
 
 A fix needs an output cascode whose gate follows s (so the output mains see the Vsd of the input diode) with no input cascode, or a larger standing current with the pole kept above 10 MHz. Both change the architecture of the bank and are not done.
