@@ -86,4 +86,4 @@ Every block testbench ran at every crossing without failure. In the ccii testben
 
 Every row holds at every crossing except signal_path_saturation. CM1 misses it as at the hot locked corners (its input cascode at rest, or its mains at the peak), at ff with 1.71 V, fs, ss_hot with low passives and ff_hot with high passives. With high passives at ff_hot the resistor-biased cascode gates of CM3 and CM6 also fall to -3 mV and CM2 to 28 mV, because their bias stacks drop more across high resistors. These cases are listed in signoff/pending under the same row.
 
-The power-down current read 25 us after pd rises is 0.58 uA at ss, -40 C and 0.74 uA at ff, -40 C, 1.89 V, above the 0.26 uA at ff_hot. It is a node still discharging when the bench reads it, not a DC path: started in power-down, the macro draws 0.03 uA at ss_cold. The row names ff_hot alone, where it is met.
+The power-down current read 25 us after pd rises is 0.58 uA at ss, -40 C and 0.74 uA at ff, -40 C, 1.89 V, above the 0.36 uA at ff_hot in the whole sign-off. It is a node still discharging when the bench reads it, not a DC path: started in power-down, the macro draws 0.03 uA at ss_cold. The row names ff_hot alone, where it is met.
