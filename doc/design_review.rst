@@ -85,7 +85,7 @@ The first cut was reviewed again before its corners were closed and its core dra
    * - R9
      - The ccii's class-AB PMOS replica starved at ss_cold (MB5 at 17 mV), so the loop ran on its NMOS half.
      - serious
-     - The replica pair takes its body on its own source and is reshaped, MB5 is 16/1 on its own sink bias, and a temperature-rising bias feeds the AB loop. Every bias device keeps at least 58 mV at every corner and crossing in the ccii block testbench, except the MN7/MN8 branch mirror, which is left at the triode edge on purpose (saturating it raised the zero-input Z current at ff_hot).
+     - The replica pair takes its body on its own source and is reshaped, MB5 is 16/1 on its own sink bias, and a temperature-rising bias feeds the AB loop. In the ccii block testbench every bias device keeps at least 79 mV at the locked corners and 64 mV at the crossings, except the MN7/MN8 branch mirror, which is left at the triode edge on purpose (saturating it raised the zero-input Z current at ff_hot).
      - x_quiescent_current row at every corner (supply bench); ccii block testbench at the crossings.
    * - R10
      - The vrect buffer was a loop with no stability figure.

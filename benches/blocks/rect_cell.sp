@@ -2,13 +2,14 @@
 Xdut vdd 0 d s_in n3_in vrect ib_loop_n ib_loop_p rect_cell
 Vdd vdd 0 {vdd}
 
-* Load s and n3 with the mirror bank's input diodes and standing current I_S,
+* Load s and n3 with the mirror bank's input diodes (M1IN and M2IN at their
+* sizes in mirror_bank) and standing current I_S,
 * and hold vrect at its rest level in the macro, so that MD2 and MD4 see the
 * same drains as in the macro rather than forced nodes
 Vmeter_s s s_in 0
 Vmeter_n3 n3_in n3 0
-XM1IN s s vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=5 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XM2IN n3 n3 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=36 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM1IN s s vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.2 W=120 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM2IN n3 n3 0 0 sky130_fd_pr__nfet_01v8 L=2.5 W=90 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 Istanding_s s 0 20u
 Istanding_n3 vdd n3 20u
 Vrect vrect 0 {vcm-0.04}

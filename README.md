@@ -109,7 +109,7 @@ The three output returns carry the output currents, all in the positive lobe, so
 
 ## Trim
 
-A part is trimmed once, at 27 C and 1.8 V, and keeps its code over temperature and supply. The trim search first reads the pedestal that each half-wave output leaves in its blocked half (hwp at vcm - 5 mV, hwn at vcm + 5 mV). It then bisects on the sign of hwp + hwn - 2 vcmo less both pedestals at zero input, and takes the closer of the two codes on either side of the zero, which needs about five operating points instead of 31. The DAC's unit current is a threshold difference across res_high_po units drawn like R_in, so the correction follows the offset that it cancels as R_in moves over corners.
+A part is trimmed once, at 27 C and 1.8 V, and keeps its code over temperature and supply. The trim search first reads the pedestal that each half-wave output leaves in its blocked half (hwp at vcm - 5 mV, hwn at vcm + 5 mV). It then bisects on the sign of hwp + hwn - 2 vcmo less both pedestals at zero input, and takes the closer of the two codes on either side of the zero. The lobes bench logs five balances a sample for this search, where a sweep would take 31. The DAC's unit current is a threshold difference across res_high_po units drawn like R_in, so the correction follows the offset that it cancels as R_in moves over corners.
 
 The typical code is committed in top/trim_code.sp, with its generator `make trim-code`, and every bench reads it. The lobes bench trims each mismatch sample at 27 C and 1.8 V on its own process, holds the code, and measures at the corner in the same ngspice session.
 
