@@ -9,7 +9,7 @@ Vcm vcm 0 {vcm}
 Vin vin 0 {vcm} AC 0
 Rsource vin y 1k noisy=0
 
-* Bias from the 10 uA that bias_dist sinks, pd held low
+* Sink the 10 uA that bias_dist draws from ib_ccii and hold pd low
 Ibias ib 0 10u
 Vpd pd_source 0 0
 Rpd pd_source pd 1k
@@ -20,7 +20,9 @@ Vx x_pin x 0
 Vxs xs x 0
 Iinject 0 x 0 AC 0
 
-* R_in as one res_high_po of the array unit size
+* Load x with R_in
+* The array builds R_in from two in series by two in parallel of this unit, so one unit
+* has the same resistance and thermal noise.
 XRin x vcm 0 sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
 
 * Hold z at the rest level of D and sense its current
@@ -30,13 +32,16 @@ Vrest z_rest 0 {vcm - 0.04} AC 0
 * Copy the Z current to a voltage for the noise analysis
 Hnoise z_noise 0 Vz 1
 
+* Keep the Sparse solver, because the noise analysis stops under KLU.
+.options sparse
+
 .save i(vx) i(vz) v(x) v(y) v(z) v(z_noise) v(vcm)
 .save onoise_spectrum onoise_total inoise_spectrum inoise_total
 
 .control
-set wr_singlescale
-
 * Set the input offsets of the copy ratio points
+* These vectors are made before any analysis, so they stay in the const plot and can be
+* read after every later run.
 let offset_p_50 = 0.05
 let offset_p_100 = 0.1
 let offset_n_50 = -0.05
@@ -100,7 +105,8 @@ let offset_pos = $offset_p
 let offset_neg = $offset_n
 
 * Run the Z noise at each conducting polarity
-* onoise_total of the integrated plot is an rms value (V, here A at 1 V/A), so it is squared.
+* onoise_total in the integrated plot is an rms value in V (A here, at 1 V/A), so it is
+* squared to give the power.
 foreach polarity pos neg
   unlet noise_ix
   unlet noise_power
