@@ -10,7 +10,7 @@ SHELL := /bin/bash
 CORNER ?= tt
 SAMPLES ?= 300
 
-.PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long typical trim-code crossings clean
+.PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long typical trim-code crossings model-amplitude model-frequency model-temperature model-runs clean
 
 all: netlist
 
@@ -118,6 +118,16 @@ crossings: netlist layout
 	  -j $(JOBS) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
 	set -o pipefail; signoff sim benches/crossings/macro.toml $(MACRO_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out build/crossings/macro 2>&1 | tee build/crossings/macro.log
+
+# Long model runs, each with a few transistor points beside the model's curve
+MODEL_RUNS := benches/model/long.toml
+
+model-amplitude model-frequency model-temperature: model-%: netlist layout
+	@mkdir -p build/model
+	set -o pipefail; signoff sim $(MODEL_RUNS) model_$* --corner tt 2>&1 | tee build/model/$*.log
+
+model-runs: model-amplitude model-frequency model-temperature
+	$(PYTHON) scripts/plot_model_runs.py build/model doc
 
 clean:
 	rm -rf build
