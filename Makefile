@@ -86,7 +86,7 @@ LOBES_RUNS := build/signoff/rectifier.sim.lobes/spec/lobes
 
 lobes-long: netlist layout
 	@mkdir -p build
-	set -o pipefail; signoff sim $(CONFIG) lobes --corner $(CORNER) --samples $(SAMPLES) 2>&1 \
+	set -o pipefail; signoff sim $(CONFIG) lobes --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) 2>&1 \
 	  | tee build/lobes_$(CORNER)_$(SAMPLES).log; status=$$?; \
 	$(PYTHON) -m sansdiode.lobes summary $(LOBES_RUNS) $(CORNER) $(SAMPLES) build/lobes_$(CORNER)_$(SAMPLES).md \
 	  && exit $$status

@@ -262,7 +262,7 @@ def report_model(model, blocks):
     report("iq_md1_ua", 1e6 * loop.iq_md1)
     report("iq_md3_ua", 1e6 * loop.iq_md3)
     report("c_ext_ff", 1e15 * blocks["rect_cell"]["c_ext"])
-    report("c_d_ff", 1e15 * loop.capacitance())
+    report("c_d_effective_ff", 1e15 * loop.capacitance())
     report("d_swing_v", loop.swing(100e-6))
     report("charge_10u_model_fc", 1e15 * loop.charge(10e-6))
     report("charge_10u_block_fc", 1e15 * blocks["rect_cell"]["charge_10u"])
@@ -307,6 +307,8 @@ def main(arguments):
     report("fw_dc_match_pct", 100.0 * (predicted - transistors) / transistors)
 
     # Noise estimate, each conducting polarity from .noise
+    print("model: noise_uvrms is an estimate, the mean power of .noise runs at X sourcing and sinking 50 uA, "
+          "10 Hz to 1 kHz at fw", flush=True)
     report("noise_positive_uvrms", 1e6 * noise_positive)
     report("noise_negative_uvrms", 1e6 * noise_negative)
     report("noise_uvrms", 1e6 * noise)
