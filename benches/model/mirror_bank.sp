@@ -1,0 +1,176 @@
+* mirror_bank model parameters
+
+* One R_o of res_array, two series pairs of units in parallel
+.subckt output_resistor top bottom vss
+xunit0 middle0 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
+xunit1 bottom middle0 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
+xunit2 middle1 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
+xunit3 bottom middle1 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
+.ends
+
+* supplies and bench bias
+vdd vdd 0 {vdd}
+vcmo vcmo 0 {vcm}
+iib ib_bank 0 10u
+
+* rectifier cell drains: MD1 out of s, MD3 into n3
+i_s s 0 dc 0 ac 0
+i_n3 0 n3 dc 0 ac 0
+
+* outputs: R_o to vcmo with 2 pF, current sensed at the pin
+vsense_fw fw fw_load 0
+vsense_hwp hwp hwp_load 0
+vsense_hwn hwn hwn_load 0
+rswitch_fw fw_load fw_ro 1m
+xro_fw fw_ro vcmo 0 output_resistor
+xro_hwp hwp_load vcmo 0 output_resistor
+xro_hwn hwn_load vcmo 0 output_resistor
+cfw fw_load 0 2p
+chwp hwp_load 0 2p
+chwn hwn_load 0 2p
+
+* fw noise load: a held level with a 1 V/A sense, open until the noise runs
+* The noise runs open rswitch_fw and close rswitch_hold, so that R_o's own
+* noise stays out of the sensed current and only the bank's noise is read.
+rswitch_hold fw hold_top 1e12
+vsense_noise hold_top hold 0
+vhold hold 0 0.95
+hnoise noise_out 0 vsense_noise 1
+
+xdut vdd 0 s n3 fw hwp hwn ib_bank mirror_bank
+
+.control
+* Levels and currents come from DC sweeps, because the bank holds no state.
+echo "sweeping the current into n3"
+dc i_n3 0 100u 50u
+let i_fw = i(vsense_fw)
+let i_hwp = i(vsense_hwp)
+let i_hwn = i(vsense_hwn)
+let ped_fw = i_fw[0]
+let ped_hwp = i_hwp[0]
+let ped_hwn = i_hwn[0]
+let v_s_rest = v(s)[0]
+let v_n3_rest = v(n3)[0]
+let gain_fw_p_50 = (i_fw[1] - ped_fw) / 50u
+let gain_fw_p_100 = (i_fw[2] - ped_fw) / 100u
+let gain_hwp_p_50 = (i_hwp[1] - ped_hwp) / 50u
+let gain_hwp_p_100 = (i_hwp[2] - ped_hwp) / 100u
+let leak_hwn_p_100 = (i_hwn[2] - ped_hwn) / 100u
+let fw_level_pos = v(fw)[1]
+set fw_level_pos = "$&fw_level_pos"
+echo "param ped_fw $&ped_fw"
+echo "param ped_hwp $&ped_hwp"
+echo "param ped_hwn $&ped_hwn"
+echo "param v_s_rest $&v_s_rest"
+echo "param v_n3_rest $&v_n3_rest"
+echo "param gain_fw_p_50 $&gain_fw_p_50"
+echo "param gain_fw_p_100 $&gain_fw_p_100"
+echo "param gain_hwp_p_50 $&gain_hwp_p_50"
+echo "param gain_hwp_p_100 $&gain_hwp_p_100"
+echo "param leak_hwn_p_100 $&leak_hwn_p_100"
+
+echo "sweeping the current out of s"
+dc i_s 0 100u 50u
+let i_fw = i(vsense_fw)
+let i_hwp = i(vsense_hwp)
+let i_hwn = i(vsense_hwn)
+let gain_fw_n_50 = (i_fw[1] - i_fw[0]) / 50u
+let gain_fw_n_100 = (i_fw[2] - i_fw[0]) / 100u
+let gain_hwn_n_50 = (i_hwn[0] - i_hwn[1]) / 50u
+let gain_hwn_n_100 = (i_hwn[0] - i_hwn[2]) / 100u
+let leak_hwp_n_100 = (i_hwp[2] - i_hwp[0]) / 100u
+let fw_level_neg = v(fw)[1]
+set fw_level_neg = "$&fw_level_neg"
+echo "param gain_fw_n_50 $&gain_fw_n_50"
+echo "param gain_fw_n_100 $&gain_fw_n_100"
+echo "param gain_hwn_n_50 $&gain_hwn_n_50"
+echo "param gain_hwn_n_100 $&gain_hwn_n_100"
+echo "param leak_hwp_n_100 $&leak_hwp_n_100"
+
+* Read each path's phase at 1 MHz, at rest
+echo "running ac from s"
+alter i_s acmag = 1
+ac dec 40 100k 100meg
+let phase_s_fw = ph(i(vsense_fw))
+let phase_s_hwn = ph(-i(vsense_hwn))
+meas ac phase_s_fw_1m find phase_s_fw at=1meg
+meas ac phase_s_hwn_1m find phase_s_hwn at=1meg
+let delay_s_fw = -phase_s_fw_1m / (2 * pi * 1meg)
+let delay_s_hwn = -phase_s_hwn_1m / (2 * pi * 1meg)
+set delay_s_fw = "$&delay_s_fw"
+set delay_s_hwn = "$&delay_s_hwn"
+echo "delay s to fw $&delay_s_fw s, s to hwn $&delay_s_hwn s"
+
+echo "running ac from n3"
+alter i_s acmag = 0
+alter i_n3 acmag = 1
+ac dec 40 100k 100meg
+let phase_n3_fw = ph(i(vsense_fw))
+let phase_n3_hwp = ph(i(vsense_hwp))
+meas ac phase_n3_fw_1m find phase_n3_fw at=1meg
+meas ac phase_n3_hwp_1m find phase_n3_hwp at=1meg
+let delay_n3_fw = -phase_n3_fw_1m / (2 * pi * 1meg)
+let delay_n3_hwp = -phase_n3_hwp_1m / (2 * pi * 1meg)
+echo "delay n3 to fw $&delay_n3_fw s, n3 to hwp $&delay_n3_hwp s"
+alter i_n3 acmag = 0
+
+* Split the path delays into one pole a mirror
+* The n3 paths cross CM2 and then CM1 or CM4, and the s paths cross CM1 and
+* then CM3 at hwn, so each mirror's delay is a difference of two paths.
+let delay_cm1 = $delay_s_fw
+let delay_cm2 = delay_n3_fw - delay_cm1
+let delay_cm3 = $delay_s_hwn - delay_cm1
+let delay_cm4 = delay_n3_hwp - delay_cm2
+let pole_cm1_hz = 1 / (2 * pi * delay_cm1)
+let pole_cm2_hz = 1 / (2 * pi * delay_cm2)
+let pole_cm3_hz = 1 / (2 * pi * delay_cm3)
+let pole_cm4_hz = 1 / (2 * pi * delay_cm4)
+echo "param pole_cm1_hz $&pole_cm1_hz"
+echo "param pole_cm2_hz $&pole_cm2_hz"
+echo "param pole_cm3_hz $&pole_cm3_hz"
+echo "param pole_cm4_hz $&pole_cm4_hz"
+
+* Hold fw at its level in place of R_o for the noise runs
+alter rswitch_fw = 1e12
+alter rswitch_hold = 1m
+
+* onoise_total is the rms noise over the band, A through the 1 V/A sense, so it
+* is squared here. The integrated squared spectrum is printed beside it as a check.
+echo "running noise with 50 uA into n3 at fw $fw_level_pos V"
+alter vhold dc = $fw_level_pos
+alter i_n3 dc = 50u
+op
+let held_share = i(vsense_noise) / (i(vsense_noise) + i(vsense_fw))
+echo "share of the fw current taken by the held level $&held_share"
+noise v(noise_out) i_n3 dec 20 10 1k
+let noise_fw_pos_a2 = onoise_total^2
+setplot previous
+let points = length(frequency)
+let noise_fw_pos_1k = onoise_spectrum[points - 1]
+let power_check = 0
+let k = 1
+while k < points
+  let power_check = power_check + (onoise_spectrum[k]^2 + onoise_spectrum[k - 1]^2) / 2 * (frequency[k] - frequency[k - 1])
+  let k = k + 1
+end
+let last_frequency = frequency[points - 1]
+echo "spot noise read at $&last_frequency Hz"
+echo "integrated spectrum $&power_check A^2"
+echo "param noise_fw_pos_1k $&noise_fw_pos_1k"
+setplot next
+echo "param noise_fw_pos_a2 $&noise_fw_pos_a2"
+
+echo "running noise with 50 uA out of s at fw $fw_level_neg V"
+alter vhold dc = $fw_level_neg
+alter i_n3 dc = 0
+alter i_s dc = 50u
+noise v(noise_out) i_s dec 20 10 1k
+let noise_fw_neg_a2 = onoise_total^2
+echo "param noise_fw_neg_a2 $&noise_fw_neg_a2"
+setplot previous
+let points = length(frequency)
+let noise_fw_neg_1k = onoise_spectrum[points - 1]
+echo "param noise_fw_neg_1k $&noise_fw_neg_1k"
+.endc
+
+.end
