@@ -1,0 +1,130 @@
+* rect_cell model parameters
+.include $ROOT/top/wire_loads.sp
+
+* Z and DAC outputs at D, rewritten by the model bench with the measured value
+.param c_ext=0.15p
+
+* One R_o of res_array, two series pairs of units in parallel
+.subckt output_resistor top bottom vss
+xunit0 middle0 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
+xunit1 bottom middle0 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
+xunit2 middle1 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
+xunit3 bottom middle1 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
+.ends
+
+* supplies, bench current and power-down
+vdd vdd 0 {vdd}
+vcmo vcmo 0 {vcm}
+iref 0 ibias 10u
+vpd pd 0 0
+
+* The ccii and DAC bias lines go to vdd, because their receivers are not in this
+* testbench. The wire load of x sits on vcmo, because x alone would float at DC.
+vib_ccii ib_ccii_load ib_ccii 0
+vhold_ccii ib_ccii_load 0 {vdd}
+vib_dac ib_dac_load ib_dac 0
+vhold_dac ib_dac_load 0 {vdd}
+
+xbias vdd 0 ibias pd ib_ccii ib_loop_n ib_loop_p ib_bank ib_dac vrect bias_dist
+
+* Z stand-in and the capacitance of the Z and DAC outputs
+i_d 0 d dc 0 sin(0 0 1meg)
+cext d 0 {c_ext}
+
+* MD1 and MD3 drain currents, positive when each conducts
+xrect vdd 0 d s_cell n3_cell vrect ib_loop_n ib_loop_p rect_cell
+vmd1 s s_cell 0
+vmd3 n3_cell n3 0
+xbank vdd 0 s n3 fw hwp hwn ib_bank mirror_bank
+
+* outputs: R_o to vcmo with 2 pF
+xro_fw fw vcmo 0 output_resistor
+xro_hwp hwp vcmo 0 output_resistor
+xro_hwn hwn vcmo 0 output_resistor
+cfw fw 0 2p
+chwp hwp 0 2p
+chwn hwn 0 2p
+
+xwires 0 vcmo d fw hwp hwn vrect ib_ccii ib_loop_n ib_loop_p ib_bank ib_dac wire_loads
+
+* Use Gear integration, because trapezoidal steps ring in the currents sensed at s and n3.
+.option method=gear
+
+.control
+save v(d) v(vrect) i(vmd1) i(vmd3)
+
+* Settle at zero input and average the idle currents
+echo "running the idle transient"
+tran 10n 6u
+meas tran idle_md1 avg i(vmd1) from=5u to=6u
+meas tran idle_md3 avg i(vmd3) from=5u to=6u
+meas tran idle_d avg v(d) from=5u to=6u
+meas tran idle_vrect avg v(vrect) from=5u to=6u
+echo "param iq_md1 $&idle_md1"
+echo "param iq_md3 $&idle_md3"
+echo "D at rest in the transient $&idle_d V, vrect $&idle_vrect V"
+
+* Step the Z current for the level of D
+* Each point needs gmin stepping, so the sweeps hold only the points read.
+echo "stepping the current into D"
+dc i_d -100u 100u 50u
+let i_sum = i(vmd1) + i(vmd3)
+let vd_n100u = v(d)[0]
+let vd_n50u = v(d)[1]
+let vd_zero = v(d)[2]
+let vd_p50u = v(d)[3]
+let vd_p100u = v(d)[4]
+let i_sum_n100u = i_sum[0]
+let i_sum_p100u = i_sum[4]
+echo "param vd_zero $&vd_zero"
+echo "param vd_p50u $&vd_p50u"
+echo "param vd_p100u $&vd_p100u"
+echo "param vd_n50u $&vd_n50u"
+echo "param vd_n100u $&vd_n100u"
+echo "param i_sum_p100u $&i_sum_p100u"
+echo "param i_sum_n100u $&i_sum_n100u"
+
+dc i_d -30u 30u 20u
+let vd_n30u = v(d)[0]
+let vd_n10u = v(d)[1]
+let vd_p10u = v(d)[2]
+let vd_p30u = v(d)[3]
+echo "param vd_p10u $&vd_p10u"
+echo "param vd_p30u $&vd_p30u"
+echo "param vd_n10u $&vd_n10u"
+echo "param vd_n30u $&vd_n30u"
+
+dc i_d -3u 3u 2u
+let vd_n3u = v(d)[0]
+let vd_n1u = v(d)[1]
+let vd_p1u = v(d)[2]
+let vd_p3u = v(d)[3]
+echo "param vd_p1u $&vd_p1u"
+echo "param vd_p3u $&vd_p3u"
+echo "param vd_n1u $&vd_n1u"
+echo "param vd_n3u $&vd_n3u"
+
+* Drive 1 MHz sines and average the last two whole cycles
+set step = 1n
+echo "running the 100 uA sine with a $step step"
+alter @i_d[sin] = [ 0 100u 1meg ]
+tran $step 5u 0 $step
+let abs_d_100 = abs(100u * sin(2 * pi * 1meg * time))
+let i_sum_100 = i(vmd1) + i(vmd3)
+meas tran input_100 avg abs_d_100 from=3u to=5u
+meas tran drains_100 avg i_sum_100 from=3u to=5u
+let charge_100u = (input_100 - drains_100) / 2meg
+echo "param charge_100u $&charge_100u"
+
+echo "running the 10 uA sine with a $step step"
+alter @i_d[sin] = [ 0 10u 1meg ]
+tran $step 5u 0 $step
+let abs_d_10 = abs(10u * sin(2 * pi * 1meg * time))
+let i_sum_10 = i(vmd1) + i(vmd3)
+meas tran input_10 avg abs_d_10 from=3u to=5u
+meas tran drains_10 avg i_sum_10 from=3u to=5u
+let charge_10u = (input_10 - drains_10) / 2meg
+echo "param charge_10u $&charge_10u"
+.endc
+
+.end
