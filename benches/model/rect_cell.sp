@@ -47,9 +47,6 @@ chwn hwn 0 2p
 
 xwires 0 vcmo d fw hwp hwn vrect ib_ccii ib_loop_n ib_loop_p ib_bank ib_dac wire_loads
 
-* Use Gear integration, because trapezoidal steps ring in the currents sensed at s and n3.
-.option method=gear
-
 .control
 save v(d) v(vrect) i(vmd1) i(vmd3)
 
