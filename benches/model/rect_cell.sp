@@ -105,21 +105,21 @@ echo "param vd_n3u $&vd_n3u"
 set step = 1n
 echo "running the 100 uA sine with a $step step"
 alter @i_d[sin] = [ 0 100u 1meg ]
-tran $step 5u 0 $step
+tran $step 4u 0 $step
 let abs_d_100 = abs(100u * sin(2 * pi * 1meg * time))
 let i_sum_100 = i(vmd1) + i(vmd3)
-meas tran input_100 avg abs_d_100 from=3u to=5u
-meas tran drains_100 avg i_sum_100 from=3u to=5u
+meas tran input_100 avg abs_d_100 from=2u to=4u
+meas tran drains_100 avg i_sum_100 from=2u to=4u
 let charge_100u = (input_100 - drains_100) / 2meg
 echo "param charge_100u $&charge_100u"
 
 echo "running the 10 uA sine with a $step step"
 alter @i_d[sin] = [ 0 10u 1meg ]
-tran $step 5u 0 $step
+tran $step 4u 0 $step
 let abs_d_10 = abs(10u * sin(2 * pi * 1meg * time))
 let i_sum_10 = i(vmd1) + i(vmd3)
-meas tran input_10 avg abs_d_10 from=3u to=5u
-meas tran drains_10 avg i_sum_10 from=3u to=5u
+meas tran input_10 avg abs_d_10 from=2u to=4u
+meas tran drains_10 avg i_sum_10 from=2u to=4u
 let charge_10u = (input_10 - drains_10) / 2meg
 echo "param charge_10u $&charge_10u"
 .endc
