@@ -1,6 +1,6 @@
 * mirror_bank model parameters
 
-* One R_o of res_array, two series pairs of units in parallel
+* Copy one R_o of res_array (two series pairs in parallel)
 .subckt output_resistor top bottom vss
 xunit0 middle0 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
 xunit1 bottom middle0 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
@@ -8,16 +8,16 @@ xunit2 middle1 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
 xunit3 bottom middle1 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
 .ends
 
-* supplies and bench bias
+* Power and bias the bank
 vdd vdd 0 {vdd}
 vcmo vcmo 0 {vcm}
 iib ib_bank 0 10u
 
-* rectifier cell drains: MD1 out of s, MD3 into n3
+* Stand in for MD1 out of s and MD3 into n3
 i_s s 0 dc 0 ac 0
 i_n3 0 n3 dc 0 ac 0
 
-* outputs: R_o to vcmo with 2 pF, current sensed at the pin
+* Load each output with R_o and 2 pF, sensed at the pin
 vsense_fw fw fw_load 0
 vsense_hwp hwp hwp_load 0
 vsense_hwn hwn hwn_load 0
@@ -29,7 +29,7 @@ cfw fw_load 0 2p
 chwp hwp_load 0 2p
 chwn hwn_load 0 2p
 
-* fw noise load: a held level with a 1 V/A sense, open until the noise runs
+* Hold fw through a 1 V/A sense for the noise runs
 * The noise runs open rswitch_fw and close rswitch_hold, so that R_o's own
 * noise stays out of the sensed current and only the bank's noise is read.
 rswitch_hold fw hold_top 1e12
@@ -40,7 +40,7 @@ hnoise noise_out 0 vsense_noise 1
 xdut vdd 0 s n3 fw hwp hwn ib_bank mirror_bank
 
 .control
-* Levels and currents come from DC sweeps, because the bank holds no state.
+* Step each input with DC sweeps, because the bank holds no state
 echo "sweeping the current into n3"
 dc i_n3 0 100u 50u
 let i_fw = i(vsense_fw)
@@ -130,7 +130,7 @@ echo "param pole_cm2_hz $&pole_cm2_hz"
 echo "param pole_cm3_hz $&pole_cm3_hz"
 echo "param pole_cm4_hz $&pole_cm4_hz"
 
-* Hold fw at its level in place of R_o for the noise runs
+* Swap R_o for the held level
 alter rswitch_fw = 1e12
 alter rswitch_hold = 1m
 

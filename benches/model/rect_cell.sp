@@ -1,10 +1,11 @@
 * rect_cell model parameters
 .include $ROOT/top/wire_loads.sp
 
-* Z and DAC outputs at D, rewritten by the model bench with the measured value
+* Set the Z and DAC capacitance at D
+* The model bench rewrites this line with the measured value.
 .param c_ext=0.15p
 
-* One R_o of res_array, two series pairs of units in parallel
+* Copy one R_o of res_array (two series pairs in parallel)
 .subckt output_resistor top bottom vss
 xunit0 middle0 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
 xunit1 bottom middle0 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
@@ -12,7 +13,7 @@ xunit2 middle1 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
 xunit3 bottom middle1 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
 .ends
 
-* supplies, bench current and power-down
+* Power the blocks and release power-down
 vdd vdd 0 {vdd}
 vcmo vcmo 0 {vcm}
 iref 0 ibias 10u
@@ -27,17 +28,17 @@ vhold_dac ib_dac_load 0 {vdd}
 
 xbias vdd 0 ibias pd ib_ccii ib_loop_n ib_loop_p ib_bank ib_dac vrect bias_dist
 
-* Z stand-in and the capacitance of the Z and DAC outputs
+* Drive D with the Z stand-in
 i_d 0 d dc 0 sin(0 0 1meg)
 cext d 0 {c_ext}
 
-* MD1 and MD3 drain currents, positive when each conducts
+* Sense MD1 and MD3 at their drains, positive when each conducts
 xrect vdd 0 d s_cell n3_cell vrect ib_loop_n ib_loop_p rect_cell
 vmd1 s s_cell 0
 vmd3 n3_cell n3 0
 xbank vdd 0 s n3 fw hwp hwn ib_bank mirror_bank
 
-* outputs: R_o to vcmo with 2 pF
+* Load each output with R_o and 2 pF
 xro_fw fw vcmo 0 output_resistor
 xro_hwp hwp vcmo 0 output_resistor
 xro_hwn hwn vcmo 0 output_resistor

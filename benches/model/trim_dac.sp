@@ -1,7 +1,7 @@
 * trim_dac model parameters
 .include $ROOT/top/trim_code.sp
 
-* supplies, bench current and power-down
+* Power the blocks and release power-down
 vdd vdd 0 {vdd}
 iref 0 ibias 10u
 vpd pd 0 0
@@ -14,14 +14,14 @@ vhold_loop_p ib_loop_p 0 0
 
 xbias vdd 0 ibias pd ib_ccii ib_loop_n ib_loop_p ib_bank ib_dac vrect bias_dist
 
-* trim levels, the typical code unless altered
+* Drive the typical code until altered
 vt0 t0 0 {trim_t0*vdd}
 vt1 t1 0 {trim_t1*vdd}
 vt2 t2 0 {trim_t2*vdd}
 vt3 t3 0 {trim_t3*vdd}
 vt4 t4 0 {trim_t4*vdd}
 
-* output held at the rest level of D, current sensed positive into D
+* Hold the output at the rest level of D, sensed positive into D
 xdac vdd 0 out t0 t1 t2 t3 t4 ib_dac trim_dac
 vsense out out_hold 0
 vout_hold out_hold 0 dc {vcm-0.04} ac 0
