@@ -46,6 +46,7 @@ cfw fw 0 2p
 chwp hwp 0 2p
 chwn hwn 0 2p
 
+* Add the estimated wire loads of the macro
 xwires 0 vcmo d fw hwp hwn vrect ib_ccii ib_loop_n ib_loop_p ib_bank ib_dac wire_loads
 
 .control
