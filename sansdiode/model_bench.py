@@ -131,23 +131,6 @@ def run_block(folder, block, text):
     return parse_parameters(run_deck(folder, block, text), block)
 
 
-def wire_capacitance(net):
-    """Estimated wire load of a net between blocks, from the top level's wire loads."""
-    text = (ROOT / "top" / "wire_loads.sp").read_text()
-    match = re.search(rf"^C{net}\s+{net}\s+vss\s+(\S+)$", text, re.MULTILINE)
-    if not match:
-        raise BlockError(f"no wire load for {net} in top/wire_loads.sp")
-    return spice_number(match.group(1))
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.lower())
-    if not match:
-        raise BlockError(f"can't read {text!r} as a number")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
 def typical_correction():
     """The committed typical trim code, as a correction in LSB."""
     text = (ROOT / "top" / "trim_code.sp").read_text()
@@ -226,8 +209,8 @@ def simulate_blocks(folder, header, netlist):
     for block in ("res_array", "ccii", "trim_dac", "mirror_bank"):
         blocks[block] = run_block(folder, block, deck_text(block, header, netlist))
 
-    # Load D with the Z and DAC outputs and the route between them
-    c_ext = blocks["ccii"]["c_z"] + blocks["trim_dac"]["c_out"] + wire_capacitance("d")
+    # Load D with the Z and DAC outputs; the deck adds the route's own estimate
+    c_ext = blocks["ccii"]["c_z"] + blocks["trim_dac"]["c_out"]
     text = deck_text("rect_cell", header, netlist, {C_EXT_LINE: f".param c_ext={c_ext:.6e}"})
     blocks["rect_cell"] = run_block(folder, "rect_cell", text)
     blocks["rect_cell"]["c_ext"] = c_ext
