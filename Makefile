@@ -10,7 +10,8 @@ SHELL := /bin/bash
 CORNER ?= tt
 SAMPLES ?= 300
 
-.PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long typical trim-code crossings clean
+.PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long lobes-histogram typical \
+  trim-code crossings dc-transfer pins clean
 
 all: netlist
 
@@ -75,6 +76,21 @@ typical: deps netlist layout
 	signoff sim $(CONFIG) fw_dc --corner tt
 	$(PYTHON) scripts/plot_fw_dc.py build/signoff/rectifier.sim.fw_dc/spec/fw_dc/tt/fw_dc.raw doc/fw_dc_tt.png
 
+# Datasheet runs, outside CI
+DATASHEET := benches/datasheet/datasheet.toml
+DATASHEET_RUNS := build/signoff/datasheet.sim
+
+dc-transfer: deps netlist layout
+	signoff sim $(DATASHEET) dc_transfer --corner $(CORNER)
+	$(PYTHON) scripts/plot_dc_transfer.py $(DATASHEET_RUNS).dc_transfer/spec/dc_transfer/$(CORNER)/dc_transfer.raw \
+	  doc/dc_transfer_$(CORNER).png --corner $(CORNER)
+
+# Keep each corner's figures, because the next pins run empties the run folder
+pins: deps netlist layout
+	signoff sim $(DATASHEET) pins --corner $(CORNER)
+	cp $(DATASHEET_RUNS).pins/spec/pins/$(CORNER)/post.log build/pins_$(CORNER).log
+	$(PYTHON) scripts/pins_table.py --run $(CORNER) build/pins_$(CORNER).log build/pins_$(CORNER).md
+
 # One bench at one corner while designing
 sim: netlist layout
 	@test -n "$(BENCH)" || { echo "error: give BENCH=name (see $(CONFIG))" >&2; exit 2; }
@@ -90,6 +106,11 @@ lobes-long: netlist layout
 	  | tee build/lobes_$(CORNER)_$(SAMPLES).log; status=$$?; \
 	$(PYTHON) -m sansdiode.lobes summary $(LOBES_RUNS) $(CORNER) $(SAMPLES) build/lobes_$(CORNER)_$(SAMPLES).md \
 	  && exit $$status
+
+# Histogram of the lobe asymmetry that make lobes-long leaves
+lobes-histogram: deps
+	$(PYTHON) scripts/plot_lobes_histogram.py $(LOBES_RUNS) $(CORNER) $(SAMPLES) \
+	  doc/lobe_asymmetry_$(CORNER)_$(SAMPLES).png
 
 # One block testbench at one corner
 block: netlist
