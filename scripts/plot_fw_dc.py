@@ -18,7 +18,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot the rectifier outputs of one fw_dc run")
     parser.add_argument("raw", type=Path, help="fw_dc.raw of the run")
     parser.add_argument("output", type=Path, help="PNG to write")
-    parser.add_argument("--title", default="fw_dc bench, tt, schematic")
+    parser.add_argument("--title", default="fw_dc bench, tt, rect_cell and mirror_bank extracted, other cells schematic")
     options = parser.parse_args()
 
     # Read the run
@@ -36,7 +36,7 @@ def main():
     axis.plot(time_us, 1e3 * (signals["v(hwn)"] - reference), label="hwn - vcmo")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("mV")
-    axis.set_title(options.title)
+    axis.set_title(options.title, fontsize=9)
     axis.set_xlim(time_us[-1] - 3, time_us[-1])
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper right", fontsize=8)
