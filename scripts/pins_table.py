@@ -48,11 +48,13 @@ def main():
     options = parser.parse_args()
 
     lines = []
+    runs = []
     for corner, log in options.run:
         # Read one corner's figures
         log = Path(log)
         print(f"pins table: reading {log}", flush=True)
         figures = read_figures(log)
+        runs.append((corner, figures))
         missing = [f"{pin}_{state}_ua" for pin in PINS for state, _ in STATES if f"{pin}_{state}_ua" not in figures]
         if missing:
             sys.exit(f"error: {log} has no {', '.join(missing[:4])}")
@@ -69,6 +71,23 @@ def main():
         lines.append("")
         print(f"pins table: {corner} vdd {figures['vdd_zero_ua']:.4g} uA at zero input, "
               f"{figures['vdd_powerdown_ua']:.4g} uA in power-down", flush=True)
+
+    # Compare the corners on the pins that carry current
+    if len(runs) > 1:
+        corners = [corner for corner, _ in runs]
+        lines += [
+            f"Pin currents in uA at {', '.join(corners)}, on the pins that carry 0.001 uA or more "
+            f"(pins bench, {NETLIST}).",
+            "",
+            "| Pin | State | " + " | ".join(corners) + " |",
+            "|---|---|" + "---|" * len(corners),
+        ]
+        for pin in PINS:
+            for state, title in STATES:
+                values = [figures[f"{pin}_{state}_ua"] for _, figures in runs]
+                if max(abs(value) for value in values) >= 0.001:
+                    lines.append(f"| {pin} | {title.replace(' (uA)', '')} | " + " | ".join(cell(value) for value in values) + " |")
+        lines.append("")
 
     options.output.parent.mkdir(parents=True, exist_ok=True)
     options.output.write_text("\n".join(lines))

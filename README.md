@@ -87,6 +87,9 @@ Both commands install the Python packages of requirements.txt first. Other targe
 | `make block BLOCK=rect_cell CORNER=tt` | runs one block testbench at one corner |
 | `make lobes-long CORNER=tt SAMPLES=300` | runs the lobes bench over many mismatch samples at one corner, outside CI, and writes its summary and code histogram to build/ (doc/long_runs.md records each run) |
 | `make crossings` | runs every block testbench and the short macro benches once at the crossings of the ranges outside the locked corners (benches/crossings/corners.toml) |
+| `make dc-transfer CORNER=tt` | sweeps the input 120 mV either side of vcm and plots the three outputs to doc/dc_transfer_CORNER.png, outside CI |
+| `make pins CORNER=tt` | simulates the current of every pin at zero input, at 100 mV and 1 MHz and in power-down, and writes build/pins_CORNER.md, outside CI |
+| `make lobes-histogram CORNER=tt SAMPLES=300` | draws the lobe asymmetry of the last `make lobes-long` run to doc/lobe_asymmetry_CORNER_SAMPLES.png |
 | `make trim-code` | reruns the trim search at tt without mismatch and rewrites top/trim_code.sp |
 | `make results` | writes doc/results.md from the last whole sign-off |
 
@@ -130,12 +133,12 @@ The pictures come from `make layout-png` (scripts/layout_png.py). Each cell has 
 | xschem/ | one xschem schematic a leaf cell: ccii, rect_cell, mirror_bank, trim_dac, bias_dist, res_array |
 | top/ | the hand-written top level, the estimated wire loads and the typical trim code |
 | layout/ | the Magic Tcl scripts of rect_cell and mirror_bank and their shared placement procedures |
-| benches/ | ngspice decks of the sign-off rows, the macro's bench fixture, benches/blocks/ with one block testbench a cell, and benches/crossings/ with the crossing corners |
+| benches/ | ngspice decks of the sign-off rows, the macro's bench fixture, benches/blocks/ with one block testbench a cell, benches/crossings/ with the crossing corners, and benches/datasheet/ with the datasheet runs |
 | sansdiode/ | the Python measurement code: raw file reader, cycle averages, settling time, lobe figure, trim search, lobes bench, bench post-processing |
-| scripts/ | the results table, the waveform plot and the layout pictures |
+| scripts/ | the results and datasheet tables, the pin current table, the plots and the layout pictures |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review, the results table, the long runs, the layout pictures and one note for each design failure met |
+| doc/ | the datasheet, the design review, the results table, the long runs, the layout pictures and one note for each design failure met |
 
 ## Block testbenches
 
@@ -143,4 +146,4 @@ Each block has its own testbench in benches/blocks/, listed in benches/blocks/bl
 
 ## Verification not yet done
 
-The Python model of the rectifier, its agreement row, its planted fault and the datasheet are not built yet. Four of the project's own rows miss at some corners (the signal path's saturation margin when hot, the held-code lobe asymmetry and trimmed full-wave offset at the slow and hot corners, and MD3's idle current at ff_hot), and the trim range, CM1's drawn pole and the trim DAC's power-down path fall short of the architecture. signoff/pending lists each with its best figure and reason, and CI prints it.
+The Python model of the rectifier, its agreement row and its planted fault are not built yet, and the datasheet (doc/datasheet.md) is a first draft without the model's rows and curves. Four of the project's own rows miss at some corners (the signal path's saturation margin when hot, the held-code lobe asymmetry and trimmed full-wave offset at the slow and hot corners, and MD3's idle current at ff_hot), and the trim range, CM1's drawn pole and the trim DAC's power-down path fall short of the architecture. signoff/pending lists each with its best figure and reason, and CI prints it.
