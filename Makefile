@@ -11,7 +11,7 @@ CORNER ?= tt
 SAMPLES ?= 300
 
 .PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long lobes-histogram typical \
-  trim-code crossings dc-transfer pins clean
+  trim-code crossings dc-transfer pins pins-table clean
 
 all: netlist
 
@@ -90,6 +90,13 @@ pins: deps netlist layout
 	signoff sim $(DATASHEET) pins --corner $(CORNER)
 	cp $(DATASHEET_RUNS).pins/spec/pins/$(CORNER)/post.log build/pins_$(CORNER).log
 	$(PYTHON) scripts/pins_table.py --run $(CORNER) build/pins_$(CORNER).log build/pins_$(CORNER).md
+
+# Pin currents of the corners already run by make pins, side by side
+PINS_CORNERS ?= tt ss_cold ff_hot
+
+pins-table:
+	$(PYTHON) scripts/pins_table.py $(foreach corner,$(PINS_CORNERS),--run $(corner) build/pins_$(corner).log) \
+	  build/pins_corners.md
 
 # One bench at one corner while designing
 sim: netlist layout

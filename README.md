@@ -89,6 +89,7 @@ Both commands install the Python packages of requirements.txt first. Other targe
 | `make crossings` | runs every block testbench and the short macro benches once at the crossings of the ranges outside the locked corners (benches/crossings/corners.toml) |
 | `make dc-transfer CORNER=tt` | sweeps the input 120 mV either side of vcm and plots the three outputs to doc/dc_transfer_CORNER.png, outside CI |
 | `make pins CORNER=tt` | simulates the current of every pin at zero input, at 100 mV and 1 MHz and in power-down, and writes build/pins_CORNER.md, outside CI |
+| `make pins-table` | puts the pin currents of the corners that `make pins` has run (PINS_CORNERS, tt ss_cold ff_hot by default) side by side in build/pins_corners.md |
 | `make lobes-histogram CORNER=tt SAMPLES=300` | draws the lobe asymmetry of the last `make lobes-long` run to doc/lobe_asymmetry_CORNER_SAMPLES.png |
 | `make trim-code` | reruns the trim search at tt without mismatch and rewrites top/trim_code.sp |
 | `make results` | writes doc/results.md from the last whole sign-off |
