@@ -1,0 +1,203 @@
+# sansdiode rectifier datasheet
+
+The sansdiode rectifier is a SKY130 analog hard macro that rectifies a carrier of up to 100 mV peak around a 0.9 V common mode with no diode in the signal path. A class-AB CCII converts the input voltage into a current through R_in (1 kohm). The translinear cell MD1 to MD4 splits that current by polarity at node D, and a cascoded mirror bank sends each polarity to the outputs, where three resistors R_o (1 kohm each, matched to R_in) turn the currents back into voltages against the vcmo pin. The macro gives a positive half-wave output (hwp), a negative half-wave output (hwn) and a full-wave output (fw). A 5-bit trim DAC cancels the input offset at D, and a bias block derives every current from the 10 uA that you supply at ibias. The macro runs from 1.71 to 1.89 V over -40 to 125 C and is meant for the pickup channel of an eddy-current proximity sensor.
+
+```
+ vin --(1 kohm, bench)--> y +------+ x --+-- R_in --- vcm
+                            | ccii |<-xs-'
+   pd ----------------------+--+---+
+                               | z          i_z = alpha beta (vin - vcm) / (R_in + Rx)
+ trim[4:0] -> trim_dac ------> D
+                               |
+                     +---------+---------+
+                     | rect_cell         |  MD2, MD4 diodes at 1 uA set the loop,
+                     | MD1 (n)   MD3 (p) |  MD1, MD3 idle near 0.1 uA
+                     +---+-----------+---+
+                         s           n3
+                     +---+-----------+---+
+                     | mirror_bank CM1 to CM6 |
+                     +---+-------+-------+---+
+                        fw      hwp     hwn ---- R_o (x3, res_array) ---- vcmo
+ ibias, pd -> bias_dist -> every bias current, and vrect (rest level of D)
+```
+
+Every figure in this datasheet was simulated with rect_cell and mirror_bank extracted from their layouts (capacitance only) and the ccii, trim_dac, bias_dist and res_array as schematics with estimated wire loads. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+
+## Pins
+
+| Pin | Direction | Function | Verified drive or load |
+|---|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V | corner supply |
+| vin | input | signal, 0.9 V common mode, up to 100 mV peak | source through 1 kohm |
+| vcm | input | input reference and return of R_in, carries the X current | 0.9 V through 1 ohm |
+| vcmo | input | output reference, star point of the three R_o returns and power-down level of every output | 0.9 V through its own 1 ohm |
+| ibias | input | bias current, 10 uA into the macro | current source with 10 Mohm in parallel |
+| pd | input | power-down, active high | 1.8 V CMOS level, 10 ns edges, through 1 kohm |
+| trim[4:0] | input | trim code, trim[4] the sign (0 sources current into D), trim[3:0] the magnitude | static levels through 1 kohm |
+| hwp | output | vcmo + max(vin - vcm, 0) | 2 pF |
+| hwn | output | vcmo + min(vin - vcm, 0) | 2 pF |
+| fw | output | vcmo + abs(vin - vcm) | 2 pF |
+
+Every output is defined against the vcmo pin, not against ground or vcm.
+
+### Pin currents
+
+The current of each pin was simulated by `make pins` (benches/datasheet/pins.sp), which places a 0 V sense between the bench and every pin. Zero input and power-down are averaged over the last 2 us of a 10 us run, and power-down starts with pd high. The 100 mV, 1 MHz figures are the average and the instantaneous value of largest magnitude, with its sign, over the last four whole cycles.
+
+Pin currents at tt, positive into the pin (pins bench, tt, rect_cell and mirror_bank extracted, other cells schematic).
+
+| Pin | Zero input (uA) | 100 mV, 1 MHz, average (uA) | 100 mV, 1 MHz, peak (uA) | Power-down (uA) |
+|---|---|---|---|---|
+| vdd | 471.7 | 777.7 | 1184 | 0.004883 |
+| vss | -481.4 | -726.3 | -903.1 | -10.18 |
+| vin | < 0.001 | < 0.001 | -0.06154 | < 0.001 |
+| vcm | -0.0598 | -0.05488 | -97.04 | < 0.001 |
+| vcmo | -0.2546 | -61.41 | -193.5 | < 0.001 |
+| ibias | 10.1 | 10.1 | 10.1 | 10.18 |
+| pd | < 0.001 | < 0.001 | 0.001732 | < 0.001 |
+| trim0 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| trim1 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| trim2 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| trim3 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| trim4 | < 0.001 | < 0.001 | -0.05495 | < 0.001 |
+| fw | < 0.001 | < 0.001 | -3.075 | < 0.001 |
+| hwp | < 0.001 | < 0.001 | -2.933 | < 0.001 |
+| hwn | < 0.001 | < 0.001 | 3.264 | < 0.001 |
+
+The trim, pd and vin pins draw only gate leakage and capacitive current. The output pins carry only the current of their 2 pF loads, because the signal current of each output returns through its R_o to vcmo. The same bench was run at ss_cold and ff_hot, one corner a run, and `make pins-table` sets the pins that carry current side by side.
+
+Pin currents in uA at tt, ss_cold, ff_hot, on the pins that carry 0.001 uA or more (pins bench, rect_cell and mirror_bank extracted, other cells schematic).
+
+| Pin | State | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| vdd | Zero input | 471.7 | 411.9 | 592.8 |
+| vdd | 100 mV, 1 MHz, average | 777.7 | 701.7 | 914 |
+| vdd | 100 mV, 1 MHz, peak | 1184 | 1089 | 1336 |
+| vdd | Power-down | 0.004883 | 0.03167 | 0.2709 |
+| vss | Zero input | -481.4 | -421.9 | -602 |
+| vss | 100 mV, 1 MHz, average | -726.3 | -656.3 | -856.1 |
+| vss | 100 mV, 1 MHz, peak | -903.1 | -835.9 | -1025 |
+| vss | Power-down | -10.18 | -10.2 | -10.46 |
+| vin | 100 mV, 1 MHz, peak | -0.06154 | -0.0657 | -0.05748 |
+| vcm | Zero input | -0.0598 | 0.01066 | -0.2118 |
+| vcm | 100 mV, 1 MHz, average | -0.05488 | 0.01517 | -0.2045 |
+| vcm | 100 mV, 1 MHz, peak | -97.04 | -87.95 | -107.2 |
+| vcm | Power-down | < 0.001 | < 0.001 | 0.001649 |
+| vcmo | Zero input | -0.2546 | -0.06909 | -0.6844 |
+| vcmo | 100 mV, 1 MHz, average | -61.41 | -55.53 | -67.85 |
+| vcmo | 100 mV, 1 MHz, peak | -193.5 | -175.4 | -213.6 |
+| vcmo | Power-down | < 0.001 | < 0.001 | 0.003494 |
+| ibias | Zero input | 10.1 | 10.09 | 10.11 |
+| ibias | 100 mV, 1 MHz, average | 10.1 | 10.09 | 10.11 |
+| ibias | 100 mV, 1 MHz, peak | 10.1 | 10.09 | 10.11 |
+| ibias | Power-down | 10.18 | 10.17 | 10.19 |
+| pd | 100 mV, 1 MHz, peak | 0.001732 | 0.001483 | 0.002068 |
+| trim4 | 100 mV, 1 MHz, peak | -0.05495 | -0.06094 | -0.06096 |
+| fw | 100 mV, 1 MHz, peak | -3.075 | -3.589 | -2.019 |
+| hwp | 100 mV, 1 MHz, peak | -2.933 | -3.082 | -2.764 |
+| hwn | 100 mV, 1 MHz, peak | 3.264 | 3.83 | -1.751 |
+
+## Electrical characteristics
+
+The table below was printed by scripts/datasheet_table.py from spec/values.csv of the whole sign-off, `signoff run signoff/rectifier.toml`, of the design of commit 9dca371, which is unchanged since in xschem/, layout/ and top/. Min and Max are taken over the corners at which the row runs. The trim code is the typical code 00000 except in the mismatch rows, where each sample has its own.
+
+| Parameter | Condition | Min | Typical (tt) | Max | Limit | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| `function_typical` | Worst half-cycle average of the three outputs against ideal rectification, 100 mV peak, 1 MHz, typical, tt only | 1.072 | 1.072 | 1.072 | 10 max | % | extracted core | whole sign-off, 9dca371 |
+| `function` | Worst half-cycle average of the three outputs against ideal rectification, 100 mV peak, 1 MHz, every corner | 1.072 | 1.072 | 1.617 | 10 max | % | extracted core | whole sign-off, 9dca371 |
+| `fw_dc_error` | Full-wave DC output at 100 mV peak, 1 MHz, against 63.7 mV, typical trim code, every corner | -0.6002 | -0.422 | 0.04069 | +/-4 | % | extracted core | whole sign-off, 9dca371 |
+| `lobe_asymmetry` | Full-wave lobe asymmetry from a DC sweep at +/-100 mV, each sample trimmed, mean +/- 3 sigma, tt only, 30 samples | -1.797 | -1.797 to 1.148 | 1.148 | +/-2 | % | extracted core | whole sign-off, 9dca371 |
+| `fw_offset` | Residual full-wave offset at zero input, typical trim code held, every corner | 0.1164 | 0.228 | 1.007 | +/-2 | mV | extracted core | whole sign-off, 9dca371 |
+| `offset_untrimmed` | Full-wave offset at zero input before trim (zero correction code), reported, every corner (stretch) | 0.1164 | 0.228 | 1.007 | reported | mV | extracted core | whole sign-off, 9dca371 |
+| `fw_incremental` | Full-wave DC output at 10 mV peak, 1 MHz, minus the zero-input output: 6.37 mV within 15%, every corner | 5.735 | 6.038 | 6.115 | 5.415 to 7.325 | mV | extracted core | whole sign-off, 9dca371 |
+| `wakeup` | Power-down release to every output within 1% of its settled value, +100 mV DC input, every corner | 0.7464 | 0.8171 | 1.094 | 2 max | us | extracted core | whole sign-off, 9dca371 |
+| `supply_current` | Supply current at zero input, tt only | 0.4717 | 0.4717 | 0.4717 | 0.9 max | mA | extracted core | whole sign-off, 9dca371 |
+| `powerdown_current` | Supply current in power-down, bench sources excluded, ff_hot only | 0.3588 |  | 0.3588 | 2 max | uA | extracted core | whole sign-off, 9dca371 |
+| `loop_stability` | Worst phase margin of every feedback loop, at X currents of 0 and +/-100 uA, every corner | 48.3 | 52.57 | 56.5 | 45 min | deg | extracted core | whole sign-off, 9dca371 |
+| `fw_5mhz_flatness` | Full-wave DC output at 5 MHz against its 200 kHz value, 100 mV peak, extracted core, every corner (stretch) | -0.184 | -0.09556 | -0.01878 | +/-1 | dB | extracted core | whole sign-off, 9dca371 |
+| `lobe_balance_corners` | Full-wave lobe asymmetry at +/-100 mV DC without mismatch, typical trim code, at every corner | -0.1342 | 0.08062 | 0.6345 | +/-1 | % | extracted core | whole sign-off, 9dca371 |
+| `powerdown_output_offset` | Worst of fw, hwp and hwn against vcmo in power-down with +100 mV held at the input. The 0.1 mV limit is 0.1 uA of leakage into one R_o, every corner | 0.000141 | 0.000236 | 0.001102 | 0.1 max | mV | extracted core | whole sign-off, 9dca371 |
+| `powerdown_x_current` | X current returned through vcm in power-down with +100 mV held at the input, leakage only, every corner | -0.001672 | -1.019e-05 | 1.099e-05 | +/-0.1 | uA | extracted core | whole sign-off, 9dca371 |
+| `x_quiescent_current` | Quiescent current of the ccii's X output at zero input, from MPX in a transient. The design spans about 25 uA (ss_cold) to 107 uA (ff_hot), and the window leaves room either side so that a starved or runaway class-AB loop shows, every corner | 24.63 | 50.53 | 105.5 | 12 to 150 | uA | extracted core | whole sign-off, 9dca371 |
+| `lobe_asymmetry_held` | Full-wave lobe asymmetry at +/-100 mV DC, code found at 27 C and 1.8 V and held at the corner, mean +/- 3 sigma, ss_cold, ss_hot and ff_hot, 30 samples | -2.349 |  | 2.024 | +/-2 | % | extracted core | whole sign-off, 9dca371 |
+| `fw_offset_trimmed` | Full-wave offset at zero input of each sample at its held code, mean +/- 3 sigma, every corner, 30 samples | -1.193 | -0.8141 to 1.606 | 2.018 | +/-2 | mV | extracted core | whole sign-off, 9dca371 |
+| `untrimmed_fw_offset` | Full-wave offset at zero input of each sample at code 00000, mean +/- 3 sigma, tt only, 30 samples (stretch) | -2.422 | -2.422 to 5.696 | 5.696 | reported | mV | extracted core | whole sign-off, 9dca371 |
+| `signal_path_saturation` | Least abs(Vds) - abs(Vdsat) over the Z copies, the conducting MD1 or MD3 and every mirror main and cascode, at +/-100 mV DC and zero input, every corner | -0.09118 | 0.07724 | 0.1067 | 0.05 min | V | extracted core | whole sign-off, 9dca371 |
+| `loop_diode_drains` | Drain-source voltage of MD2 and MD4 less 4 kT/q, zero input, so that both stay saturated and the translinear loop sets the idle current, every corner | 0.03906 | 0.3069 | 0.4786 | 0 min | V | extracted core | whole sign-off, 9dca371 |
+| `md1_idle_current` | Idle current of MD1 in the macro at zero input, typical trim code, every corner | 0.04379 | 0.05898 | 0.09729 | 0.03 to 0.3 | uA | extracted core | whole sign-off, 9dca371 |
+| `md3_idle_current` | Idle current of MD3 in the macro at zero input, typical trim code, every corner | 0.04954 | 0.1341 | 0.369 | 0.03 to 0.3 | uA | extracted core | whole sign-off, 9dca371 |
+
+Mismatch rows, mean - 3 sigma to mean + 3 sigma at each corner:
+
+- `lobe_asymmetry`: tt -1.797 to 1.148 %
+- `lobe_asymmetry_held`: ss_cold -2.349 to 1.507, ss_hot -2.241 to 1.338, ff_hot -1.57 to 2.024 %
+- `fw_offset_trimmed`: tt -0.8141 to 1.606, ss_cold -1.193 to 2.018, ss_hot -0.5974 to 1.821, ff_hot 0.1864 to 2.016 mV
+- `untrimmed_fw_offset`: tt -2.422 to 5.696 mV
+
+Rows without a figure in these runs: `model_agreement`, `output_noise`.
+
+The sign-off's values.csv labels every figure "schematic", which is a known fault of the tool. Its run folders simulate rect_cell and mirror_bank as extracted, so the Source column says "extracted core".
+
+Because the typical code is 00000, `offset_untrimmed` repeats `fw_offset`, and `untrimmed_fw_offset` gives each sample's offset at code 00000 instead. Four of the project's own rows miss at some corners: the signal path's saturation margin at ss_hot and ff_hot (CM1), MD3's idle current at ff_hot, the held-code lobe asymmetry at ss_cold, ss_hot and ff_hot, and the trimmed full-wave offset at ss_cold and ff_hot. The pending list (signoff/pending) gives each with its reason.
+
+## Trim
+
+You trim each part once, at production test at 27 C and 1.8 V, and it keeps its code over temperature and supply. Take every reading as a DC voltage against vcmo, with the input held at the level that each step gives.
+
+1. Set the code to 00000 and read the pedestal that each half-wave output leaves in its blocked half: hwp - vcmo at vin = vcm - 5 mV, and hwn - vcmo at vin = vcm + 5 mV.
+2. At vin = vcm, the balance of a code is (hwp - vcmo) + (hwn - vcmo) less both pedestals. It rises with the correction.
+3. Choose, of the 31 corrections from -15 to +15 LSB, the one whose balance is closest to zero. A bisection on the sign of the balance finds the zero crossing in five readings, and the closer of the two codes on either side of it is taken (sansdiode/trim.py).
+
+The pedestals are subtracted because they are standing currents of the half-wave paths, not an input offset, and a balance read raw would trim them into D. The full-wave output's own pedestal, the standing current's ratio error through CM5, CM2, CM1 and CM6, cannot be trimmed from D and stays in the full-wave offset.
+
+The code is sign and magnitude. With trim[4] at 0 the DAC sources current into D (a positive correction), with trim[4] at 1 it sinks, and trim[3:0] sets the magnitude in binary-weighted steps of about 0.34 uA at tt (5.1 uA full scale). The DAC's unit current is derived from a res_high_po unit drawn like R_in, so the step follows R_in and stays near 0.35 mV at the input at every corner (trim_dac testbench). Code 00000 is no correction.
+
+| Correction | Code (trim[4:0]) |
+|---|---|
+| +15 LSB | 01111 |
+| +1 LSB | 00001 |
+| 0 | 00000 |
+| -1 LSB | 10001 |
+| -15 LSB | 11111 |
+
+The typical code, which the search finds at tt without mismatch, is 00000. It is kept in top/trim_code.sp, is rewritten by `make trim-code`, and is the code of every bench that does not trim its own samples.
+
+The lobes bench repeats the production trim for each mismatch sample at 27 C and 1.8 V and then measures at the corner with the code held (`lobe_asymmetry_held` and `fw_offset_trimmed` above). These rows miss at the cold and hot corners because each part's CCII offset drifts between 27 C and the corner, which a code held from 27 C cannot follow. The untrimmed input current at D has a sigma of about 1.7 uA (lobes bench, 300 samples at tt, in doc/long_runs.md), so the 5.1 uA full scale covers 2.9 sigma.
+
+## Power-down and wake-up
+
+When pd is high, the bias block shunts the ibias current to vss and pulls every bias line to its off rail, and the CCII clamps its output stage, so every mirror current is zero and each output sits at vcmo through its R_o. The current into ibias keeps flowing (about 10.2 uA in the pins run) and returns through vss, so count it in your system's power-down budget.
+
+A part started in power-down draws 0.0049 uA from vdd at tt, 0.032 uA at ss_cold and 0.27 uA at ff_hot (pins bench, one corner a run). The locked `powerdown_current` row is read 23 to 25 us after pd rises from operation at +100 mV, while some internal nodes are still discharging, so it lies above the figure of a part started in power-down. `powerdown_output_offset` and `powerdown_x_current` give the outputs and the X current in the same run.
+
+After pd falls, the macro settles within the `wakeup` time of the table above, measured from the 50 % point of pd's falling edge until every output stays within 1 mV of its settled value at +100 mV DC input. No block is self-biased, so this run, which starts from zero current, is also the start-up evidence.
+
+## Application notes
+
+### Output reference
+
+Take the reference of the following filter and ADC at the vcmo pin, and drive vcmo at 0.9 V from a low impedance. The three R_o returns meet at the vcmo pin and together carry 2 max(i, 0), all of it in the positive lobe, so any impedance Z that they share with your reference adds 2Z/R_o of lobe asymmetry, which is 0.2 % an ohm. Your reference must sink the current that the vcmo pin sources, whose average and peak at 100 mV and 1 MHz are given under Pin currents. vcm carries the X current, up to about 100 uA peak, and must also be driven from a low impedance.
+
+### Filtering the full-wave output
+
+For a sine input of peak A, the full-wave output averages 2A/pi (63.7 mV at 100 mV) and carries ripple at twice the carrier, whose first harmonic is 4A/(3 pi) peak (42 mV at 100 mV). The output is a current into R_o, so each output looks to your filter like a source of resistance R_o (1 kohm) to vcmo, and a resistive load R_L to vcmo scales it by R_L/(R_L + R_o). Every figure here was simulated with 2 pF on each output and no other load.
+
+Follow fw with a first-order or second-order low-pass whose corner lies well below the 2 MHz ripple, referred to vcmo, and let the ADC sample after it. A first-order corner at 20 kHz, for example, takes the 2 MHz ripple down by about 40 dB and a second-order one by about 80 dB.
+
+### Output common mode
+
+Every output rests at vcmo, within its offset, at zero input and in power-down. hwp and fw rise to vcmo + 100 mV and hwn falls to vcmo - 100 mV at full input. The macro was verified with vcmo at 0.9 V only.
+
+## Curves
+
+![DC transfer of the three outputs](dc_transfer_tt.png)
+
+DC transfer at tt from `make dc-transfer` (dc_transfer bench, tt, rect_cell and mirror_bank extracted, other cells schematic).
+
+![Input and outputs over the last three cycles](fw_dc_tt.png)
+
+Waveforms at 100 mV peak and 1 MHz from `make typical` (fw_dc bench, tt, rect_cell and mirror_bank extracted, other cells schematic).
+
+## Model
+
+A Python model of the rectifier (sansdiode/model.py) predicts the full-wave output from parameters taken from block simulations at each corner: the CCII's gains and X resistance, each lobe's mirror path, the crossover rounding, the mirror poles, the trim residual and the noise at each conducting polarity. Its agreement with the transistors, its noise estimate and its curves against amplitude, frequency and temperature will be added here from its runs.
