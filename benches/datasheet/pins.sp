@@ -13,17 +13,17 @@ Xmacro vdd_pin vss_pin vin_pin vcm_pin vcmo_pin ibias_pin pd_pin trim0_pin trim1
 + i(vpin_fw) i(vpin_hwp) i(vpin_hwn) v(vin) v(pd)
 
 .control
-* zero input
+* Run at zero input
 tran 5n 10u
 write pins_zero.raw
 
-* 100 mV peak at 1 MHz
+* Run at 100 mV peak and 1 MHz
 alterparam amplitude=0.1
 reset
 tran 1n 8u
 write pins_signal.raw
 
-* power-down from the start, zero input
+* Run in power-down from the start, at zero input
 alterparam amplitude=0
 alterparam pd_start=1
 alterparam pd_end=1

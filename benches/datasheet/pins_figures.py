@@ -38,7 +38,7 @@ def last_cycles(time, value):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-    # Settled states: average over the last 2 us
+    # Average the settled states over the last 2 us
     for state in ("zero", "powerdown"):
         time, pins = currents(folder, f"pins_{state}.raw")
         total = 0.0
@@ -48,7 +48,7 @@ def main():
             report(f"{pin}_{state}_ua", 1e6 * average)
         report(f"sum_{state}_ua", 1e6 * total)
 
-    # Signal: average and peak over the last whole cycles
+    # Average the signal state and take its peak over whole cycles
     time, pins = currents(folder, "pins_signal.raw")
     total = 0.0
     for pin in PINS:
@@ -58,7 +58,7 @@ def main():
         report(f"{pin}_signal_peak_ua", 1e6 * worst(last_cycles(time, pins[pin])))
     report("sum_signal_ua", 1e6 * total)
 
-    # Check the input amplitude took
+    # Check that the input amplitude took
     signals = read_signals(folder / "pins_signal.raw", ["time", "v(vin)"])
     swing = last_cycles(signals["time"], signals["v(vin)"])
     report("vin_signal_peak_mv", 1e3 * 0.5 * (np.max(swing) - np.min(swing)))
