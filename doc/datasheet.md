@@ -99,7 +99,7 @@ Pin currents in uA at tt, ss_cold, ff_hot, on the pins that carry 0.001 uA or mo
 
 ## Electrical characteristics
 
-The table below was printed by scripts/datasheet_table.py from spec/values.csv of the whole sign-off, `signoff run signoff/rectifier.toml`, of the design of commit 9dca371, which is unchanged since in xschem/, layout/ and top/. Min and Max are taken over the corners at which the row runs. The trim code is the typical code 00000 except in the mismatch rows, where each sample has its own.
+The table below was printed by `python3 scripts/datasheet_table.py build/signoff/rectifier/spec/values.csv --run "whole sign-off, 9dca371"` from the whole sign-off, `signoff run signoff/rectifier.toml`, of the design of commit 9dca371, which is unchanged since in xschem/, layout/ and top/. Min and Max are taken over the corners at which the row runs. The trim code is the typical code 00000 except in the mismatch rows, where each sample has its own.
 
 | Parameter | Condition | Min | Typical (tt) | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
