@@ -155,7 +155,9 @@ model-amplitude model-frequency model-temperature: model-%: netlist layout
 	set -o pipefail; signoff sim $(MODEL_RUNS) model_$* --corner tt 2>&1 | tee build/model/$*.log
 
 model-runs: model-amplitude model-frequency model-temperature
-	$(PYTHON) scripts/plot_model_runs.py build/model doc
+	$(PYTHON) scripts/plot_model_runs.py --amplitude build/model/amplitude.csv doc/fw_vs_amplitude.png \
+	  --frequency build/model/frequency.csv doc/fw_vs_frequency.png \
+	  --temperature build/model/offset_temperature.csv doc/offset_vs_temperature.png
 
 clean:
 	rm -rf build

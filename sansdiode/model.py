@@ -24,15 +24,17 @@ def cycle_nodes(count):
     return np.concatenate((half, math.pi + half)), np.concatenate((weights, weights)) * 0.5 * math.pi
 
 
-def log_interpolate(table, frequency):
-    """Complex value of a frequency table at one frequency, linear in log frequency."""
+def interpolate(table, frequency):
+    """Complex value of a frequency table at one frequency.
+
+    Linear in frequency, because Rx rises as j omega L with a real part in omega
+    squared above 1 MHz, where the table is sparse and a log axis would bow it.
+    """
     frequencies = sorted(table)
     if not frequencies[0] <= frequency <= frequencies[-1]:
         raise ModelError(f"{frequency:g} Hz lies outside the table ({frequencies[0]:g} to {frequencies[-1]:g} Hz)")
-    where = np.log10(frequency)
-    axis = np.log10(frequencies)
-    real = np.interp(where, axis, [table[f].real for f in frequencies])
-    imaginary = np.interp(where, axis, [table[f].imag for f in frequencies])
+    real = np.interp(frequency, frequencies, [table[f].real for f in frequencies])
+    imaginary = np.interp(frequency, frequencies, [table[f].imag for f in frequencies])
     return complex(real, imaginary)
 
 
@@ -50,14 +52,14 @@ class Conveyor:
 
     def x_current(self, amplitude, frequency):
         """Peak signal current of X at the carrier, from the phasor beta A / (R_in + Rx)."""
-        beta = log_interpolate(self.beta, frequency)
-        rx = log_interpolate(self.rx, frequency)
+        beta = interpolate(self.beta, frequency)
+        rx = interpolate(self.rx, frequency)
         return abs(beta * amplitude / (self.r_in + rx))
 
     def z_scale(self, frequency):
         """Z copy's small-signal ratio at the carrier against its low-frequency value."""
         low = min(self.alpha_ac)
-        return abs(log_interpolate(self.alpha_ac, frequency) / self.alpha_ac[low])
+        return abs(interpolate(self.alpha_ac, frequency) / self.alpha_ac[low])
 
     def z_current(self, signal):
         """Z current for an X signal current, each polarity with its own copy ratio."""

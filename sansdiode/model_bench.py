@@ -18,7 +18,8 @@ AMPLITUDE = 0.1
 FREQUENCY = 1e6
 CYCLES = 4
 LEVELS = (50e-6, 100e-6)
-TAGS = {"10k": 1e4, "30k": 3e4, "100k": 1e5, "300k": 3e5, "1meg": 1e6, "2meg": 2e6, "3meg": 3e6, "5meg": 5e6, "10meg": 1e7}
+TAGS = {"10k": 1e4, "30k": 3e4, "100k": 1e5, "300k": 3e5, "1meg": 1e6, "2meg": 2e6, "3meg": 3e6, "4meg": 4e6,
+        "5meg": 5e6, "6meg": 6e6, "7meg": 7e6, "8meg": 8e6, "9meg": 9e6, "10meg": 1e7}
 D_CURRENTS = {"1u": 1e-6, "3u": 3e-6, "10u": 10e-6, "30u": 30e-6, "50u": 50e-6, "100u": 100e-6}
 RUN_MINUTES = 10
 

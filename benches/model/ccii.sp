@@ -174,7 +174,7 @@ let alpha_sweep = i(vz) / i(vx)
 alter vin acmag = 0
 
 * Print each tabulated frequency from its own grid point
-foreach tag 10k 30k 100k 300k 1meg 2meg 3meg 5meg 10meg
+foreach tag 10k 30k 100k 300k 1meg 2meg 3meg 4meg 5meg 6meg 7meg 8meg 9meg 10meg
   unlet index
   unlet grid_frequency
   let tag_frequency = $tag

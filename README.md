@@ -23,6 +23,8 @@ A class-AB CCII turns the input voltage into a current through R_in. The class-A
  ibias, pd -> bias_dist -> every bias current, and vrect (rest level of D)
 ```
 
+doc/datasheet.md is the user guide: pins and their currents, electrical characteristics over the locked corners, trim, power-down and application notes, and the main curves.
+
 ## Results
 
 Every figure below comes from the whole sign-off, `signoff run signoff/rectifier.toml`, with rect_cell and mirror_bank drawn and simulated as extracted (capacitance only) inside the full top level, and the ccii, trim_dac, bias_dist and res_array as schematics with estimated wire loads. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C), and the worst corner is named. doc/results.md has every corner of the same run, doc/long_runs.md the long mismatch runs and the crossings, and signoff/pending lists what is not met.
@@ -66,6 +68,8 @@ The figure shows the input and the three outputs, each against its reference, ov
 
 ## Setting up and running
 
+The macro has no synthesised logic. The trim pins and power-down are static levels, and the only gates are the few inverters and series switches inside trim_dac and bias_dist, drawn at transistor level, so the project has no logic bench and no OpenROAD flow.
+
 The project needs the SKY130 kit under PDK_ROOT, ngspice, xschem, Magic, netgen, KLayout and `signoff`, the project's sign-off tool, all of which come with the machine. `signoff` judges every figure against the locked limits in signoff/rectifier.limits.toml, and checks DRC and LVS of the drawn cells. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which is the one list of what is not met.
 
 Run the rectifier at typical and plot its waveforms to doc/fw_dc_tt.png:
@@ -91,6 +95,8 @@ Both commands install the Python packages of requirements.txt first. Other targe
 | `make pins CORNER=tt` | simulates the current of every pin at zero input, at 100 mV and 1 MHz and in power-down, and writes build/pins_CORNER.md, outside CI |
 | `make pins-table` | puts the pin currents of the corners that `make pins` has run (PINS_CORNERS, tt ss_cold ff_hot by default) side by side in build/pins_corners.md |
 | `make lobes-histogram CORNER=tt SAMPLES=300` | draws the lobe asymmetry of the last `make lobes-long` run to doc/lobe_asymmetry_CORNER_SAMPLES.png |
+| `make model-amplitude`, `make model-frequency`, `make model-temperature` | run the model against amplitude (1 to 100 mV peak), frequency (10 kHz to 10 MHz) and temperature (-40 to 125 C, full-wave offset), each with a few transistor points, outside CI, into build/model/ (doc/long_runs.md records each run) |
+| `make model-runs` | runs all three and draws doc/fw_vs_amplitude.png, doc/fw_vs_frequency.png and doc/offset_vs_temperature.png |
 | `make trim-code` | reruns the trim search at tt without mismatch and rewrites top/trim_code.sp |
 | `make results` | writes doc/results.md from the last whole sign-off |
 
@@ -134,10 +140,10 @@ The pictures come from `make layout-png` (scripts/layout_png.py). Each cell has 
 | xschem/ | one xschem schematic a leaf cell: ccii, rect_cell, mirror_bank, trim_dac, bias_dist, res_array |
 | top/ | the hand-written top level, the estimated wire loads and the typical trim code |
 | layout/ | the Magic Tcl scripts of rect_cell and mirror_bank and their shared placement procedures |
-| benches/ | ngspice decks of the sign-off rows, the macro's bench fixture, benches/blocks/ with one block testbench a cell, benches/crossings/ with the crossing corners, and benches/datasheet/ with the datasheet runs |
-| sansdiode/ | the Python measurement code: raw file reader, cycle averages, settling time, lobe figure, trim search, lobes bench, bench post-processing |
+| benches/ | ngspice decks of the sign-off rows, the macro's bench fixture, benches/blocks/ with one block testbench a cell, benches/model/ with the model's block decks and long runs, benches/crossings/ with the crossing corners, and benches/datasheet/ with the datasheet runs |
+| sansdiode/ | the Python measurement code (raw file reader, cycle averages, settling time, lobe figure, bench post-processing), the trim search and lobes bench, and the model with its bench and long runs |
 | scripts/ | the results and datasheet tables, the pin current table, the plots and the layout pictures |
-| tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurement code, the model and the scripts, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet, the design review, the results table, the long runs, the layout pictures and one note for each design failure met |
 
