@@ -27,8 +27,8 @@ def cycle_nodes(count):
 def interpolate(table, frequency):
     """Complex value of a frequency table at one frequency.
 
-    Linear in frequency, because Rx rises as j omega L with a real part in omega
-    squared above 1 MHz, where the table is sparse and a log axis would bow it.
+    Linear in frequency, because above 1 MHz Rx rises as j omega L with a real
+    part in omega squared, which a log axis would bow between the points.
     """
     frequencies = sorted(table)
     if not frequencies[0] <= frequency <= frequencies[-1]:
