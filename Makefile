@@ -11,7 +11,7 @@ CORNER ?= tt
 SAMPLES ?= 300
 
 .PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long lobes-histogram typical \
-  trim-code crossings dc-transfer pins pins-table model-amplitude model-frequency model-temperature model-runs clean
+  trim-code crossings dc-transfer pins pins-table model-amplitude model-frequency model-temperature model-runs model-plots clean
 
 all: netlist
 
@@ -155,6 +155,10 @@ model-amplitude model-frequency model-temperature: model-%: netlist layout
 	set -o pipefail; signoff sim $(MODEL_RUNS) model_$* --corner tt 2>&1 | tee build/model/$*.log
 
 model-runs: model-amplitude model-frequency model-temperature
+	$(MAKE) model-plots
+
+# Curves of the last model runs, without running them again
+model-plots: deps
 	$(PYTHON) scripts/plot_model_runs.py --amplitude build/model/amplitude.csv doc/fw_vs_amplitude.png \
 	  --frequency build/model/frequency.csv doc/fw_vs_frequency.png \
 	  --temperature build/model/offset_temperature.csv doc/offset_vs_temperature.png

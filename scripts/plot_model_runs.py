@@ -5,6 +5,7 @@ import argparse
 import csv
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -13,6 +14,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 OFFSET_LIMIT_MV = 2.0
+
+
+def caption(text):
+    """A title wrapped to the figure's width."""
+    return "\n".join(textwrap.wrap(text, 95))
 
 
 class CurveError(Exception):
@@ -84,7 +90,7 @@ def amplitude(source, output):
     upper.set_xscale("log")
     upper.set_yscale("log")
     upper.set_ylabel("fw - vcmo, average (mV)")
-    upper.set_title(f"full-wave output against amplitude, {run}", fontsize=9)
+    upper.set_title(caption(f"full-wave output against amplitude, {run}"), fontsize=9)
     upper.legend(loc="upper left", fontsize=8)
     upper.grid(True, which="both", alpha=0.3)
 
@@ -107,7 +113,7 @@ def frequency(source, output):
     axis.set_xscale("log")
     axis.set_xlabel("input frequency (Hz)")
     axis.set_ylabel("fw - vcmo, average (mV)")
-    axis.set_title(f"full-wave output against frequency, {run}", fontsize=9)
+    axis.set_title(caption(f"full-wave output against frequency, {run}"), fontsize=9)
     axis.legend(loc="lower left", fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
     save(figure, output)
@@ -124,7 +130,7 @@ def temperature(source, output):
     axis.axhline(-OFFSET_LIMIT_MV, color="tab:red")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("full-wave offset (mV)")
-    axis.set_title(f"full-wave offset against temperature, {run}", fontsize=9)
+    axis.set_title(caption(f"full-wave offset against temperature, {run}"), fontsize=9)
     axis.legend(loc="upper left", fontsize=8)
     axis.grid(True, alpha=0.3)
     save(figure, output)

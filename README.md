@@ -23,7 +23,7 @@ A class-AB CCII turns the input voltage into a current through R_in. The class-A
  ibias, pd -> bias_dist -> every bias current, and vrect (rest level of D)
 ```
 
-doc/datasheet.md is the user guide: pins and their currents, electrical characteristics over the locked corners, trim, power-down and application notes, and the main curves.
+The [datasheet](doc/datasheet.md) is the user guide: pins and their currents, electrical characteristics over the locked corners, trim, power-down and application notes, and the main curves.
 
 ## Results
 
@@ -41,10 +41,12 @@ Every figure below comes from the whole sign-off, `signoff run signoff/rectifier
 | Power-down supply current (ff_hot only) | 2 uA | 0.36 uA | ff_hot | extracted core | powerdown |
 | Worst phase margin of the ccii and vrect loops, X currents 0 and +/-100 uA | 45 deg | 48.3 deg | ss_cold | extracted core | stability |
 | Full-wave output at 5 MHz against 200 kHz (stretch) | +/-1 dB | -0.18 dB | ss_hot | extracted core | fw_flat |
-| Model against transistors, full-wave DC | +/-2 % | not built | | | model |
-| Output noise, 10 Hz to 1 kHz, model estimate (stretch) | 50 uVrms | not built | | | model |
+| Model against transistors, full-wave DC, 100 mV peak, 1 MHz (tt only) | +/-2 % | 0.31 % | tt | model, against the extracted core | model |
+| Output noise, 10 Hz to 1 kHz, estimate from .noise at each conducting polarity (stretch) | 50 uVrms | 13.2 uVrms | ss_hot | model | model |
 
-The project adds rows of its own, all from the same run:
+The two model rows were taken from the model bench run one corner at a time (`signoff sim signoff/rectifier.toml model --corner C`), which the whole sign-off runs too. At ss_cold, ss_hot and ff_hot the model lies 0.20 %, 0.41 % and 0.55 % from the transistors. The model bench simulates five block decks (benches/model/) at the corner through the sign-off's own header and netlist, fits the model of sansdiode/model.py to them, and runs the macro's fw_dc deck beside it. The datasheet, Model, gives its equations and its figures at every corner.
+
+The project adds rows of its own, all from the whole sign-off:
 
 | Row | Limit | Result | Worst corner | Bench |
 |---|---|---|---|---|
@@ -80,7 +82,7 @@ Run exactly what CI runs (netlists from the schematics, the layouts, the Python 
 
     make test
 
-Both commands install the Python packages of requirements.txt first. Other targets are listed below.
+Both commands install the Python packages of requirements.txt first. Two planted circuit faults must fail their rows in the whole sign-off: the rectifier cell's s and n3 ports swapped at its instance (tests/faults/swapped_cell_ports.patch, function_typical), and the NMOS Z copy drawn 190 um wide instead of 200 um (tests/faults/short_z_copy.patch, lobe_balance_corners), a slip that moves the model's alpha_n and the lobe balance that it predicts. Other targets are listed below.
 
 | Target | What it does |
 |---|---|
@@ -149,8 +151,8 @@ The pictures come from `make layout-png` (scripts/layout_png.py). Each cell has 
 
 ## Block testbenches
 
-Each block has its own testbench in benches/blocks/, listed in benches/blocks/blocks.toml. The whole sign-off of the rectifier does not run them, because no row names them. Run one at one corner with `make block BLOCK=ccii CORNER=ss_hot`. The testbenches of rect_cell and mirror_bank also run on the extracted cells in their own analog configurations.
+Each block has its own testbench in benches/blocks/, listed in benches/blocks/blocks.toml. The whole sign-off of the rectifier does not run them, because no row names them. Run one at one corner with `make block BLOCK=ccii CORNER=ss_hot`. The testbenches of rect_cell and mirror_bank also run on the extracted cells in their own analog configurations. The model's five block decks are listed in benches/model/blocks.toml, and each runs alone with `signoff sim benches/model/blocks.toml model_ccii --corner tt` (model_res_array, model_trim_dac, model_mirror_bank and model_rect_cell likewise).
 
 ## Verification not yet done
 
-The Python model of the rectifier, its agreement row and its planted fault are not built yet, and the datasheet (doc/datasheet.md) is a first draft without the model's rows and curves. Four of the project's own rows miss at some corners (the signal path's saturation margin when hot, the held-code lobe asymmetry and trimmed full-wave offset at the slow and hot corners, and MD3's idle current at ff_hot), and the trim range, CM1's drawn pole and the trim DAC's power-down path fall short of the architecture. signoff/pending lists each with its best figure and reason, and CI prints it.
+Four of the project's own rows miss at some corners (the signal path's saturation margin when hot, the held-code lobe asymmetry and trimmed full-wave offset at the slow and hot corners, and MD3's idle current at ff_hot), and the trim range, CM1's drawn pole and the trim DAC's power-down path fall short of the architecture. The lobes run with the vcmo route raised to 10 ohm (design review R4) is not built. signoff/pending lists each with its best figure and reason, and CI prints it.

@@ -21,7 +21,7 @@ The sansdiode rectifier is a SKY130 analog hard macro that rectifies a carrier o
  ibias, pd -> bias_dist -> every bias current, and vrect (rest level of D)
 ```
 
-Every figure in this datasheet was simulated with rect_cell and mirror_bank extracted from their layouts (capacitance only) and the ccii, trim_dac, bias_dist and res_array as schematics with estimated wire loads. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+Every transistor figure in this datasheet was simulated with rect_cell and mirror_bank extracted from their layouts (capacitance only) and the ccii, trim_dac, bias_dist and res_array as schematics with estimated wire loads. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
 
 ## Pins
 
@@ -99,7 +99,7 @@ Pin currents in uA at tt, ss_cold, ff_hot, on the pins that carry 0.001 uA or mo
 
 ## Electrical characteristics
 
-The table below was printed by `python3 scripts/datasheet_table.py build/signoff/rectifier/spec/values.csv --run "whole sign-off, 9dca371"` from the whole sign-off, `signoff run signoff/rectifier.toml`, of the design of commit 9dca371, which is unchanged since in xschem/, layout/ and top/. Min and Max are taken over the corners at which the row runs. The trim code is the typical code 00000 except in the mismatch rows, where each sample has its own.
+The table below was printed by `python3 scripts/datasheet_table.py build/signoff/rectifier/spec/values.csv build/model_corners/values.csv --run "whole sign-off, 9dca371" --model-run "model bench, 532edad"`. The transistor rows come from the whole sign-off, `signoff run signoff/rectifier.toml`, of the design of commit 9dca371, which is unchanged since in xschem/, layout/ and top/. The two model rows come from the model bench run one corner at a time on commit 532edad (`signoff sim signoff/rectifier.toml model --corner C --out build/model_corners/C`, gathered by scripts/model_table.py). Min and Max are taken over the corners at which the row runs. The trim code is the typical code 00000 except in the mismatch rows, where each sample has its own.
 
 | Parameter | Condition | Min | Typical (tt) | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -114,7 +114,9 @@ The table below was printed by `python3 scripts/datasheet_table.py build/signoff
 | `supply_current` | Supply current at zero input, tt only | 0.4717 | 0.4717 | 0.4717 | 0.9 max | mA | extracted core | whole sign-off, 9dca371 |
 | `powerdown_current` | Supply current in power-down, bench sources excluded, ff_hot only | 0.3588 |  | 0.3588 | 2 max | uA | extracted core | whole sign-off, 9dca371 |
 | `loop_stability` | Worst phase margin of every feedback loop, at X currents of 0 and +/-100 uA, every corner | 48.3 | 52.57 | 56.5 | 45 min | deg | extracted core | whole sign-off, 9dca371 |
+| `model_agreement` | Model against transistors, full-wave DC output at 100 mV peak, 1 MHz, tt only | 0.3052 | 0.3052 | 0.3052 | +/-2 | % | model | model bench, 532edad |
 | `fw_5mhz_flatness` | Full-wave DC output at 5 MHz against its 200 kHz value, 100 mV peak, extracted core, every corner (stretch) | -0.184 | -0.09556 | -0.01878 | +/-1 | dB | extracted core | whole sign-off, 9dca371 |
+| `output_noise` | Full-wave output noise from 10 Hz to 1 kHz, model estimate from .noise at each conducting polarity, every corner (stretch) | 12.27 | 12.73 | 13.16 | 50 max | uVrms | model | model bench, 532edad |
 | `lobe_balance_corners` | Full-wave lobe asymmetry at +/-100 mV DC without mismatch, typical trim code, at every corner | -0.1342 | 0.08062 | 0.6345 | +/-1 | % | extracted core | whole sign-off, 9dca371 |
 | `powerdown_output_offset` | Worst of fw, hwp and hwn against vcmo in power-down with +100 mV held at the input. The 0.1 mV limit is 0.1 uA of leakage into one R_o, every corner | 0.000141 | 0.000236 | 0.001102 | 0.1 max | mV | extracted core | whole sign-off, 9dca371 |
 | `powerdown_x_current` | X current returned through vcm in power-down with +100 mV held at the input, leakage only, every corner | -0.001672 | -1.019e-05 | 1.099e-05 | +/-0.1 | uA | extracted core | whole sign-off, 9dca371 |
@@ -133,8 +135,6 @@ Mismatch rows, mean - 3 sigma to mean + 3 sigma at each corner:
 - `lobe_asymmetry_held`: ss_cold -2.349 to 1.507, ss_hot -2.241 to 1.338, ff_hot -1.57 to 2.024 %
 - `fw_offset_trimmed`: tt -0.8141 to 1.606, ss_cold -1.193 to 2.018, ss_hot -0.5974 to 1.821, ff_hot 0.1864 to 2.016 mV
 - `untrimmed_fw_offset`: tt -2.422 to 5.696 mV
-
-Rows without a figure in these runs: `model_agreement`, `output_noise`.
 
 The sign-off's values.csv labels every figure "schematic", which is a known fault of the tool. Its run folders simulate rect_cell and mirror_bank as extracted, so the Source column says "extracted core".
 
@@ -198,6 +198,74 @@ DC transfer at tt from `make dc-transfer` (dc_transfer bench, tt, rect_cell and 
 
 Waveforms at 100 mV peak and 1 MHz from `make typical` (fw_dc bench, tt, rect_cell and mirror_bank extracted, other cells schematic).
 
+![Full-wave output against amplitude](fw_vs_amplitude.png)
+
+Full-wave average against the input's peak amplitude at 1 MHz, from `make model-amplitude` (model from the block runs at tt, with transistor points of the macro at 1, 3, 10, 30 and 100 mV, rect_cell and mirror_bank extracted, other cells schematic). Below a few millivolts the output rises above 2A/pi because of the floor 2 Iq R_o and the crossover rounding, and at 10 mV the transistors sit 0.9 % below the model.
+
+![Full-wave output against frequency](fw_vs_frequency.png)
+
+Full-wave average at 100 mV peak against frequency, from `make model-frequency` (model from the block runs at tt, transistor points at 100 kHz, 1, 5 and 10 MHz). The output falls with frequency because D takes a charge from each lobe at every change of polarity, and Rx turns inductive above 1 MHz. The model lies 0.31 % above the transistors from 100 kHz to 1 MHz, 0.69 % at 5 MHz and 1.17 % at 10 MHz.
+
+![Trimmed full-wave offset against temperature](offset_vs_temperature.png)
+
+Full-wave offset at zero input and the typical code against temperature, from `make model-temperature` (blocks and macro at tt process and 1.8 V, each at -40, -10, 27, 60, 90 and 125 C).
+
+![Lobe asymmetry of 300 trimmed samples](lobe_asymmetry_tt_300.png)
+
+Lobe asymmetry of 300 fixed-seed mismatch samples at tt, each trimmed at 27 C and 1.8 V, from `make lobes-long CORNER=tt SAMPLES=300` and `make lobes-histogram` (lobes bench, rect_cell and mirror_bank extracted, other cells schematic). Mean +/- 3 sigma is -1.81 to 1.73 % against the +/-2 % limit.
+
+![rect_cell layout](rect_cell_layout.png)
+
+![mirror_bank layout](mirror_bank_layout.png)
+
+The layouts of rect_cell and mirror_bank from `make layout-png`.
+
 ## Model
 
-A Python model of the rectifier (sansdiode/model.py) predicts the full-wave output from parameters taken from block simulations at each corner: the CCII's gains and X resistance, each lobe's mirror path, the crossover rounding, the mirror poles, the trim residual and the noise at each conducting polarity. Its agreement with the transistors, its noise estimate and its curves against amplitude, frequency and temperature will be added here from its runs.
+sansdiode/model.py is a behavioural model of the macro for the records that are too long for transistor runs. Its parameters come from five block decks in benches/model/, which the model bench (`model` in signoff/rectifier.toml) simulates at the corner with rect_cell and mirror_bank extracted. The same bench runs the macro's fw_dc deck and compares the two on the full-wave DC output. You can use the model to predict the output at other amplitudes, frequencies and temperatures, but never in place of the transistor rows of the table above.
+
+The model follows the signal in five steps.
+
+1. The ccii gives i_x = beta (vin - vcm) / (R_in + Rx) at the carrier, with beta and Rx complex and read from the ccii's ac run at the carrier frequency.
+2. The Z copies give i_z = iz0 + alpha_p i_x when X sources and iz0 + alpha_n i_x when it sinks, each ratio taken at 50 and 100 uA. The trim DAC adds its current at the chosen code, so the net current into D is i_d = i_z + i_dac, and the trim residual is iz0 + i_dac.
+3. The translinear loop splits i_d into i_md3 - i_md1 = i_d + Iq3 - Iq1 with i_md1 i_md3 = Iq1 Iq3, which gives the floor at zero input and the crossover rounding. The charge that D swings through, C_D dV_D, is taken from each lobe at every change of polarity, which lowers each lobe's average by f C_D dV_D. C_D is the capacitance that the rectifier cell's own 1 MHz run of the lost charge stands for, with the Z and DAC outputs on D.
+4. Each lobe reaches each output through the product of the mirrors that it crosses: fw = R_o (ped_fw + CM2 CM1 i_md3 + CM1 i_md1), so CM2 is the only term that separates the full-wave lobes. hwp takes CM2 CM4 i_md3 and hwn takes CM1 CM3 i_md1. Each mirror has one pole at its standing current, which shapes the waveform but leaves the average.
+5. The noise at each conducting polarity is the Z current's noise from a `.noise` run of the ccii with X sourcing or sinking 50 uA, times the lobe's path gain, plus the mirror bank's own output noise from `.noise` and 4kT/R_o, all integrated from 10 Hz to 1 kHz. The figure is the mean power of the two polarities, taken to rms at fw.
+
+The noise figure is an estimate, because `.noise` linearises one operating point. In the running rectifier the ccii's low-frequency noise is multiplied by the sign of the carrier and moves to the carrier's odd harmonics, while its noise near those harmonics folds down into the band. The estimate counts the first in band and leaves out the second.
+
+The model's figures at each locked corner, from the model bench (`signoff sim signoff/rectifier.toml model --corner C --out build/model_corners/C`, one corner a run, commit 532edad, printed by `python3 scripts/model_table.py build/model_corners tt ss_cold ss_hot ff_hot`):
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Z copy ratio, X sourcing 100 uA |  | 1.00078 | 1.00076 | 1.00105 | 1.00123 |
+| Z copy ratio, X sinking 100 uA |  | 1.00039 | 1.00029 | 1.00043 | 1.00073 |
+| Voltage gain y to x |  | 1.00012 | 1.00007 | 1.00016 | 1.00011 |
+| Rx at 10 Hz | ohm | 0.589 | 0.622 | 0.803 | 0.953 |
+| Rx at 1 MHz, magnitude | ohm | 32.9 | 41.8 | 44 | 29.9 |
+| CM1, s to fw (both lobes) |  | 1.0003 | 0.99955 | 0.99921 | 0.99945 |
+| CM2, n3 to s (positive lobe only) |  | 1.0003 | 0.99989 | 1.0003 | 1.0018 |
+| CM3, to hwn |  | 1.0009 | 1.0004 | 1.001 | 1.0026 |
+| CM4, to hwp |  | 0.99901 | 0.99887 | 0.99899 | 0.99842 |
+| CM1 pole at its standing current | MHz | 24.1 | 31.1 | 11.9 | 9.82 |
+| CM2 pole at its standing current | MHz | 16.2 | 18.6 | 13 | 13.2 |
+| CM3 pole at its standing current | MHz | 43 | 50 | 33.5 | 36.3 |
+| CM4 pole at its standing current | MHz | 23.4 | 26.5 | 20 | 20.8 |
+| MD1 idle current | uA | 0.0906 | 0.0456 | 0.103 | 0.198 |
+| MD3 idle current | uA | 0.0906 | 0.0456 | 0.103 | 0.197 |
+| Swing of D between the +/-100 uA peaks | V | 0.682 | 0.606 | 0.815 | 0.775 |
+| Capacitance at D that the lost charge stands for | fF | 103 | 133 | 113 | 78.6 |
+| Net current into D at zero input, code 00000 | uA | 0.0756 | -0.00163 | 0.0354 | 0.249 |
+| Trim step | uA | 0.342 | 0.314 | 0.292 | 0.371 |
+| Current left at D at the typical code | uA | 0.0756 | -0.00162 | 0.0365 | 0.277 |
+| Lobe asymmetry at +/-100 mV DC | % | 0.226 | 0.0271 | 0.161 | 0.745 |
+| Full-wave offset at zero input | mV | 0.233 | 0.116 | 0.41 | 1 |
+| Incremental full-wave output, 10 mV, 1 MHz | mV | 6.09 | 6.148 | 5.986 | 5.845 |
+| Full-wave average, 100 mV, 1 MHz | mV | 63.587 | 63.433 | 63.542 | 64.037 |
+| Same, transistors (macro's fw_dc deck) | mV | 63.393 | 63.306 | 63.28 | 63.688 |
+| Model against transistors | % | 0.305 | 0.201 | 0.415 | 0.548 |
+| Noise, X sourcing 50 uA, 10 Hz to 1 kHz (estimate) | uVrms | 12.9 | 12.6 | 13.2 | 12.9 |
+| Noise, X sinking 50 uA, 10 Hz to 1 kHz (estimate) | uVrms | 12.6 | 11.9 | 13.1 | 13.1 |
+| Noise, mean of both polarities (estimate) | uVrms | 12.7 | 12.3 | 13.2 | 13 |
+
+The model_agreement row holds the model to the transistors at tt only, and the other corners are given for reference. The model's zero-input offset (0.233 mV at tt, 1.00 mV at ff_hot) and lobe asymmetry without mismatch (0.23 % at tt, 0.74 % at ff_hot) follow the transistors' fw_offset (0.228 and 1.007 mV) and lobe_balance_corners (0.08 % and 0.63 %) of the whole sign-off.

@@ -87,3 +87,21 @@ Every block testbench ran at every crossing without failure. In the ccii testben
 Every row holds at every crossing except signal_path_saturation. CM1 misses it as at the hot locked corners (its input cascode at rest, or its mains at the peak), at ff with 1.71 V, fs, ss_hot with low passives and ff_hot with high passives. With high passives at ff_hot the resistor-biased cascode gates of CM3 and CM6 also fall to -3 mV and CM2 to 28 mV, because their bias stacks drop more across high resistors. These cases are listed in signoff/pending under the same row.
 
 The power-down current read 25 us after pd rises is 0.58 uA at ss, -40 C and 0.74 uA at ff, -40 C, 1.89 V, above the 0.36 uA at ff_hot in the whole sign-off. It is a node still discharging when the bench reads it, not a DC path: started in power-down, the macro draws 0.03 uA at ss_cold. The row names ff_hot alone, where it is met.
+
+## Model runs
+
+Each model run is a make target that runs one command bench of benches/model/long.toml at tt. The bench simulates the five block decks of the model at the corner, with rect_cell and mirror_bank extracted, fits the model, draws its curve, and runs the macro's fw_dc deck at a few points of the same curve for comparison. Each writes a CSV to build/model/, whose first line names the run, and `make model-plots` draws the curves of the datasheet from them. The runs below are of commit 532edad.
+
+| Target | Curve | Transistor points | Result |
+|---|---|---|---|
+| `make model-amplitude` | full-wave average from 1 to 100 mV peak at 1 MHz, 21 points | 1, 3, 10, 30 and 100 mV | The model lies 1.4 % above the transistors at 1 mV (0.669 against 0.660 mV), 1.5 % at 3 mV, 0.9 % at 10 mV, 0.5 % at 30 mV and 0.31 % at 100 mV. The incremental output at 10 mV (zero-input output subtracted) is 6.09 mV from the model and 6.04 mV from the transistors, against 5.41 to 7.33 mV, and 0.436 against 0.432 mV at 1 mV. |
+| `make model-frequency` | full-wave average at 100 mV peak from 10 kHz to 10 MHz, 16 points | 100 kHz, 1, 5 and 10 MHz | The model lies 0.31 % above the transistors at 100 kHz and 1 MHz, 0.69 % at 5 MHz and 1.17 % at 10 MHz. The model falls by 0.22 % from 10 kHz to 1 MHz and by 1.7 % to 10 MHz, the transistors by 0.18 % from 100 kHz to 1 MHz and by 2.5 % to 10 MHz. |
+| `make model-temperature` | full-wave offset at zero input and the typical code, tt process and 1.8 V, at -40, -10, 27, 60, 90 and 125 C | each temperature | The model follows the transistors within 6 uV at every temperature, from 0.157 mV (model) and 0.151 mV (transistors) at -40 C to 0.626 and 0.631 mV at 125 C, against +/-2 mV. In the model the rise when hot is mostly the mirror bank's full-wave pedestal, which grows from 0.03 uA at 27 C to 0.29 uA at 125 C, and the idle currents of MD1 and MD3, from 0.091 to 0.131 uA each. |
+
+The first frequency run showed a bump in the model's curve between 5 and 10 MHz, from a ccii table that was too sparse there (doc/failures/model-rx-table-interpolation.md). The run above is of the denser table.
+
+The 300-sample held-code run at tt was repeated on the same design for the datasheet's histogram (`make lobes-long CORNER=tt SAMPLES=300`, then `make lobes-histogram`), and gave the figures of the table above to every digit.
+
+## Model fault
+
+The planted fault tests/faults/short_z_copy.patch draws the NMOS Z copy MNZ 190 um wide instead of 200 um. On a patched copy at tt, the headroom bench gives a lobe asymmetry of 8.11 % without mismatch (lobe_balance_corners, limit +/-1 %), and the model bench sees alpha_n fall from 1.0004 to 0.9626 and the zero-input current into D rise from 0.08 to 2.60 uA. The model then predicts 8.25 % of lobe asymmetry, while its agreement with the transistors on fw_dc stays at 0.21 %, because model and transistors move together. The whole sign-off runs the fault against lobe_balance_corners at every corner.
