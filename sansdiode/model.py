@@ -6,9 +6,6 @@ from functools import lru_cache
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
-KELVIN = 273.15
-NOISE_BAND = (10.0, 1e3)
 HALF_CYCLE_NODES = 400
 
 
@@ -124,10 +121,13 @@ class Output:
     negative: tuple
     sign: float = 1.0
 
+    def gains(self, md3, md1):
+        """Path gains of the positive and negative lobes at the MD3 and MD1 currents."""
+        return np.interp(np.abs(md3), *zip(*self.positive)), np.interp(np.abs(md1), *zip(*self.negative))
+
     def current(self, md3, md1):
         """Output current out of the pin for the MD3 and MD1 currents."""
-        gain_p = np.interp(np.abs(md3), *zip(*self.positive))
-        gain_n = np.interp(np.abs(md1), *zip(*self.negative))
+        gain_p, gain_n = self.gains(md3, md1)
         return self.pedestal + gain_p * md3 + self.sign * gain_n * md1
 
 
@@ -166,8 +166,6 @@ class Trim:
 
     lsb: float
     i_code: float
-    i_zero: float
-    code: int
 
     def best_code(self, offset):
         """Correction in LSB, of the 31, that brings an input current closest to zero."""
@@ -180,13 +178,16 @@ class Trim:
 
 @dataclass(frozen=True)
 class Noise:
-    """Integrated noise powers at each conducting polarity, A^2 over the band"""
+    """Noise powers from 10 Hz to 1 kHz at each conducting polarity
+
+    The Z current's in A^2, and the bank's at fw in V^2 with its current into
+    R_o, which holds R_o's own noise.
+    """
 
     z_positive: float
     z_negative: float
     bank_positive: float
     bank_negative: float
-    temperature: float
 
 
 @dataclass(frozen=True)
@@ -228,9 +229,8 @@ class Rectifier:
 
         # Charge at D taken from each lobe once a cycle
         output = self.outputs[name]
-        lost = frequency * self.loop.charge(peak) if peak > 0 else 0.0
-        gain_p = np.interp(peak, *zip(*output.positive))
-        gain_n = np.interp(peak, *zip(*output.negative))
+        lost = frequency * self.loop.charge(peak)
+        gain_p, gain_n = output.gains(peak, peak)
         return average - output.r_o * lost * (gain_p + output.sign * gain_n)
 
     def waveform(self, amplitude, frequency, name="fw", points=1024):
@@ -253,14 +253,13 @@ class Rectifier:
                 spectrum = spectrum / (1.0 + 1j * harmonics / poles[mirror])
             return np.fft.irfft(spectrum, n=points)
 
-        gain_p = np.interp(np.abs(md3), *zip(*output.positive))
-        gain_n = np.interp(np.abs(md1), *zip(*output.negative))
+        gain_p, gain_n = output.gains(md3, md1)
         current = output.pedestal + filtered(gain_p * md3, crossed[0]) + output.sign * filtered(gain_n * md1, crossed[1])
         return phase / (2.0 * math.pi * frequency), output.r_o * current
 
     def lobes(self, amplitude=0.1):
         """Full-wave lobes at +/- a DC input, each against the zero-input output, and their asymmetry in %."""
-        zero = self.output_voltage("fw", np.asarray([0.0]))[0]
+        zero = self.offset()
         positive = self.output_voltage("fw", np.asarray([self.x_current_dc(amplitude)]))[0] - zero
         negative = self.output_voltage("fw", np.asarray([self.x_current_dc(-amplitude)]))[0] - zero
         return positive, negative, 100.0 * (positive - negative) / (0.5 * (positive + negative))
@@ -274,10 +273,8 @@ class Rectifier:
         if self.noise is None:
             raise ModelError("no noise parameters")
         output = self.outputs["fw"]
-        thermal = 4.0 * BOLTZMANN * (self.noise.temperature + KELVIN) / output.r_o * (NOISE_BAND[1] - NOISE_BAND[0])
         gain_p = output.positive[0][1]
         gain_n = output.negative[0][1]
-        positive = gain_p ** 2 * self.noise.z_positive + self.noise.bank_positive + thermal
-        negative = gain_n ** 2 * self.noise.z_negative + self.noise.bank_negative + thermal
-        return output.r_o * math.sqrt(0.5 * (positive + negative)), output.r_o * math.sqrt(positive), \
-            output.r_o * math.sqrt(negative)
+        positive = (output.r_o * gain_p) ** 2 * self.noise.z_positive + self.noise.bank_positive
+        negative = (output.r_o * gain_n) ** 2 * self.noise.z_negative + self.noise.bank_negative
+        return math.sqrt(0.5 * (positive + negative)), math.sqrt(positive), math.sqrt(negative)

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .lobes import environment
 from .measure import cycle_average, ideal_average
 from .model import Conveyor, Loop, Mirrors, ModelError, Noise, Rectifier, Trim
 from .rawfile import read_signals
@@ -31,7 +32,7 @@ EXPECTED = {
             + [f"{quantity}_{part}_{tag}" for quantity in ("beta", "rx", "alpha") for part in ("re", "im") for tag in TAGS],
     "trim_dac": ["lsb", "i_code", "i_zero", "c_out"],
     "mirror_bank": ["ped_fw", "ped_hwp", "ped_hwn", "leak_hwn_p_100", "leak_hwp_n_100",
-                    "noise_fw_pos_a2", "noise_fw_neg_a2"]
+                    "noise_fw_pos_v2", "noise_fw_neg_v2"]
                    + [f"gain_{path}_{level}" for path in ("fw_p", "fw_n", "hwp_p", "hwn_n") for level in (50, 100)]
                    + [f"pole_cm{number}_hz" for number in (1, 2, 3, 4)],
     "rect_cell": ["iq_md1", "iq_md3", "vd_zero", "charge_100u", "charge_10u"]
@@ -39,17 +40,12 @@ EXPECTED = {
 }
 PARAM_LINE = re.compile(r"^param\s+(\S+)\s+(\S+)\s*$")
 C_EXT_LINE = re.compile(r"^\.param\s+c_ext\s*=.*$", re.MULTILINE)
+SOURCE_LINE = re.compile(r"^Vsrc vsrc 0 sin\(\{vcm\} 0\.1 1meg\)$", re.MULTILINE)
+TRAN_LINE = re.compile(r"^tran 1n 8u$", re.MULTILINE)
 
 
 class BlockError(Exception):
     """A block run that can't give its parameters."""
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"error: {name} is not set; run this through signoff's command bench")
-    return value
 
 
 def parse_parameters(text, block):
@@ -147,7 +143,7 @@ def typical_correction():
     return correction
 
 
-def build_model(blocks, temperature):
+def build_model(blocks):
     """The model's parameters from the block runs."""
     missing = [block for block in EXPECTED if block not in blocks]
     if missing:
@@ -196,10 +192,9 @@ def build_model(blocks, temperature):
         leak_hwp_n=bank["leak_hwp_n_100"],
         poles={f"cm{number}": bank[f"pole_cm{number}_hz"] for number in (1, 2, 3, 4)},
     )
-    trim = Trim(lsb=dac["lsb"], i_code=dac["i_code"], i_zero=dac["i_zero"], code=typical_correction())
+    trim = Trim(lsb=dac["lsb"], i_code=dac["i_code"])
     noise = Noise(z_positive=ccii["noise_z_pos_a2"], z_negative=ccii["noise_z_neg_a2"],
-                  bank_positive=bank["noise_fw_pos_a2"], bank_negative=bank["noise_fw_neg_a2"],
-                  temperature=temperature)
+                  bank_positive=bank["noise_fw_pos_v2"], bank_negative=bank["noise_fw_neg_v2"])
     outputs = {"fw": resistors["r_o_fw"], "hwp": resistors["r_o_hwp"], "hwn": resistors["r_o_hwn"]}
     return Rectifier(conveyor=conveyor, loop=loop, mirrors=mirrors, trim=trim, resistors=outputs, noise=noise)
 
@@ -218,12 +213,16 @@ def simulate_blocks(folder, header, netlist):
     return blocks
 
 
-def transistor_fw_dc(folder, header, netlist):
-    """The macro's fw_dc figure: the whole-cycle average of fw - vcmo at 100 mV peak and 1 MHz."""
-    text = deck_text("fw_dc", header, netlist, source=ROOT / "benches" / "fw_dc.sp")
-    run_deck(folder, "fw_dc", text)
-    signals = read_signals(folder / "fw_dc.raw", ["time", "v(fw)", "v(vcmo)"])
-    return cycle_average(signals["time"], signals["v(fw)"] - signals["v(vcmo)"], FREQUENCY, CYCLES)
+def transistor_average(folder, header, netlist, amplitude=AMPLITUDE, frequency=FREQUENCY, tag="fw_dc"):
+    """The macro's whole-cycle average of fw - vcmo for a sine input, from the fw_dc deck."""
+    period = 1.0 / frequency
+    text = deck_text(tag, header, netlist, source=ROOT / "benches" / "fw_dc.sp", replacements={
+        SOURCE_LINE: f"Vsrc vsrc 0 sin({{vcm}} {amplitude:.6g} {frequency:.6g})",
+        TRAN_LINE: f"tran {period / 1000:.6g} {2 * CYCLES * period:.6g}",
+    })
+    run_deck(folder, tag, text.replace("write fw_dc.raw", f"write {tag}.raw"))
+    signals = read_signals(folder / f"{tag}.raw", ["time", "v(fw)", "v(vcmo)"])
+    return cycle_average(signals["time"], signals["v(fw)"] - signals["v(vcmo)"], frequency, CYCLES)
 
 
 def report(name, value):
@@ -276,11 +275,11 @@ def main(arguments):
 
     try:
         blocks = simulate_blocks(folder, header, netlist)
-        model = build_model(blocks, temperature)
+        model = build_model(blocks)
         report_model(model, blocks)
         predicted = model.average(AMPLITUDE, FREQUENCY)
         noise, noise_positive, noise_negative = model.output_noise()
-        transistors = transistor_fw_dc(folder, header, netlist)
+        transistors = transistor_average(folder, header, netlist)
     except (BlockError, ModelError) as error:
         raise SystemExit(f"error: {error}") from error
 

@@ -1,6 +1,5 @@
 """Long model runs with transistor points beside them"""
 
-import math
 import os
 import re
 import sys
@@ -8,30 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import cycle_average, ideal_average
+from .lobes import environment
+from .measure import ideal_average
 from .model import ModelError
-from .model_bench import AMPLITUDE, FREQUENCY, ROOT, BlockError, build_model, deck_text, environment, run_deck, \
-    simulate_blocks
-from .rawfile import read_signals
+from .model_bench import AMPLITUDE, FREQUENCY, ROOT, BlockError, build_model, simulate_blocks, transistor_average
 
-SOURCE_LINE = re.compile(r"^Vsrc vsrc 0 sin\(\{vcm\} 0\.1 1meg\)$", re.MULTILINE)
-TRAN_LINE = re.compile(r"^tran 1n 8u$", re.MULTILINE)
 TEMPERATURE_LINE = re.compile(r"^\.temp\s+\S+$", re.MULTILINE)
-CYCLES = 4
 NETLIST_NOTE = "rect_cell and mirror_bank extracted, other cells schematic"
-
-
-def transistor_average(folder, header, netlist, amplitude, frequency, tag):
-    """The macro's whole-cycle full-wave average against vcmo for one sine input."""
-    period = 1.0 / frequency
-    text = deck_text("fw_dc", header, netlist, source=ROOT / "benches" / "fw_dc.sp", replacements={
-        SOURCE_LINE: f"Vsrc vsrc 0 sin({{vcm}} {amplitude:.6g} {frequency:.6g})",
-        TRAN_LINE: f"tran {period / 1000:.6g} {2 * CYCLES * period:.6g}",
-    })
-    text = text.replace("write fw_dc.raw", f"write fw_{tag}.raw")
-    run_deck(folder, f"fw_{tag}", text)
-    signals = read_signals(folder / f"fw_{tag}.raw", ["time", "v(fw)", "v(vcmo)"])
-    return cycle_average(signals["time"], signals["v(fw)"] - signals["v(vcmo)"], frequency, CYCLES)
 
 
 def write_table(path, run, columns, rows):
@@ -46,7 +28,7 @@ def write_table(path, run, columns, rows):
 
 def amplitude_run(folder, header, netlist, corner, output):
     """Full-wave output against amplitude from 1 mV to 100 mV peak at 1 MHz."""
-    model = build_model(simulate_blocks(folder, header, netlist), float(environment("SIGNOFF_TEMP")))
+    model = build_model(simulate_blocks(folder, header, netlist))
     amplitudes = np.logspace(-3, -1, 21)
     points = {0.001: None, 0.003: None, 0.01: None, 0.03: None, 0.1: None}
     for amplitude in points:
@@ -78,7 +60,7 @@ def amplitude_run(folder, header, netlist, corner, output):
 
 def frequency_run(folder, header, netlist, corner, output):
     """Full-wave output at 100 mV peak against frequency from 10 kHz to 10 MHz."""
-    model = build_model(simulate_blocks(folder, header, netlist), float(environment("SIGNOFF_TEMP")))
+    model = build_model(simulate_blocks(folder, header, netlist))
     frequencies = np.logspace(4, 7, 16)
     points = {1e5: None, 1e6: None, 5e6: None, 1e7: None}
     for frequency in points:
@@ -109,9 +91,9 @@ def temperature_run(folder, header, netlist, corner, output):
         step.mkdir(exist_ok=True)
         shifted = step / "header.spice"
         shifted.write_text(TEMPERATURE_LINE.sub(f".temp {temperature}", text))
-        model = build_model(simulate_blocks(step, shifted, netlist), float(temperature))
+        model = build_model(simulate_blocks(step, shifted, netlist))
         modelled = model.offset()
-        transistors = transistor_average(step, shifted, netlist, 0.0, FREQUENCY, "offset")
+        transistors = transistor_average(step, shifted, netlist, 0.0, FREQUENCY, "fw_offset")
         print(f"model runs: {temperature} C, offset {1e3 * modelled:.4g} mV (model), "
               f"{1e3 * transistors:.4g} mV (transistors)", flush=True)
         rows.append((temperature, 1e3 * modelled, 1e3 * transistors))

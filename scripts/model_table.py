@@ -3,12 +3,12 @@
 
 import argparse
 import csv
-import math
-import re
 import sys
 from pathlib import Path
 
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from sansdiode.lobes import LobesError, read_figures as read_log  # noqa: E402
+
 ROWS = [
     ("alpha_p", "Z copy ratio, X sourcing 100 uA", "", 6),
     ("alpha_n", "Z copy ratio, X sinking 100 uA", "", 6),
@@ -45,16 +45,10 @@ ROW_FIGURES = {"model_agreement": ("fw_dc_match_pct", "%"), "output_noise": ("no
 
 def read_figures(path):
     """The figures that one corner's model bench printed."""
-    if not path.is_file():
-        raise SystemExit(f"error: no {path}")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise SystemExit(f"error: {match.group(1)} in {path} is not finite")
-            figures[match.group(1)] = value
+    try:
+        figures = read_log(path)
+    except LobesError as error:
+        raise SystemExit(f"error: {error}") from error
     missing = [name for name, _, _, _ in ROWS if name not in figures]
     if missing:
         raise SystemExit(f"error: {path} has no {', '.join(missing)}")

@@ -6,7 +6,7 @@ import math
 import pytest
 
 from sansdiode import model_bench
-from sansdiode.model import BOLTZMANN, KELVIN, Conveyor, Loop, Mirrors, Noise, Rectifier, Trim
+from sansdiode.model import Conveyor, Loop, Mirrors, Noise, Rectifier, Trim
 from sansdiode.model_bench import EXPECTED, BlockError, build_model, parse_parameters
 
 LEVELS = (50e-6, 100e-6)
@@ -29,7 +29,7 @@ def ideal(**changes):
     mirrors = Mirrors(cm1=flat(1.0), cm2=flat(1.0), cm3=flat(1.0), cm4=flat(1.0),
                       pedestal_fw=0.0, pedestal_hwp=0.0, pedestal_hwn=0.0, leak_hwn_p=0.0, leak_hwp_n=0.0,
                       poles={"cm1": 1e9, "cm2": 1e9, "cm3": 1e9, "cm4": 1e9})
-    trim = Trim(lsb=1e-6 / 3, i_code=0.0, i_zero=0.0, code=0)
+    trim = Trim(lsb=1e-6 / 3, i_code=0.0)
     parts = {"conveyor": conveyor, "loop": loop, "mirrors": mirrors, "trim": trim,
              "resistors": {"fw": 1e3, "hwp": 1e3, "hwn": 1e3}}
     for name, value in changes.items():
@@ -118,7 +118,7 @@ def test_poles_leave_the_average():
 
 def test_trim_residual_and_best_code():
     lsb = 1e-6 / 3
-    trim = Trim(lsb=lsb, i_code=-2 * lsb, i_zero=0.0, code=-2)
+    trim = Trim(lsb=lsb, i_code=-2 * lsb)
     assert trim.residual(0.7e-6) == pytest.approx(0.7e-6 - 2 * lsb)
     assert trim.best_code(0.7e-6) == -2
     assert trim.best_code(20e-6) == -15
@@ -126,12 +126,11 @@ def test_trim_residual_and_best_code():
 
 def test_noise_is_mean_of_polarities():
     print("model: noise of each conducting polarity and their mean")
-    noise = Noise(z_positive=4e-20, z_negative=1e-20, bank_positive=1e-20, bank_negative=0.0, temperature=27.0)
-    thermal = 4 * BOLTZMANN * (27.0 + KELVIN) / 1e3 * (1e3 - 10.0)
+    noise = Noise(z_positive=4e-20, z_negative=1e-20, bank_positive=1e-14, bank_negative=0.0)
     total, positive, negative = ideal(noise=noise).output_noise()
-    assert positive == pytest.approx(1e3 * math.sqrt(5e-20 + thermal))
-    assert negative == pytest.approx(1e3 * math.sqrt(1e-20 + thermal))
-    assert total == pytest.approx(1e3 * math.sqrt(3e-20 + thermal))
+    assert positive == pytest.approx(math.sqrt(1e6 * 4e-20 + 1e-14))
+    assert negative == pytest.approx(math.sqrt(1e6 * 1e-20))
+    assert total == pytest.approx(math.sqrt(0.5 * (5e-14 + 1e-14)))
 
 
 def test_block_result_is_read():
@@ -199,7 +198,7 @@ def synthetic_blocks():
 
 def test_block_results_build_the_ideal_model():
     print("model bench: ideal block results through the model")
-    rectifier = build_model(synthetic_blocks(), 27.0)
+    rectifier = build_model(synthetic_blocks())
     assert rectifier.average(0.1, 1e6) == pytest.approx(2 * 0.1 / math.pi, rel=1e-12)
 
 
@@ -207,7 +206,7 @@ def test_block_results_keep_each_mirror_term():
     blocks = synthetic_blocks()
     for level in (50, 100):
         blocks["mirror_bank"][f"gain_fw_p_{level}"] = 1.02
-    rectifier = build_model(blocks, 27.0)
+    rectifier = build_model(blocks)
     assert rectifier.mirrors.cm2[-1][1] == pytest.approx(1.02)
     assert rectifier.mirrors.cm1[-1][1] == pytest.approx(1.0)
     positive, negative, _ = rectifier.lobes(0.1)
@@ -219,4 +218,4 @@ def test_block_results_without_a_block_fail():
     blocks = synthetic_blocks()
     del blocks["mirror_bank"]
     with pytest.raises(BlockError, match="mirror_bank"):
-        build_model(blocks, 27.0)
+        build_model(blocks)

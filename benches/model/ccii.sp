@@ -20,10 +20,8 @@ Vx x_pin x 0
 Vxs xs x 0
 Iinject 0 x 0 AC 0
 
-* Load x with R_in
-* The array builds R_in from two in series by two in parallel of this unit, so one unit
-* has the same resistance and thermal noise.
-XRin x vcm 0 sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
+* Load x with R_in of the resistor array, its idle outputs at vcm
+Xres x vcm vcm vcm vcm vcm 0 res_array
 
 * Hold z at the rest level of D and sense its current
 Vz z z_rest 0

@@ -1,13 +1,5 @@
 * mirror_bank model parameters
 
-* Copy one R_o of res_array (two series pairs in parallel)
-.subckt output_resistor top bottom vss
-xunit0 middle0 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
-xunit1 bottom middle0 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
-xunit2 middle1 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
-xunit3 bottom middle1 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
-.ends
-
 * Power and bias the bank
 vdd vdd 0 {vdd}
 vcmo vcmo 0 {vcm}
@@ -17,25 +9,14 @@ iib ib_bank 0 10u
 i_s s 0 dc 0 ac 0
 i_n3 0 n3 dc 0 ac 0
 
-* Load each output with R_o and 2 pF, sensed at the pin
+* Load each output with its R_o of the resistor array and 2 pF, sensed at the pin
 vsense_fw fw fw_load 0
 vsense_hwp hwp hwp_load 0
 vsense_hwn hwn hwn_load 0
-rswitch_fw fw_load fw_ro 1m
-xro_fw fw_ro vcmo 0 output_resistor
-xro_hwp hwp_load vcmo 0 output_resistor
-xro_hwn hwn_load vcmo 0 output_resistor
+xres vcmo vcmo fw_load hwp_load hwn_load vcmo 0 res_array
 cfw fw_load 0 2p
 chwp hwp_load 0 2p
 chwn hwn_load 0 2p
-
-* Hold fw through a 1 V/A sense for the noise runs
-* The noise runs open rswitch_fw and close rswitch_hold, so that R_o's own
-* noise stays out of the sensed current and only the bank's noise is read.
-rswitch_hold fw hold_top 1e12
-vsense_noise hold_top hold 0
-vhold hold 0 0.95
-hnoise noise_out 0 vsense_noise 1
 
 xdut vdd 0 s n3 fw hwp hwn ib_bank mirror_bank
 
@@ -56,8 +37,6 @@ let gain_fw_p_100 = (i_fw[2] - ped_fw) / 100u
 let gain_hwp_p_50 = (i_hwp[1] - ped_hwp) / 50u
 let gain_hwp_p_100 = (i_hwp[2] - ped_hwp) / 100u
 let leak_hwn_p_100 = (i_hwn[2] - ped_hwn) / 100u
-let fw_level_pos = v(fw)[1]
-set fw_level_pos = "$&fw_level_pos"
 echo "param ped_fw $&ped_fw"
 echo "param ped_hwp $&ped_hwp"
 echo "param ped_hwn $&ped_hwn"
@@ -79,8 +58,6 @@ let gain_fw_n_100 = (i_fw[2] - i_fw[0]) / 100u
 let gain_hwn_n_50 = (i_hwn[0] - i_hwn[1]) / 50u
 let gain_hwn_n_100 = (i_hwn[0] - i_hwn[2]) / 100u
 let leak_hwp_n_100 = (i_hwp[2] - i_hwp[0]) / 100u
-let fw_level_neg = v(fw)[1]
-set fw_level_neg = "$&fw_level_neg"
 echo "param gain_fw_n_50 $&gain_fw_n_50"
 echo "param gain_fw_n_100 $&gain_fw_n_100"
 echo "param gain_hwn_n_50 $&gain_hwn_n_50"
@@ -130,20 +107,13 @@ echo "param pole_cm2_hz $&pole_cm2_hz"
 echo "param pole_cm3_hz $&pole_cm3_hz"
 echo "param pole_cm4_hz $&pole_cm4_hz"
 
-* Swap R_o for the held level
-alter rswitch_fw = 1e12
-alter rswitch_hold = 1m
-
-* onoise_total is the rms noise over the band, A through the 1 V/A sense, so it
-* is squared here. The integrated squared spectrum is printed beside it as a check.
-echo "running noise with 50 uA into n3 at fw $fw_level_pos V"
-alter vhold dc = $fw_level_pos
+* Read the noise voltage of fw against vcmo, with the bank's current into its own R_o
+* onoise_total is the rms noise over the band, so it is squared here. The
+* integrated squared spectrum is printed beside it as a check.
+echo "running noise with 50 uA into n3"
 alter i_n3 dc = 50u
-op
-let held_share = i(vsense_noise) / (i(vsense_noise) + i(vsense_fw))
-echo "share of the fw current taken by the held level $&held_share"
-noise v(noise_out) i_n3 dec 20 10 1k
-let noise_fw_pos_a2 = onoise_total^2
+noise v(fw_load, vcmo) i_n3 dec 20 10 1k
+let noise_fw_pos_v2 = onoise_total^2
 setplot previous
 let points = length(frequency)
 let noise_fw_pos_1k = onoise_spectrum[points - 1]
@@ -155,18 +125,17 @@ while k < points
 end
 let last_frequency = frequency[points - 1]
 echo "spot noise read at $&last_frequency Hz"
-echo "integrated spectrum $&power_check A^2"
+echo "integrated spectrum $&power_check V^2"
 echo "param noise_fw_pos_1k $&noise_fw_pos_1k"
 setplot next
-echo "param noise_fw_pos_a2 $&noise_fw_pos_a2"
+echo "param noise_fw_pos_v2 $&noise_fw_pos_v2"
 
-echo "running noise with 50 uA out of s at fw $fw_level_neg V"
-alter vhold dc = $fw_level_neg
+echo "running noise with 50 uA out of s"
 alter i_n3 dc = 0
 alter i_s dc = 50u
-noise v(noise_out) i_s dec 20 10 1k
-let noise_fw_neg_a2 = onoise_total^2
-echo "param noise_fw_neg_a2 $&noise_fw_neg_a2"
+noise v(fw_load, vcmo) i_s dec 20 10 1k
+let noise_fw_neg_v2 = onoise_total^2
+echo "param noise_fw_neg_v2 $&noise_fw_neg_v2"
 setplot previous
 let points = length(frequency)
 let noise_fw_neg_1k = onoise_spectrum[points - 1]

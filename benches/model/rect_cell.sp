@@ -5,14 +5,6 @@
 * The model bench rewrites this line with the measured value.
 .param c_ext=0.15p
 
-* Copy one R_o of res_array (two series pairs in parallel)
-.subckt output_resistor top bottom vss
-xunit0 middle0 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
-xunit1 bottom middle0 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
-xunit2 middle1 top vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
-xunit3 bottom middle1 vss sky130_fd_pr__res_high_po W=2.85 L=7.79 mult=1
-.ends
-
 * Power the blocks and release power-down
 vdd vdd 0 {vdd}
 vcmo vcmo 0 {vcm}
@@ -38,10 +30,8 @@ vmd1 s s_cell 0
 vmd3 n3_cell n3 0
 xbank vdd 0 s n3 fw hwp hwn ib_bank mirror_bank
 
-* Load each output with R_o and 2 pF
-xro_fw fw vcmo 0 output_resistor
-xro_hwp hwp vcmo 0 output_resistor
-xro_hwn hwn vcmo 0 output_resistor
+* Load each output with its R_o of the resistor array and 2 pF
+xres vcmo vcmo fw hwp hwn vcmo 0 res_array
 cfw fw 0 2p
 chwp hwp 0 2p
 chwn hwn 0 2p

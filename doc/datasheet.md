@@ -230,7 +230,7 @@ The model follows the signal in five steps.
 2. The Z copies give i_z = iz0 + alpha_p i_x when X sources and iz0 + alpha_n i_x when it sinks, each ratio taken at 50 and 100 uA. The trim DAC adds its current at the chosen code, so the net current into D is i_d = i_z + i_dac, and the trim residual is iz0 + i_dac.
 3. The translinear loop splits i_d into i_md3 - i_md1 = i_d + Iq3 - Iq1 with i_md1 i_md3 = Iq1 Iq3, which gives the floor at zero input and the crossover rounding. The charge that D swings through, C_D dV_D, is taken from each lobe at every change of polarity, which lowers each lobe's average by f C_D dV_D. C_D is the capacitance that the rectifier cell's own 1 MHz run of the lost charge stands for, with the Z and DAC outputs on D.
 4. Each lobe reaches each output through the product of the mirrors that it crosses: fw = R_o (ped_fw + CM2 CM1 i_md3 + CM1 i_md1), so CM2 is the only term that separates the full-wave lobes. hwp takes CM2 CM4 i_md3 and hwn takes CM1 CM3 i_md1. Each mirror has one pole at its standing current, which shapes the waveform but leaves the average.
-5. The noise at each conducting polarity is the Z current's noise from a `.noise` run of the ccii with X sourcing or sinking 50 uA, times the lobe's path gain, plus the mirror bank's own output noise from `.noise` and 4kT/R_o, all integrated from 10 Hz to 1 kHz. The figure is the mean power of the two polarities, taken to rms at fw.
+5. The noise at each conducting polarity is the Z current's noise from a `.noise` run of the ccii with X sourcing or sinking 50 uA and R_in of the resistor array on X, times the lobe's path gain and R_o. To it is added the noise at fw from a `.noise` run of the mirror bank carrying the same lobe into its R_o of the resistor array, which holds R_o's own noise. Both are integrated from 10 Hz to 1 kHz, and the figure is the mean power of the two polarities, taken to rms.
 
 The noise figure is an estimate, because `.noise` linearises one operating point. In the running rectifier the ccii's low-frequency noise is multiplied by the sign of the carrier and moves to the carrier's odd harmonics, while its noise near those harmonics folds down into the band. The estimate counts the first in band and leaves out the second.
 
