@@ -99,7 +99,7 @@ Pin currents in uA at tt, ss_cold, ff_hot, on the pins that carry 0.001 uA or mo
 
 ## Electrical characteristics
 
-The table below was printed by `python3 scripts/datasheet_table.py build/signoff/rectifier/spec/values.csv build/model_corners/values.csv --run "whole sign-off, 9dca371" --model-run "model bench, 532edad"`. The transistor rows come from the whole sign-off, `signoff run signoff/rectifier.toml`, of the design of commit 9dca371, which is unchanged since in xschem/, layout/ and top/. The two model rows come from the model bench run one corner at a time on commit 532edad (`signoff sim signoff/rectifier.toml model --corner C --out build/model_corners/C`, gathered by scripts/model_table.py). Min and Max are taken over the corners at which the row runs. The trim code is the typical code 00000 except in the mismatch rows, where each sample has its own.
+The table below was printed by `python3 scripts/datasheet_table.py build/signoff/rectifier/spec/values.csv build/model_corners/values.csv --run "whole sign-off, 9dca371" --model-run "model bench, fd3866a"`. The transistor rows come from the whole sign-off, `signoff run signoff/rectifier.toml`, of the design of commit 9dca371, which is unchanged since in xschem/, layout/ and top/. The two model rows come from the model bench run one corner at a time on commit fd3866a (`signoff sim signoff/rectifier.toml model --corner C --out build/model_corners/C`, gathered by scripts/model_table.py). Min and Max are taken over the corners at which the row runs. The trim code is the typical code 00000 except in the mismatch rows, where each sample has its own.
 
 | Parameter | Condition | Min | Typical (tt) | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -114,9 +114,9 @@ The table below was printed by `python3 scripts/datasheet_table.py build/signoff
 | `supply_current` | Supply current at zero input, tt only | 0.4717 | 0.4717 | 0.4717 | 0.9 max | mA | extracted core | whole sign-off, 9dca371 |
 | `powerdown_current` | Supply current in power-down, bench sources excluded, ff_hot only | 0.3588 |  | 0.3588 | 2 max | uA | extracted core | whole sign-off, 9dca371 |
 | `loop_stability` | Worst phase margin of every feedback loop, at X currents of 0 and +/-100 uA, every corner | 48.3 | 52.57 | 56.5 | 45 min | deg | extracted core | whole sign-off, 9dca371 |
-| `model_agreement` | Model against transistors, full-wave DC output at 100 mV peak, 1 MHz, tt only | 0.3052 | 0.3052 | 0.3052 | +/-2 | % | model | model bench, 532edad |
+| `model_agreement` | Model against transistors, full-wave DC output at 100 mV peak, 1 MHz, tt only | 0.3052 | 0.3052 | 0.3052 | +/-2 | % | model | model bench, fd3866a |
 | `fw_5mhz_flatness` | Full-wave DC output at 5 MHz against its 200 kHz value, 100 mV peak, extracted core, every corner (stretch) | -0.184 | -0.09556 | -0.01878 | +/-1 | dB | extracted core | whole sign-off, 9dca371 |
-| `output_noise` | Full-wave output noise from 10 Hz to 1 kHz, model estimate from .noise at each conducting polarity, every corner (stretch) | 12.27 | 12.73 | 13.16 | 50 max | uVrms | model | model bench, 532edad |
+| `output_noise` | Full-wave output noise from 10 Hz to 1 kHz, model estimate from .noise at each conducting polarity, every corner (stretch) | 12.27 | 12.73 | 13.16 | 50 max | uVrms | model | model bench, fd3866a |
 | `lobe_balance_corners` | Full-wave lobe asymmetry at +/-100 mV DC without mismatch, typical trim code, at every corner | -0.1342 | 0.08062 | 0.6345 | +/-1 | % | extracted core | whole sign-off, 9dca371 |
 | `powerdown_output_offset` | Worst of fw, hwp and hwn against vcmo in power-down with +100 mV held at the input. The 0.1 mV limit is 0.1 uA of leakage into one R_o, every corner | 0.000141 | 0.000236 | 0.001102 | 0.1 max | mV | extracted core | whole sign-off, 9dca371 |
 | `powerdown_x_current` | X current returned through vcm in power-down with +100 mV held at the input, leakage only, every corner | -0.001672 | -1.019e-05 | 1.099e-05 | +/-0.1 | uA | extracted core | whole sign-off, 9dca371 |
@@ -234,7 +234,7 @@ The model follows the signal in five steps.
 
 The noise figure is an estimate, because `.noise` linearises one operating point. In the running rectifier the ccii's low-frequency noise is multiplied by the sign of the carrier and moves to the carrier's odd harmonics, while its noise near those harmonics folds down into the band. The estimate counts the first in band and leaves out the second.
 
-The model's figures at each locked corner, from the model bench (`signoff sim signoff/rectifier.toml model --corner C --out build/model_corners/C`, one corner a run, commit 532edad, printed by `python3 scripts/model_table.py build/model_corners tt ss_cold ss_hot ff_hot`):
+The model's figures at each locked corner, from the model bench (`signoff sim signoff/rectifier.toml model --corner C --out build/model_corners/C`, one corner a run, commit fd3866a, printed by `python3 scripts/model_table.py build/model_corners tt ss_cold ss_hot ff_hot`):
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

@@ -98,6 +98,8 @@ Each model run is a make target that runs one command bench of benches/model/lon
 | `make model-frequency` | full-wave average at 100 mV peak from 10 kHz to 10 MHz, 16 points | 100 kHz, 1, 5 and 10 MHz | The model lies 0.31 % above the transistors at 100 kHz and 1 MHz, 0.69 % at 5 MHz and 1.17 % at 10 MHz. The model falls by 0.22 % from 10 kHz to 1 MHz and by 1.7 % to 10 MHz, the transistors by 0.18 % from 100 kHz to 1 MHz and by 2.5 % to 10 MHz. |
 | `make model-temperature` | full-wave offset at zero input and the typical code, tt process and 1.8 V, at -40, -10, 27, 60, 90 and 125 C | each temperature | The model follows the transistors within 6 uV at every temperature, from 0.157 mV (model) and 0.151 mV (transistors) at -40 C to 0.626 and 0.631 mV at 125 C, against +/-2 mV. In the model the rise when hot is mostly the mirror bank's full-wave pedestal, which grows from 0.03 uA at 27 C to 0.29 uA at 125 C, and the idle currents of MD1 and MD3, from 0.091 to 0.131 uA each. |
 
+`make model-amplitude` was run again on commit fd3866a, after the block decks took the resistor array itself as the load of X and of the outputs, and gave the same figures to every printed digit.
+
 The first frequency run showed a bump in the model's curve between 5 and 10 MHz, from a ccii table that was too sparse there (doc/failures/model-rx-table-interpolation.md). The run above is of the denser table.
 
 The 300-sample held-code run at tt was repeated on the same design for the datasheet's histogram (`make lobes-long CORNER=tt SAMPLES=300`, then `make lobes-histogram`), and gave the figures of the table above to every digit.
