@@ -13,6 +13,7 @@ C {devices/iopin.sym} -400 -520 0 0 {name=p5 lab=n3}
 C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=vrect}
 C {devices/iopin.sym} -400 -480 0 0 {name=p7 lab=ib_loop_n}
 C {devices/iopin.sym} -400 -460 0 0 {name=p8 lab=ib_loop_p}
+C {devices/iopin.sym} -400 -440 0 0 {name=p9 lab=pd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MD1 L=0.15 W=13 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -120,6 +121,57 @@ C {devices/lab_pin.sym} 1620 200 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {RLS1: 0.23 V shift at 1 uA with RLS2, MD4's Vsg goes below zero at ff_hot} 1680 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RLS2 W=0.35 L=118 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 170 0 0 {name=l44 sig_type=std_logic lab=vbr}
-C {devices/lab_pin.sym} 2000 230 0 0 {name=l45 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 2000 230 0 0 {name=l45 sig_type=std_logic lab=vbs}
 C {devices/lab_pin.sym} 1980 200 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {RLS2: second half, vbd stays 75 mV above MB4's Vdsat at ss_cold} 2040 140 0 0 0.2 0.2 {}
+T {Power-down clamps} 200 320 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MCA L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l47 sig_type=std_logic lab=va}
+C {devices/lab_pin.sym} 180 400 0 1 {name=l48 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {MCA: va to vss in power-down, standard Vt and L 0.5 for low leakage onto va} 240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 400 0 0 {name=MCB L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 370 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 400 0 1 {name=l52 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 580 430 0 0 {name=l53 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l54 sig_type=std_logic lab=vdd}
+T {MCB: vb to vdd in power-down, standard Vt and L 0.5 for low leakage onto vb} 600 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 400 0 0 {name=MIP L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 940 370 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 400 0 1 {name=l56 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 940 430 0 0 {name=l57 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 940 400 0 0 {name=l58 sig_type=std_logic lab=vdd}
+T {inverter: static level, minimum size} 960 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 370 0 0 {name=l59 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1260 400 0 1 {name=l60 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1300 430 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 400 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {inverter: static level, minimum size} 1320 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 400 0 0 {name=MSH L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 370 0 0 {name=l63 sig_type=std_logic lab=vbs}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=l64 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1660 430 0 0 {name=l65 sig_type=std_logic lab=vbd}
+C {devices/lab_pin.sym} 1660 400 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {MSH: opens the level shift in power-down, so the clamped vb drives no current into MD4's drain; 0.3 kohm against RLS's 240 kohm} 1680 340 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 * rectifier cell: level of D, idle currents and diode drains
-Xdut vdd 0 d s_in n3_in vrect ib_loop_n ib_loop_p rect_cell
+Xdut vdd 0 d s_in n3_in vrect ib_loop_n ib_loop_p 0 rect_cell
 Vdd vdd 0 {vdd}
 
 * Load s and n3 with the mirror bank's input diodes (M1IN and M2IN at their

@@ -1,5 +1,5 @@
 * trim DAC step, range and tracking of R_in
-Xdut vdd 0 out t0 t1 t2 t3 t4 ib_dac trim_dac
+Xdut vdd 0 out t0 t1 t2 t3 t4 ib_dac 0 trim_dac
 Vdd vdd 0 {vdd}
 Iref ib_dac 0 1u
 Vout out 0 {vcm}

@@ -25,7 +25,7 @@ i_d 0 d dc 0 sin(0 0 1meg)
 cext d 0 {c_ext}
 
 * Sense MD1 and MD3 at their drains, positive when each conducts
-xrect vdd 0 d s_cell n3_cell vrect ib_loop_n ib_loop_p rect_cell
+xrect vdd 0 d s_cell n3_cell vrect ib_loop_n ib_loop_p 0 rect_cell
 vmd1 s s_cell 0
 vmd3 n3_cell n3 0
 xbank vdd 0 s n3 fw hwp hwn ib_bank mirror_bank

@@ -22,7 +22,7 @@ vt3 t3 0 {trim_t3*vdd}
 vt4 t4 0 {trim_t4*vdd}
 
 * Hold the output at the rest level of D, sensed positive into D
-xdac vdd 0 out t0 t1 t2 t3 t4 ib_dac trim_dac
+xdac vdd 0 out t0 t1 t2 t3 t4 ib_dac 0 trim_dac
 vsense out out_hold 0
 vout_hold out_hold 0 dc {vcm-0.04} ac 0
 
