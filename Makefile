@@ -10,7 +10,7 @@ SHELL := /bin/bash
 CORNER ?= tt
 SAMPLES ?= 300
 
-.PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long lobes-histogram typical \
+.PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long lobes-route lobes-histogram typical \
   trim-code crossings dc-transfer pins pins-table model-amplitude model-frequency model-temperature model-runs model-plots clean
 
 all: netlist
@@ -113,6 +113,18 @@ lobes-long: netlist layout
 	  | tee build/lobes_$(CORNER)_$(SAMPLES).log; status=$$?; \
 	$(PYTHON) -m sansdiode.lobes summary $(LOBES_RUNS) $(CORNER) $(SAMPLES) build/lobes_$(CORNER)_$(SAMPLES).md \
 	  && exit $$status
+
+# Lobes at tt with the vcmo route at 1 and at 10 ohm, over the same seeds. The
+# command bench reads the route from signoff's --at, which sets SIGNOFF_VCMO_ROUTE.
+ROUTE_SAMPLES ?= 30
+ROUTE_RUNS := build/lobes_route
+
+lobes-route: netlist layout
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG) lobes --corner tt --samples $(ROUTE_SAMPLES) -j 2 \
+	  --at vcmo_route=1,10 --out $(ROUTE_RUNS) 2>&1 | tee build/lobes_route.log; status=$$?; \
+	$(PYTHON) scripts/lobes_route.py $(ROUTE_RUNS)/spec/lobes tt 1 10 $(ROUTE_SAMPLES) build/lobes_route_tt.md \
+	  --command "make lobes-route ROUTE_SAMPLES=$(ROUTE_SAMPLES)" && exit $$status
 
 # Histogram of the lobe asymmetry that make lobes-long leaves
 lobes-histogram: deps

@@ -5,10 +5,13 @@
 .include $ROOT/top/trim_code.sp
 
 * Supply and bench references
+* The lobes bench's route run sets vcmo_route again after this file, because
+* ngspice keeps the last .param of a name and a header value would lose to this one.
+.param vcmo_route=1
 Vdd vdd 0 {vdd}
 Vref ref 0 {vcm}
 Rvcm ref vcm 1
-Rvcmo ref vcmo 1
+Rvcmo ref vcmo {vcmo_route}
 
 * Bias current from its own bench supply, so idd is the macro's alone
 Vbench bench 0 {vdd}

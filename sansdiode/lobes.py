@@ -36,12 +36,31 @@ def fixture_text():
     return text.replace("$ROOT", str(ROOT))
 
 
-def write_deck(folder, header, netlist, vcm):
+def vcmo_route():
+    """The vcmo route of signoff sim's --at vcmo_route=R, or None for the fixture's own 1 ohm."""
+    text = os.environ.get("SIGNOFF_VCMO_ROUTE")
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise SystemExit(f"error: SIGNOFF_VCMO_ROUTE is {text!r}, not a resistance") from error
+    if not math.isfinite(value) or value <= 0:
+        raise SystemExit(f"error: SIGNOFF_VCMO_ROUTE is {text!r}, not a positive resistance")
+    return value
+
+
+def write_deck(folder, header, netlist, vcm, route=None):
     deck = [
         "* trim and lobes of one sample",
         f".include {header}",
         f".include {netlist}",
         fixture_text(),
+    ]
+    # Set the route after the fixture, whose default would otherwise win
+    if route is not None:
+        deck.append(f".param vcmo_route={route:.9g}")
+    deck += [
         ".param pd_start=0 pd_end=0 pd_time=1u",
         ".param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0",
         f"Vsrc vsrc 0 {vcm}",
@@ -312,11 +331,14 @@ def main(arguments):
     corner_supply = float(environment("SIGNOFF_VDD"))
     corner_temperature = float(environment("SIGNOFF_TEMP"))
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
+    route = vcmo_route()
 
     # Trim and measure in one session, so the sample keeps its mismatch draw
     print(f"lobes: trim at {TRIM_TEMPERATURE:g} C and {TRIM_SUPPLY:g} V, "
           f"then {corner_temperature:g} C and {corner_supply:g} V", flush=True)
-    session = Session(folder, write_deck(folder, header, netlist, vcm))
+    if route is not None:
+        print(f"lobes: vcmo route {route:g} ohm", flush=True)
+    session = Session(folder, write_deck(folder, header, netlist, vcm, route))
     try:
         figures = measure_sample(session, vcm, corner_temperature, corner_supply)
     except (LobesError, TrimError) as error:
