@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from run_label import NetlistError, runs_netlist
+
 LIMITS = Path("signoff/rectifier.limits.toml")
 PROJECT = Path("signoff/rectifier.toml")
 TYPICAL = "tt"
@@ -24,16 +26,33 @@ def load_rows():
 
 
 def read_values(path):
-    """Figures by row and corner; a mismatch row keeps the low and high end of its spread."""
+    """Figures by row and corner, and each row's netlist label; a mismatch row keeps both ends of its spread."""
     print(f"datasheet table: reading {path}", file=sys.stderr, flush=True)
     if not path.is_file():
         sys.exit(f"error: {path} does not exist; run the sign-off first")
     values = {}
+    labels = {}
     with path.open(newline="") as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].split(",")[0].strip()
             values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
-    return values
+            labels.setdefault(record["row"], set()).add(record["netlist"].strip())
+    for row, found in labels.items():
+        if len(found) != 1:
+            sys.exit(f"error: {path} gives row {row} the netlist labels {', '.join(sorted(found))}")
+    return values, {row: found.pop() for row, found in labels.items()}
+
+
+def source_text(spec, label, runs):
+    """The row's netlist as its run labelled it, with the cells that the bench's runs extracted."""
+    if label == "model":
+        return "model"
+    bench = spec.get("figure", "").split(".")[0]
+    cells = sorted((runs / bench).glob("*/cells.spice"))
+    if not cells:
+        raise NetlistError(f"{runs / bench} holds no run with a cells.spice, so the netlist of "
+                           f"{spec['name']} can't be named")
+    return runs_netlist(cells, label)
 
 
 def number(value):
@@ -89,17 +108,19 @@ def table_line(name, spec, figures, locked, source, run):
 
 def main():
     parser = argparse.ArgumentParser(description="Print the datasheet's electrical characteristics table")
-    parser.add_argument("values", type=Path, help="spec/values.csv of the whole sign-off")
+    parser.add_argument("values", type=Path, help="spec/values.csv of the whole sign-off, beside its run folders")
     parser.add_argument("model", type=Path, nargs="?", help="values.csv of the model bench's runs, same columns")
+    parser.add_argument("--runs", type=Path, help="folder of the sign-off's BENCH/CORNER runs (default: "
+                                                  "the folder of values.csv)")
     parser.add_argument("--run", default="whole sign-off", help="label of the sign-off run for the run column")
     parser.add_argument("--model-run", default="model runs", help="label of the model's runs for the run column")
     options = parser.parse_args()
 
     # Read the rows and their figures
     rows, locked = load_rows()
-    sources = [(read_values(options.values), "extracted core", options.run)]
+    sources = [(*read_values(options.values), options.runs or options.values.parent, options.run)]
     if options.model:
-        sources.append((read_values(options.model), "model", options.model_run))
+        sources.append((*read_values(options.model), options.model.parent, options.model_run))
 
     # Print one line a row that has figures
     lines = [
@@ -109,11 +130,16 @@ def main():
     spreads = []
     empty = []
     for name, spec in rows.items():
-        found = [(figures[name], source, run) for figures, source, run in sources if name in figures]
+        found = [(figures[name], labels[name], folder, run)
+                 for figures, labels, folder, run in sources if name in figures]
         if not found:
             empty.append(name)
             continue
-        figures, source, run = found[-1]
+        figures, label, folder, run = found[-1]
+        try:
+            source = source_text(spec, label, folder)
+        except NetlistError as error:
+            sys.exit(f"error: {error}")
         lines.append(table_line(name, spec, figures, locked, source, run))
         if spec.get("samples"):
             ends = [f"{corner} {spread(figures[corner])}" for corner in locked if corner in figures]

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from run_label import NetlistError, run_netlist
+
 PINS = ["vdd", "vss", "vin", "vcm", "vcmo", "ibias", "pd",
         "trim0", "trim1", "trim2", "trim3", "trim4", "fw", "hwp", "hwn"]
 STATES = [
@@ -16,7 +18,6 @@ STATES = [
     ("powerdown", "Power-down (uA)"),
 ]
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-NETLIST = "rect_cell and mirror_bank extracted, other cells schematic"
 
 
 def read_figures(path):
@@ -42,18 +43,24 @@ def cell(value):
 
 def main():
     parser = argparse.ArgumentParser(description="Write the pin current table of one or more pins runs")
-    parser.add_argument("--run", nargs=2, action="append", required=True, metavar=("CORNER", "POST_LOG"),
-                        help="corner and post.log of one pins run; repeat for more corners")
+    parser.add_argument("--run", nargs=3, action="append", required=True, metavar=("CORNER", "POST_LOG", "CELLS"),
+                        help="corner, post.log and cells.spice of one pins run; repeat for more corners")
     parser.add_argument("output", type=Path, help="Markdown file to write")
     options = parser.parse_args()
 
     lines = []
     runs = []
-    for corner, log in options.run:
-        # Read one corner's figures
+    netlists = set()
+    for corner, log, cells in options.run:
+        # Read one corner's figures and its netlist
         log = Path(log)
         print(f"pins table: reading {log}", flush=True)
         figures = read_figures(log)
+        try:
+            netlist = run_netlist(cells)
+        except NetlistError as error:
+            sys.exit(f"error: {error}")
+        netlists.add(netlist)
         runs.append((corner, figures))
         missing = [f"{pin}_{state}_ua" for pin in PINS for state, _ in STATES if f"{pin}_{state}_ua" not in figures]
         if missing:
@@ -61,7 +68,7 @@ def main():
 
         # Write one table a corner
         lines += [
-            f"Pin currents at {corner}, positive into the pin (pins bench, {corner}, {NETLIST}).",
+            f"Pin currents at {corner}, positive into the pin (pins bench, {corner}, {netlist}).",
             "",
             "| Pin | " + " | ".join(title for _, title in STATES) + " |",
             "|---|" + "---|" * len(STATES),
@@ -74,10 +81,12 @@ def main():
 
     # Compare the corners on the pins that carry current
     if len(runs) > 1:
+        if len(netlists) != 1:
+            sys.exit(f"error: the pins runs differ in netlist: {'; '.join(sorted(netlists))}")
         corners = [corner for corner, _ in runs]
         lines += [
             f"Pin currents in uA at {', '.join(corners)}, on the pins that carry 0.001 uA or more "
-            f"(pins bench, {NETLIST}).",
+            f"(pins bench, {next(iter(netlists))}).",
             "",
             "| Pin | State | " + " | ".join(corners) + " |",
             "|---|---|" + "---|" * len(corners),

@@ -12,20 +12,25 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from run_label import NetlistError, run_netlist  # noqa: E402
 from sansdiode.rawfile import read_raw  # noqa: E402
-
-NETLIST = "rect_cell and mirror_bank extracted, other cells schematic"
 
 
 def main():
     parser = argparse.ArgumentParser(description="Plot hwp, hwn and fw against vcmo over the input's DC sweep")
-    parser.add_argument("raw", type=Path, help="dc_transfer.raw of the run")
+    parser.add_argument("raw", type=Path, help="dc_transfer.raw of the run, in its CORNER folder beside cells.spice")
     parser.add_argument("output", type=Path, help="PNG to write")
-    parser.add_argument("--corner", default="tt", help="corner of the run, for the title")
+    parser.add_argument("--corner", help="corner of the run, which must be the name of its folder")
     options = parser.parse_args()
+    if options.corner and options.corner != options.raw.parent.name:
+        sys.exit(f"error: {options.raw} lies in the folder of corner {options.raw.parent.name}, not {options.corner}")
 
-    # Read the sweep
+    # Read the sweep and name its netlist
     print(f"plot: reading {options.raw}", flush=True)
+    try:
+        netlist = run_netlist(options.raw.parent / "cells.spice")
+    except NetlistError as error:
+        sys.exit(f"error: {error}")
     plot = read_raw(options.raw)[-1]
     missing = [name for name in ("v(fw)", "v(hwp)", "v(hwn)", "v(vcmo)", "v(vin)") if name not in plot]
     if missing:
@@ -50,7 +55,7 @@ def main():
     upper.set_ylabel("output (mV)")
     upper.legend(loc="upper center", fontsize=8)
     upper.grid(True, alpha=0.3)
-    upper.set_title(f"dc_transfer bench, {options.corner}, {NETLIST}", fontsize=9)
+    upper.set_title(f"dc_transfer bench, {options.raw.parent.name}, {netlist}", fontsize=9)
     lower.set_xlabel("input, vin - vcm (mV)")
     lower.set_ylabel("against ideal (mV)")
     lower.legend(loc="lower left", fontsize=8)

@@ -11,10 +11,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from run_label import NetlistError, runs_netlist  # noqa: E402
 from sansdiode.lobes import LobesError, read_figures, statistics  # noqa: E402
 
 LIMIT_PCT = 2.0
-NETLIST = "rect_cell and mirror_bank extracted, other cells schematic"
 
 
 def main():
@@ -39,6 +39,11 @@ def main():
         if "asymmetry_pct" not in figures:
             sys.exit(f"error: {log} has no asymmetry_pct")
         values.append(figures["asymmetry_pct"])
+    try:
+        netlist = runs_netlist(options.runs / f"{options.corner}_sample_{number}" / "cells.spice"
+                               for number in range(1, options.samples + 1))
+    except NetlistError as error:
+        sys.exit(f"error: {error}")
     mean, sigma = statistics(values)
     low, high = mean - 3 * sigma, mean + 3 * sigma
     print(f"histogram: mean {mean:.3f} %, sigma {sigma:.3f} %, mean +/- 3 sigma {low:.3f} to {high:.3f} %",
@@ -56,7 +61,7 @@ def main():
     axis.set_xlabel("lobe asymmetry (%)")
     axis.set_ylabel("samples")
     axis.set_title(f"lobes bench, {options.corner}, {options.samples} samples, code held from 27 C and 1.8 V,\n"
-                   f"{NETLIST}", fontsize=9)
+                   f"{netlist}", fontsize=9)
     axis.legend(loc="upper left", fontsize=8)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()

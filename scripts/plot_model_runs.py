@@ -13,6 +13,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from run_label import NetlistError, run_netlist  # noqa: E402
+
 OFFSET_LIMIT_MV = 2.0
 
 
@@ -61,6 +63,22 @@ def read_curve(path, columns):
     return run, table
 
 
+def run_title(path, run):
+    """The CSV's run line with its netlist taken from the run's own cells.spice, kept beside the CSV.
+
+    A note in parentheses at the end of the run line is replaced, because the
+    command that writes the CSV states its netlist as a fixed phrase.
+    """
+    cells = path.with_suffix(".cells.spice")
+    try:
+        netlist = run_netlist(cells)
+    except NetlistError as error:
+        raise CurveError(str(error)) from error
+    if run.endswith(")") and " (" in run:
+        run = run[:run.rindex(" (")]
+    return f"{run}, {netlist}"
+
+
 def points(x, y):
     """The transistor points, where there are any."""
     pairs = [(a, b) for a, b in zip(x, y) if b is not None]
@@ -77,6 +95,7 @@ def save(figure, output):
 
 def amplitude(source, output):
     run, table = read_curve(source, ["amplitude_mv", "model_fw_mv", "transistor_fw_mv"])
+    run = run_title(source, run)
     x = table["amplitude_mv"]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7.0, 5.6), dpi=100, sharex=True,
                                           gridspec_kw={"height_ratios": [2, 1]})
@@ -105,6 +124,7 @@ def amplitude(source, output):
 
 def frequency(source, output):
     run, table = read_curve(source, ["frequency_hz", "model_fw_mv", "transistor_fw_mv"])
+    run = run_title(source, run)
     x = table["frequency_hz"]
     figure, axis = plt.subplots(figsize=(7.0, 4.0), dpi=100)
     axis.plot(x, table["model_fw_mv"], label="model")
@@ -121,6 +141,7 @@ def frequency(source, output):
 
 def temperature(source, output):
     run, table = read_curve(source, ["temperature_c", "model_offset_mv", "transistor_offset_mv"])
+    run = run_title(source, run)
     x = table["temperature_c"]
     figure, axis = plt.subplots(figsize=(7.0, 4.0), dpi=100)
     axis.plot(x, table["model_offset_mv"], label="model")

@@ -93,3 +93,10 @@ def commit_text(root):
     if not commit:
         raise NetlistError(f"git named no commit for {root}")
     return f"{commit} with uncommitted changes" if changes else commit
+
+
+if __name__ == "__main__":
+    try:
+        print(commit_text(Path(__file__).resolve().parents[1]))
+    except NetlistError as error:
+        raise SystemExit(f"error: {error}") from error
