@@ -79,19 +79,29 @@ def offset(folder):
     report("untrimmed_mv", 1e3 * last_microsecond(folder, "offset_untrimmed.raw"))
 
 
+def falling_edge(time, signal):
+    """Instant at which a two-level signal falls through its 50 % point, for a signal with one falling edge."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise ValueError("time and signal must be equal 1-D arrays of two points or more")
+    if not signal.max() > signal.min():
+        raise ValueError("the signal never changes level, so it has no falling edge")
+    half = 0.5 * (signal.max() + signal.min())
+    falling = np.nonzero((signal[:-1] >= half) & (signal[1:] < half))[0]
+    if falling.size != 1:
+        raise ValueError(f"expected one falling edge, found {falling.size}")
+    index = falling[0]
+    return float(np.interp(half, [signal[index + 1], signal[index]], [time[index + 1], time[index]]))
+
+
 def wakeup(folder):
     signals = read_signals(folder / "wakeup.raw", ["time", "v(fw)", "v(hwp)", "v(hwn)", "v(vcmo)", "v(pd_src)"])
     time = signals["time"]
     reference = signals["v(vcmo)"]
 
     # Start at the 50 % point of pd's falling edge
-    pd = signals["v(pd_src)"]
-    half = 0.5 * (pd.max() + pd.min())
-    falling = np.nonzero((pd[:-1] >= half) & (pd[1:] < half))[0]
-    if falling.size != 1:
-        raise ValueError(f"expected one falling edge of pd, found {falling.size}")
-    index = falling[0]
-    start = np.interp(half, [pd[index + 1], pd[index]], [time[index + 1], time[index]])
+    start = falling_edge(time, signals["v(pd_src)"])
 
     outputs = [signals[f"v({name})"] - reference for name in ("fw", "hwp", "hwn")]
     report("time_us", 1e6 * settling_time(time, outputs, start, 1e-3, 1e-6))
@@ -101,11 +111,20 @@ def wakeup(folder):
 X_SOURCE_CURRENT = "i(@m.xmacro.xcore.xccii.xmpx.msky130_fd_pr__pfet_01v8_lvt[id])"
 
 
+def conducting_current(device, current):
+    """A drain current that ngspice reports positive for a conducting NMOS or PMOS alike."""
+    if not current > 0:
+        raise ValueError(f"{device} reports a drain current of {current:.4g} A, not a positive one: "
+                         "the probe names another device, or the device carries no current")
+    return current
+
+
 def supply(folder):
     signals = read_signals(folder / "supply.raw", ["time", "i(vdd)", X_SOURCE_CURRENT])
     time = signals["time"]
     report("idd_ma", -1e3 * window_average(time, signals["i(vdd)"], time[-1] - 2e-6, time[-1]))
-    report("x_quiescent_ua", 1e6 * abs(window_average(time, signals[X_SOURCE_CURRENT], time[-1] - 2e-6, time[-1])))
+    report("x_quiescent_ua", 1e6 * conducting_current("MPX", window_average(time, signals[X_SOURCE_CURRENT],
+                                                                            time[-1] - 2e-6, time[-1])))
 
 
 def powerdown(folder):
@@ -143,6 +162,24 @@ def phase_margin(frequency, loop_output):
     return margin, crossing, float(np.abs(gain[0]))
 
 
+def voltage_injection_gain(forward, returned):
+    """Loop gain seen by a series voltage source: minus the returned over the forward voltage."""
+    return -np.asarray(returned) / np.asarray(forward)
+
+
+def current_injection_gain(returned):
+    """Loop gain seen by a unit shunt current: the returned share over the forward share."""
+    returned = np.asarray(returned)
+    return returned / (1.0 - returned)
+
+
+def middlebrook(voltage_gain, current_gain):
+    """Loop gain from the voltage and the current injection at the same point (Middlebrook)."""
+    voltage_gain = np.asarray(voltage_gain)
+    current_gain = np.asarray(current_gain)
+    return (voltage_gain * current_gain - 1.0) / (voltage_gain + current_gain + 2.0)
+
+
 def vrect_loop_gain(folder, case):
     """Loop gain of the vrect buffer from Middlebrook's voltage and current injections."""
     voltage = read_raw(folder / f"stability_vrect_{case}_voltage.raw")[-1]
@@ -154,10 +191,9 @@ def vrect_loop_gain(folder, case):
     frequency = np.real(voltage["frequency"])
 
     # Return over forward voltage, then the current split at the same point
-    voltage_gain = -voltage["v(xmacro.vrect)"] / voltage["v(xmacro.xbias.vrect_sense)"]
-    returned = current["i(v.xmacro.xbias.vloop)"]
-    current_gain = returned / (1.0 - returned)
-    return frequency, (voltage_gain * current_gain - 1.0) / (voltage_gain + current_gain + 2.0)
+    voltage_gain = voltage_injection_gain(voltage["v(xmacro.xbias.vrect_sense)"], voltage["v(xmacro.vrect)"])
+    current_gain = current_injection_gain(current["i(v.xmacro.xbias.vloop)"])
+    return frequency, middlebrook(voltage_gain, current_gain)
 
 
 def stability(folder):
@@ -208,6 +244,26 @@ def operating_points(plot):
     return devices
 
 
+def saturation_margin(device, case, point):
+    """Vds - Vdsat of one device.
+
+    ngspice reports Vds, Vdsat and Id of a PMOS with the NMOS's signs, so every
+    figure of a device in its forward direction is positive. A negative Vds is a
+    device that conducts backwards, or a probe with drain and source swapped, and
+    fails here rather than being read as a margin.
+    """
+    missing = [name for name in ("vds", "vdsat") if name not in point]
+    if missing:
+        raise ValueError(f"{device.upper()} at {case} has no {' or '.join(missing)} probe")
+    if point["vds"] < 0:
+        raise ValueError(f"{device.upper()} at {case} has Vds {point['vds']:.4g} V: it conducts backwards, "
+                         "or its probe has drain and source swapped")
+    if point["vdsat"] < 0:
+        raise ValueError(f"{device.upper()} at {case} has Vdsat {point['vdsat']:.4g} V, which ngspice never "
+                         "reports negative")
+    return point["vds"] - point["vdsat"]
+
+
 def signal_path(device, case):
     """Whether a device carries the signal in this case: MD1 and MD3 only while they conduct."""
     if device == "md1":
@@ -243,7 +299,7 @@ def headroom(folder):
         for device, point in operating_points(plot).items():
             if not signal_path(device, case):
                 continue
-            margin = abs(point["vds"]) - abs(point["vdsat"])
+            margin = saturation_margin(device, CASES[case], point)
             group = device_group(device)
             least[group] = min(least.get(group, margin), margin)
             if worst is None or margin < worst[0]:
@@ -266,8 +322,10 @@ def headroom(folder):
 
     # Idle currents of MD1 and MD3 at zero input
     rest = operating_points(plots["zero"])
-    report("iq_md1_ua", 1e6 * abs(rest["md1"]["id"]))
-    report("iq_md3_ua", 1e6 * abs(rest["md3"]["id"]))
+    for device in ("md1", "md3"):
+        if device not in rest or "id" not in rest[device]:
+            raise ValueError(f"the headroom raw file at zero input has no drain current of {device.upper()}")
+        report(f"iq_{device}_ua", 1e6 * conducting_current(device.upper(), rest[device]["id"]))
 
     # Untrimmed lobe balance, without mismatch
     def full_wave(case):

@@ -3,6 +3,7 @@
 import dataclasses
 import math
 
+import numpy as np
 import pytest
 
 from sansdiode import model_bench
@@ -91,11 +92,48 @@ def test_shared_mirror_moves_both_lobes():
     assert asymmetry == pytest.approx(0.0, abs=1e-9)
 
 
-def test_idle_current_gives_floor_and_rounding():
-    iq = 0.1e-6
-    rectifier = ideal(loop__iq_md1=iq, loop__iq_md3=iq)
-    assert rectifier.offset() == pytest.approx(2 * iq * 1e3, rel=1e-12)
-    assert rectifier.average(0.1, 1e6) > 2 * 0.1 / math.pi
+IQ_MD1 = 0.05e-6
+IQ_MD3 = 0.2e-6
+
+
+@pytest.mark.parametrize("current, md3, md1", [
+    # i_md3 - i_md1 = i + Iq3 - Iq1 and i_md1 i_md3 = Iq1 Iq3, solved by hand
+    (0.0, 0.2e-6, 0.05e-6),
+    (1e-6, 0.5 * (math.sqrt(1.3625) + 1.15) * 1e-6, 0.5 * (math.sqrt(1.3625) - 1.15) * 1e-6),
+    (-1e-6, 0.5 * (math.sqrt(0.7625) - 0.85) * 1e-6, 0.5 * (math.sqrt(0.7625) + 0.85) * 1e-6),
+])
+def test_split_with_unequal_idle_currents(current, md3, md1):
+    loop = Loop(iq_md1=IQ_MD1, iq_md3=IQ_MD3, d_levels={0.0: 0.9}, charge_100u=0.0)
+    got_md3, got_md1 = loop.split(current)
+    assert got_md3 == pytest.approx(md3, rel=1e-12)
+    assert got_md1 == pytest.approx(md1, rel=1e-12)
+    assert got_md3 * got_md1 == pytest.approx(IQ_MD1 * IQ_MD3, rel=1e-9)
+
+
+def test_idle_currents_give_floor_and_rounding():
+    print("model: MD1 idles at 0.05 uA and MD3 at 0.2 uA")
+    rectifier = ideal(loop__iq_md1=IQ_MD1, loop__iq_md3=IQ_MD3)
+    assert rectifier.offset() == pytest.approx((IQ_MD1 + IQ_MD3) * 1e3, rel=1e-12)
+
+    # fw carries i_md3 + i_md1 = sqrt((i + Iq3 - Iq1)^2 + 4 Iq1 Iq3), averaged here on a fine grid
+    phase = (np.arange(200000) + 0.5) * 2 * math.pi / 200000
+    current = 1e-4 * np.sin(phase)
+    expected = 1e3 * np.mean(np.sqrt((current + IQ_MD3 - IQ_MD1) ** 2 + 4 * IQ_MD1 * IQ_MD3))
+    assert rectifier.average(0.1, 1e6) == pytest.approx(expected, rel=1e-7)
+
+
+@pytest.mark.parametrize("iq_md1, iq_md3, sign", [(IQ_MD1, IQ_MD3, 1), (IQ_MD3, IQ_MD1, -1)])
+def test_unequal_idle_currents_tilt_the_lobes(iq_md1, iq_md3, sign):
+    # Each lobe is sqrt((+/-100 uA + Iq3 - Iq1)^2 + 4 Iq1 Iq3) less the zero-input Iq1 + Iq3
+    rectifier = ideal(loop__iq_md1=iq_md1, loop__iq_md3=iq_md3)
+    net = iq_md3 - iq_md1
+    positive = 1e3 * (math.sqrt((1e-4 + net) ** 2 + 4 * iq_md1 * iq_md3) - iq_md1 - iq_md3)
+    negative = 1e3 * (math.sqrt((1e-4 - net) ** 2 + 4 * iq_md1 * iq_md3) - iq_md1 - iq_md3)
+    got_positive, got_negative, asymmetry = rectifier.lobes(0.1)
+    assert got_positive == pytest.approx(positive, rel=1e-12)
+    assert got_negative == pytest.approx(negative, rel=1e-12)
+    assert asymmetry == pytest.approx(100 * (positive - negative) / (0.5 * (positive + negative)), rel=1e-9)
+    assert asymmetry == pytest.approx(sign * 0.3, rel=0.01)
 
 
 def test_rx_and_r_o_set_the_gain():
