@@ -9,9 +9,11 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CORNER ?= tt
 SAMPLES ?= 300
+# Commit of the checkout when make starts, for the records of long runs
+RUN_COMMIT := $(shell $(PYTHON) scripts/run_label.py)
 
 .PHONY: all deps netlist layout layout-png test pytest signoff results sim block lobes-long lobes-route lobes-histogram typical \
-  trim-code crossings dc-transfer pins pins-table model-amplitude model-frequency model-temperature model-runs model-plots clean
+  trim-code crossings dc-transfer pins pins-table supply-dc sequencing trim-steps model-amplitude model-frequency model-temperature model-runs model-plots clean
 
 all: netlist
 
@@ -68,8 +70,7 @@ test: netlist pytest signoff
 # Per-corner table of the last whole sign-off
 results:
 	$(PYTHON) scripts/results_table.py build/signoff/rectifier/spec/values.csv doc/results.md \
-	  --run "signoff run $(CONFIG)" \
-	  --netlist "rect_cell and mirror_bank are simulated extracted (capacitance only), the other cells as schematics."
+	  --run "signoff run $(CONFIG)"
 
 # Rectifier at typical, with its waveforms plotted
 typical: deps netlist layout
@@ -89,14 +90,56 @@ dc-transfer: deps netlist layout
 pins: deps netlist layout
 	signoff sim $(DATASHEET) pins --corner $(CORNER)
 	cp $(DATASHEET_RUNS).pins/spec/pins/$(CORNER)/post.log build/pins_$(CORNER).log
-	$(PYTHON) scripts/pins_table.py --run $(CORNER) build/pins_$(CORNER).log build/pins_$(CORNER).md
+	cp $(DATASHEET_RUNS).pins/spec/pins/$(CORNER)/cells.spice build/pins_$(CORNER).cells.spice
+	$(PYTHON) scripts/pins_table.py --run $(CORNER) build/pins_$(CORNER).log build/pins_$(CORNER).cells.spice \
+	  build/pins_$(CORNER).md
 
 # Pin currents of the corners already run by make pins, side by side
 PINS_CORNERS ?= tt ss_cold ff_hot
 
 pins-table:
-	$(PYTHON) scripts/pins_table.py $(foreach corner,$(PINS_CORNERS),--run $(corner) build/pins_$(corner).log) \
+	$(PYTHON) scripts/pins_table.py \
+	  $(foreach corner,$(PINS_CORNERS),--run $(corner) build/pins_$(corner).log build/pins_$(corner).cells.spice) \
 	  build/pins_corners.md
+
+# Supply and reference currents with a DC input, one corner a run
+SUPPLY_DC_CORNERS ?= tt ss_cold ff_hot
+
+supply-dc: deps netlist layout
+	@mkdir -p build/supply_dc
+	for corner in $(SUPPLY_DC_CORNERS); do \
+	  signoff sim $(DATASHEET) supply_dc --corner $$corner --out build/supply_dc/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/figure_table.py supply_dc build/supply_dc $(SUPPLY_DC_CORNERS) \
+	  --output build/supply_dc.md --command "make supply-dc SUPPLY_DC_CORNERS='$(SUPPLY_DC_CORNERS)'" \
+	  --commit "$(RUN_COMMIT)"
+
+# Pin currents while vdd ramps up under vcm, vcmo and vin already at 0.9 V,
+# one corner a run, plotted at the first corner
+SEQUENCING_CORNERS ?= tt ss_cold ff_hot
+
+sequencing: deps netlist layout
+	@mkdir -p build/sequencing
+	for corner in $(SEQUENCING_CORNERS); do \
+	  signoff sim $(DATASHEET) sequencing --corner $$corner --out build/sequencing/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/figure_table.py sequencing build/sequencing $(SEQUENCING_CORNERS) \
+	  --output build/sequencing.md --command "make sequencing SEQUENCING_CORNERS='$(SEQUENCING_CORNERS)'" \
+	  --commit "$(RUN_COMMIT)"
+	corner=$(firstword $(SEQUENCING_CORNERS)); \
+	$(PYTHON) scripts/plot_sequencing.py build/sequencing/$$corner/spec/sequencing/$$corner/sequencing.raw \
+	  doc/power_sequencing_$$corner.png
+
+# Trim step of the trim_dac testbench at each locked corner, one corner a run
+TRIM_CORNERS ?= tt ss_cold ss_hot ff_hot
+
+trim-steps: netlist
+	@mkdir -p build/trim_steps
+	for corner in $(TRIM_CORNERS); do \
+	  signoff sim benches/blocks/blocks.toml trim_dac --corner $$corner --out build/trim_steps/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/figure_table.py trim_dac build/trim_steps $(TRIM_CORNERS) --log run.log \
+	  --output build/trim_steps.md --command "make trim-steps TRIM_CORNERS='$(TRIM_CORNERS)'" --commit "$(RUN_COMMIT)"
 
 # One bench at one corner while designing
 sim: netlist layout
@@ -124,7 +167,7 @@ lobes-route: netlist layout
 	set -o pipefail; signoff sim $(CONFIG) lobes --corner tt --samples $(ROUTE_SAMPLES) -j 2 \
 	  --at vcmo_route=1,10 --out $(ROUTE_RUNS) 2>&1 | tee build/lobes_route.log; status=$$?; \
 	$(PYTHON) scripts/lobes_route.py $(ROUTE_RUNS)/spec/lobes tt 1 10 $(ROUTE_SAMPLES) build/lobes_route_tt.md \
-	  --command "make lobes-route ROUTE_SAMPLES=$(ROUTE_SAMPLES)" && exit $$status
+	  --command "make lobes-route ROUTE_SAMPLES=$(ROUTE_SAMPLES)" --commit "$(RUN_COMMIT)" && exit $$status
 
 # Histogram of the lobe asymmetry that make lobes-long leaves
 lobes-histogram: deps
@@ -165,6 +208,8 @@ MODEL_RUNS := benches/model/long.toml
 model-amplitude model-frequency model-temperature: model-%: netlist layout
 	@mkdir -p build/model
 	set -o pipefail; signoff sim $(MODEL_RUNS) model_$* --corner tt 2>&1 | tee build/model/$*.log
+	cp build/signoff/model_runs.sim.model_$*/spec/model_$*/tt/cells.spice \
+	  build/model/$(if $(filter temperature,$*),offset_temperature,$*).cells.spice
 
 model-runs: model-amplitude model-frequency model-temperature
 	$(MAKE) model-plots

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from run_label import NetlistError, commit_text, runs_netlist  # noqa: E402
+from run_label import NetlistError, runs_netlist  # noqa: E402
 from sansdiode.lobes import LobesError, read_figures, statistics  # noqa: E402
 
 LIMIT_PCT = 0.05
@@ -68,6 +68,7 @@ def main():
     parser.add_argument("samples", type=int)
     parser.add_argument("output", type=Path, help="Markdown record to write")
     parser.add_argument("--command", required=True, help="the command that made the run, for the record")
+    parser.add_argument("--commit", required=True, help="the commit that the run simulated, named at its start")
     options = parser.parse_args()
 
     # Read both routes, sample by sample
@@ -89,7 +90,6 @@ def main():
             folders += [low_folder / "cells.spice", high_folder / "cells.spice"]
         moves, ends, spread_moves = compare(low, high)
         netlist = runs_netlist(folders)
-        commit = commit_text(ROOT)
     except (RouteError, NetlistError, LobesError) as error:
         sys.exit(f"error: {error}")
 
@@ -100,7 +100,7 @@ def main():
         f"# Lobe asymmetry at a vcmo route of {options.low:g} and {options.high:g} ohm",
         "",
         f"Run `{options.command}`, lobes bench, {options.corner}, {options.samples} fixed-seed samples, "
-        f"{netlist}, commit {commit}. Each sample is trimmed at 27 C and 1.8 V and read against the vcmo pin.",
+        f"{netlist}, commit {options.commit}. Each sample is trimmed at 27 C and 1.8 V and read against the vcmo pin.",
         "",
         f"| Sample | {options.low:g} ohm (%) | {options.high:g} ohm (%) | Move (%) |",
         "|---|---|---|---|",
