@@ -41,19 +41,23 @@ def main():
     report("vcmo_unpowered_ua", 1e6 * before(signals["i(vpin_vcmo)"]))
     report("vin_unpowered_ua", 1e6 * before(signals["i(vpin_vin)"]))
 
-    # Largest current out of the vdd pin, and the supply at which it ends
+    # Largest current out of the vdd pin, and the supply at which it first falls under 1 uA
     ramp = time >= RAMP_START
     reverse = -supply[ramp]
+    level = vdd[ramp]
     report("reverse_peak_ma", 1e3 * float(np.max(reverse)))
-    flowing = np.nonzero(reverse > REVERSE_FLOOR)[0]
-    if flowing.size == 0:
-        print("sequencing: no current flows out of the vdd pin during the ramp", flush=True)
+    ended = np.nonzero(reverse < REVERSE_FLOOR)[0]
+    if ended.size == 0:
+        sys.exit("error: current flows out of the vdd pin until the end of the run")
+    end = ended[0]
+    if end == 0:
+        print("sequencing: no current flows out of the vdd pin at the start of the ramp", flush=True)
     else:
-        last = flowing[-1]
-        if last + 1 >= reverse.size:
-            sys.exit("error: current still flows out of the vdd pin at the end of the run")
-        level = np.interp(REVERSE_FLOOR, [reverse[last + 1], reverse[last]], [vdd[ramp][last + 1], vdd[ramp][last]])
-        report("reverse_end_vdd_v", float(level))
+        report("reverse_end_vdd_v", float(np.interp(REVERSE_FLOOR, [reverse[end], reverse[end - 1]],
+                                                     [level[end], level[end - 1]])))
+
+    # Any current out of the vdd pin later in the ramp, while the bias starts
+    report("reverse_later_ua", 1e6 * max(0.0, float(np.max(reverse[end:]))))
 
     # Settled state after the ramp, so that the macro is seen to start
     def settled(vector):
