@@ -50,6 +50,8 @@ def main():
     parser.add_argument("--command", required=True, help="the command that made the runs, for the record")
     parser.add_argument("--commit", required=True, help="the commit that the runs simulated, named at their start")
     options = parser.parse_args()
+    if not options.commit.strip():
+        sys.exit("error: the run's commit is empty; run from a git checkout")
 
     # Read each corner's figures and netlist
     figures = {}

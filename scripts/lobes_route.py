@@ -70,6 +70,8 @@ def main():
     parser.add_argument("--command", required=True, help="the command that made the run, for the record")
     parser.add_argument("--commit", required=True, help="the commit that the run simulated, named at its start")
     options = parser.parse_args()
+    if not options.commit.strip():
+        sys.exit("error: the run's commit is empty; run from a git checkout")
 
     # Read both routes, sample by sample
     print(f"route: reading {options.samples} samples at {options.low:g} and {options.high:g} ohm "
