@@ -21,7 +21,7 @@ The sansdiode rectifier is a SKY130 analog hard macro that rectifies a carrier o
  ibias, pd -> bias_dist -> every bias current, and vrect (rest level of D)
 ```
 
-Every transistor figure in this datasheet was simulated with rect_cell and mirror_bank extracted from their layouts (capacitance only) and the ccii, trim_dac, bias_dist and res_array as schematics with estimated wire loads. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+Every figure in this datasheet names the run that made it: the bench, the corner, the netlist and the commit. The netlist is given as the run labelled it, followed by the cells that its cells.spice holds as extracted. In every transistor run so far rect_cell and mirror_bank were extracted from their layouts (capacitance only), and the ccii, trim_dac, bias_dist and res_array were schematics with estimated wire loads. Such a run is labelled "schematic" as long as any cell has no layout, so you will read "schematic with rect_cell and mirror_bank extracted". The circuits (xschem/, layout/ and top/) are the same from commit 9dca371 to every run named here. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
 
 ## Pins
 
@@ -44,7 +44,7 @@ Every output is defined against the vcmo pin, not against ground or vcm.
 
 The current of each pin was simulated by `make pins` (benches/datasheet/pins.sp), which places a 0 V sense between the bench and every pin. Zero input and power-down are averaged over the last 2 us of a 10 us run, and power-down starts with pd high. The 100 mV, 1 MHz figures are the average and the instantaneous value of largest magnitude, with its sign, over the last four whole cycles.
 
-Pin currents at tt, positive into the pin (pins bench, tt, rect_cell and mirror_bank extracted, other cells schematic).
+Pin currents at tt, positive into the pin, from `make pins CORNER=tt` (pins bench, tt, schematic with rect_cell and mirror_bank extracted, commit 5cebdea).
 
 | Pin | Zero input (uA) | 100 mV, 1 MHz, average (uA) | 100 mV, 1 MHz, peak (uA) | Power-down (uA) |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ Pin currents at tt, positive into the pin (pins bench, tt, rect_cell and mirror_
 
 The trim, pd and vin pins draw only gate leakage and capacitive current. The output pins carry only the current of their 2 pF loads, because the signal current of each output returns through its R_o to vcmo. The same bench was run at ss_cold and ff_hot, one corner a run, and `make pins-table` sets the pins that carry current side by side.
 
-Pin currents in uA at tt, ss_cold, ff_hot, on the pins that carry 0.001 uA or more (pins bench, rect_cell and mirror_bank extracted, other cells schematic).
+Pin currents in uA at tt, ss_cold, ff_hot, on the pins that carry 0.001 uA or more, from `make pins CORNER=ss_cold` and `make pins CORNER=ff_hot` on commit 288fe14 beside the tt run on commit 5cebdea, and `make pins-table` (pins bench, schematic with rect_cell and mirror_bank extracted). The two commits hold the same circuits and the same pins bench.
 
 | Pin | State | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -97,37 +97,53 @@ Pin currents in uA at tt, ss_cold, ff_hot, on the pins that carry 0.001 uA or mo
 | hwp | 100 mV, 1 MHz, peak | -2.933 | -3.082 | -2.764 |
 | hwn | 100 mV, 1 MHz, peak | 3.264 | 3.83 | -1.751 |
 
+### Supply current with a DC input
+
+The supply current grows with the input, because the X current, its Z copy and each mirror that carries the signal are all drawn from vdd. Size your supply and both references for the largest input that you expect, not for the 100 mV rating. A positive input costs more than a negative one, because the X current and the fw and hwp output currents then come from vdd, while at a negative input the X current and the hwn output return to vss.
+
+Supply and reference currents with the input held at vcm plus the offset shown, from `make supply-dc` (supply_dc bench, one corner a run, schematic with rect_cell and mirror_bank extracted, commit 5cebdea). Each figure is the average over the last 2 us of a 10 us run at the typical code, and the reference currents are positive into the pin.
+
+| Input (mV) | vdd at tt (mA) | vdd at ss_cold (mA) | vdd at ff_hot (mA) | vcm at tt (uA) | vcmo at tt (uA) |
+|---|---|---|---|---|---|
+| 0 | 0.4717 | 0.4119 | 0.5928 | -0.0598 | -0.2546 |
+| +100 | 1.194 | 1.095 | 1.348 | -96.97 | -193.4 |
+| +300 | 2.722 | 2.481 | 2.994 | -290.8 | -576.1 |
+| -100 | 0.7159 | 0.6395 | 0.8589 | 96.85 | 0.09019 |
+| -300 | 1.263 | 1.155 | 1.437 | 290.8 | 0.6463 |
+
+At +300 mV, three times the rated peak, the outputs still follow the input (fw - vcmo 297.9 mV at tt), and your vcmo reference must sink 0.58 mA at tt and 0.63 mA at ff_hot, and your vcm reference 0.29 mA and 0.32 mA. The vcm pin carries the X current in both directions. The vcmo pin carries the fw and hwp currents of a positive input, while at a negative input the hwn current that it supplies and the fw current that returns to it cancel.
+
 ## Electrical characteristics
 
-The table below was printed by `python3 scripts/datasheet_table.py build/signoff/rectifier/spec/values.csv build/model_corners/values.csv --run "whole sign-off, 9dca371" --model-run "model bench, fd3866a"`. The transistor rows come from the whole sign-off, `signoff run signoff/rectifier.toml`, of the design of commit 9dca371, which is unchanged since in xschem/, layout/ and top/. The two model rows come from the model bench run one corner at a time on commit fd3866a (`signoff sim signoff/rectifier.toml model --corner C --out build/model_corners/C`, gathered by scripts/model_table.py). Min and Max are taken over the corners at which the row runs. The trim code is the typical code 00000 except in the mismatch rows, where each sample has its own.
+The table below was printed by `python3 scripts/datasheet_table.py build/signoff/rectifier/spec/values.csv build/model_corners/values.csv --run "whole sign-off, 9dca371" --model-run "model bench, fd3866a"`, which reads each row's netlist from the run folders beside values.csv. The transistor rows come from the whole sign-off, `signoff run signoff/rectifier.toml`, of the design of commit 9dca371, which is unchanged since in xschem/, layout/ and top/. The two model rows come from the model bench run one corner at a time on commit fd3866a (`signoff sim signoff/rectifier.toml model --corner C --out build/model_corners/C`, gathered by scripts/model_table.py). Min and Max are taken over the corners at which the row runs. The trim code is the typical code 00000 except in the mismatch rows, where each sample has its own.
 
 | Parameter | Condition | Min | Typical (tt) | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| `function_typical` | Worst half-cycle average of the three outputs against ideal rectification, 100 mV peak, 1 MHz, typical, tt only | 1.072 | 1.072 | 1.072 | 10 max | % | extracted core | whole sign-off, 9dca371 |
-| `function` | Worst half-cycle average of the three outputs against ideal rectification, 100 mV peak, 1 MHz, every corner | 1.072 | 1.072 | 1.617 | 10 max | % | extracted core | whole sign-off, 9dca371 |
-| `fw_dc_error` | Full-wave DC output at 100 mV peak, 1 MHz, against 63.7 mV, typical trim code, every corner | -0.6002 | -0.422 | 0.04069 | +/-4 | % | extracted core | whole sign-off, 9dca371 |
-| `lobe_asymmetry` | Full-wave lobe asymmetry from a DC sweep at +/-100 mV, each sample trimmed, mean +/- 3 sigma, tt only, 30 samples | -1.797 | -1.797 to 1.148 | 1.148 | +/-2 | % | extracted core | whole sign-off, 9dca371 |
-| `fw_offset` | Residual full-wave offset at zero input, typical trim code held, every corner | 0.1164 | 0.228 | 1.007 | +/-2 | mV | extracted core | whole sign-off, 9dca371 |
-| `offset_untrimmed` | Full-wave offset at zero input before trim (zero correction code), reported, every corner (stretch) | 0.1164 | 0.228 | 1.007 | reported | mV | extracted core | whole sign-off, 9dca371 |
-| `fw_incremental` | Full-wave DC output at 10 mV peak, 1 MHz, minus the zero-input output: 6.37 mV within 15%, every corner | 5.735 | 6.038 | 6.115 | 5.415 to 7.325 | mV | extracted core | whole sign-off, 9dca371 |
-| `wakeup` | Power-down release to every output within 1% of its settled value, +100 mV DC input, every corner | 0.7464 | 0.8171 | 1.094 | 2 max | us | extracted core | whole sign-off, 9dca371 |
-| `supply_current` | Supply current at zero input, tt only | 0.4717 | 0.4717 | 0.4717 | 0.9 max | mA | extracted core | whole sign-off, 9dca371 |
-| `powerdown_current` | Supply current in power-down, bench sources excluded, ff_hot only | 0.3588 |  | 0.3588 | 2 max | uA | extracted core | whole sign-off, 9dca371 |
-| `loop_stability` | Worst phase margin of every feedback loop, at X currents of 0 and +/-100 uA, every corner | 48.3 | 52.57 | 56.5 | 45 min | deg | extracted core | whole sign-off, 9dca371 |
+| `function_typical` | Worst half-cycle average of the three outputs against ideal rectification, 100 mV peak, 1 MHz, typical, tt only | 1.072 | 1.072 | 1.072 | 10 max | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `function` | Worst half-cycle average of the three outputs against ideal rectification, 100 mV peak, 1 MHz, every corner | 1.072 | 1.072 | 1.617 | 10 max | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `fw_dc_error` | Full-wave DC output at 100 mV peak, 1 MHz, against 63.7 mV, typical trim code, every corner | -0.6002 | -0.422 | 0.04069 | +/-4 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `lobe_asymmetry` | Full-wave lobe asymmetry from a DC sweep at +/-100 mV, each sample trimmed, mean +/- 3 sigma, tt only, 30 samples | -1.797 | -1.797 to 1.148 | 1.148 | +/-2 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `fw_offset` | Residual full-wave offset at zero input, typical trim code held, every corner | 0.1164 | 0.228 | 1.007 | +/-2 | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `offset_untrimmed` | Full-wave offset at zero input before trim (zero correction code), reported, every corner (stretch) | 0.1164 | 0.228 | 1.007 | reported | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `fw_incremental` | Full-wave DC output at 10 mV peak, 1 MHz, minus the zero-input output: 6.37 mV within 15%, every corner | 5.735 | 6.038 | 6.115 | 5.415 to 7.325 | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `wakeup` | Power-down release to every output within 1% of its settled value, +100 mV DC input, every corner | 0.7464 | 0.8171 | 1.094 | 2 max | us | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `supply_current` | Supply current at zero input, tt only | 0.4717 | 0.4717 | 0.4717 | 0.9 max | mA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `powerdown_current` | Supply current in power-down, bench sources excluded, ff_hot only | 0.3588 |  | 0.3588 | 2 max | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `loop_stability` | Worst phase margin of every feedback loop, at X currents of 0 and +/-100 uA, every corner | 48.3 | 52.57 | 56.5 | 45 min | deg | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
 | `model_agreement` | Model against transistors, full-wave DC output at 100 mV peak, 1 MHz, tt only | 0.3052 | 0.3052 | 0.3052 | +/-2 | % | model | model bench, fd3866a |
-| `fw_5mhz_flatness` | Full-wave DC output at 5 MHz against its 200 kHz value, 100 mV peak, extracted core, every corner (stretch) | -0.184 | -0.09556 | -0.01878 | +/-1 | dB | extracted core | whole sign-off, 9dca371 |
+| `fw_5mhz_flatness` | Full-wave DC output at 5 MHz against its 200 kHz value, 100 mV peak, extracted core, every corner (stretch) | -0.184 | -0.09556 | -0.01878 | +/-1 | dB | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
 | `output_noise` | Full-wave output noise from 10 Hz to 1 kHz, model estimate from .noise at each conducting polarity, every corner (stretch) | 12.27 | 12.73 | 13.16 | 50 max | uVrms | model | model bench, fd3866a |
-| `lobe_balance_corners` | Full-wave lobe asymmetry at +/-100 mV DC without mismatch, typical trim code, at every corner | -0.1342 | 0.08062 | 0.6345 | +/-1 | % | extracted core | whole sign-off, 9dca371 |
-| `powerdown_output_offset` | Worst of fw, hwp and hwn against vcmo in power-down with +100 mV held at the input. The 0.1 mV limit is 0.1 uA of leakage into one R_o, every corner | 0.000141 | 0.000236 | 0.001102 | 0.1 max | mV | extracted core | whole sign-off, 9dca371 |
-| `powerdown_x_current` | X current returned through vcm in power-down with +100 mV held at the input, leakage only, every corner | -0.001672 | -1.019e-05 | 1.099e-05 | +/-0.1 | uA | extracted core | whole sign-off, 9dca371 |
-| `x_quiescent_current` | Quiescent current of the ccii's X output at zero input, from MPX in a transient. The design spans about 25 uA (ss_cold) to 107 uA (ff_hot), and the window leaves room either side so that a starved or runaway class-AB loop shows, every corner | 24.63 | 50.53 | 105.5 | 12 to 150 | uA | extracted core | whole sign-off, 9dca371 |
-| `lobe_asymmetry_held` | Full-wave lobe asymmetry at +/-100 mV DC, code found at 27 C and 1.8 V and held at the corner, mean +/- 3 sigma, ss_cold, ss_hot and ff_hot, 30 samples | -2.349 |  | 2.024 | +/-2 | % | extracted core | whole sign-off, 9dca371 |
-| `fw_offset_trimmed` | Full-wave offset at zero input of each sample at its held code, mean +/- 3 sigma, every corner, 30 samples | -1.193 | -0.8141 to 1.606 | 2.018 | +/-2 | mV | extracted core | whole sign-off, 9dca371 |
-| `untrimmed_fw_offset` | Full-wave offset at zero input of each sample at code 00000, mean +/- 3 sigma, tt only, 30 samples (stretch) | -2.422 | -2.422 to 5.696 | 5.696 | reported | mV | extracted core | whole sign-off, 9dca371 |
-| `signal_path_saturation` | Least abs(Vds) - abs(Vdsat) over the Z copies, the conducting MD1 or MD3 and every mirror main and cascode, at +/-100 mV DC and zero input, every corner | -0.09118 | 0.07724 | 0.1067 | 0.05 min | V | extracted core | whole sign-off, 9dca371 |
-| `loop_diode_drains` | Drain-source voltage of MD2 and MD4 less 4 kT/q, zero input, so that both stay saturated and the translinear loop sets the idle current, every corner | 0.03906 | 0.3069 | 0.4786 | 0 min | V | extracted core | whole sign-off, 9dca371 |
-| `md1_idle_current` | Idle current of MD1 in the macro at zero input, typical trim code, every corner | 0.04379 | 0.05898 | 0.09729 | 0.03 to 0.3 | uA | extracted core | whole sign-off, 9dca371 |
-| `md3_idle_current` | Idle current of MD3 in the macro at zero input, typical trim code, every corner | 0.04954 | 0.1341 | 0.369 | 0.03 to 0.3 | uA | extracted core | whole sign-off, 9dca371 |
+| `lobe_balance_corners` | Full-wave lobe asymmetry at +/-100 mV DC without mismatch, typical trim code, at every corner | -0.1342 | 0.08062 | 0.6345 | +/-1 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `powerdown_output_offset` | Worst of fw, hwp and hwn against vcmo in power-down with +100 mV held at the input. The 0.1 mV limit is 0.1 uA of leakage into one R_o, every corner | 0.000141 | 0.000236 | 0.001102 | 0.1 max | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `powerdown_x_current` | X current returned through vcm in power-down with +100 mV held at the input, leakage only, every corner | -0.001672 | -1.019e-05 | 1.099e-05 | +/-0.1 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `x_quiescent_current` | Quiescent current of the ccii's X output at zero input, from MPX in a transient. The design spans about 25 uA (ss_cold) to 107 uA (ff_hot), and the window leaves room either side so that a starved or runaway class-AB loop shows, every corner | 24.63 | 50.53 | 105.5 | 12 to 150 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `lobe_asymmetry_held` | Full-wave lobe asymmetry at +/-100 mV DC, code found at 27 C and 1.8 V and held at the corner, mean +/- 3 sigma, ss_cold, ss_hot and ff_hot, 30 samples | -2.349 |  | 2.024 | +/-2 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `fw_offset_trimmed` | Full-wave offset at zero input of each sample at its held code, mean +/- 3 sigma, every corner, 30 samples | -1.193 | -0.8141 to 1.606 | 2.018 | +/-2 | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `untrimmed_fw_offset` | Full-wave offset at zero input of each sample at code 00000, mean +/- 3 sigma, tt only, 30 samples (stretch) | -2.422 | -2.422 to 5.696 | 5.696 | reported | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `signal_path_saturation` | Least abs(Vds) - abs(Vdsat) over the Z copies, the conducting MD1 or MD3 and every mirror main and cascode, at +/-100 mV DC and zero input, every corner | -0.09118 | 0.07724 | 0.1067 | 0.05 min | V | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `loop_diode_drains` | Drain-source voltage of MD2 and MD4 less 4 kT/q, zero input, so that both stay saturated and the translinear loop sets the idle current, every corner | 0.03906 | 0.3069 | 0.4786 | 0 min | V | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `md1_idle_current` | Idle current of MD1 in the macro at zero input, typical trim code, every corner | 0.04379 | 0.05898 | 0.09729 | 0.03 to 0.3 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
+| `md3_idle_current` | Idle current of MD3 in the macro at zero input, typical trim code, every corner | 0.04954 | 0.1341 | 0.369 | 0.03 to 0.3 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9dca371 |
 
 Mismatch rows, mean - 3 sigma to mean + 3 sigma at each corner:
 
@@ -136,7 +152,7 @@ Mismatch rows, mean - 3 sigma to mean + 3 sigma at each corner:
 - `fw_offset_trimmed`: tt -0.8141 to 1.606, ss_cold -1.193 to 2.018, ss_hot -0.5974 to 1.821, ff_hot 0.1864 to 2.016 mV
 - `untrimmed_fw_offset`: tt -2.422 to 5.696 mV
 
-The sign-off's values.csv labels every figure "schematic", which is a known fault of the tool. Its run folders simulate rect_cell and mirror_bank as extracted, so the Source column says "extracted core".
+The Source column gives the netlist of each row's runs. The sign-off labelled every transistor row "schematic" in its values.csv, which is right, because four cells have no layout, and its run folders held rect_cell and mirror_bank as extracted. The script of commit 38c41ae that printed this table wrote "extracted core" there whatever the label. The column has been corrected by hand to what the script now prints, which reads the label from values.csv and the extracted cells from each bench's cells.spice. Print the table again from the next whole sign-off.
 
 Because the typical code is 00000, `offset_untrimmed` repeats `fw_offset`, and `untrimmed_fw_offset` gives each sample's offset at code 00000 instead. Four of the project's own rows miss at some corners: the signal path's saturation margin at ss_hot and ff_hot (CM1), MD3's idle current at ff_hot, the held-code lobe asymmetry at ss_cold, ss_hot and ff_hot, and the trimmed full-wave offset at ss_cold and ff_hot. The pending list (signoff/pending) gives each with its reason.
 
@@ -150,7 +166,21 @@ You trim each part once, at production test at 27 C and 1.8 V, and it keeps its 
 
 The pedestals are subtracted because they are standing currents of the half-wave paths, not an input offset, and a balance read raw would trim them into D. The full-wave output's own pedestal, the standing current's ratio error through CM5, CM2, CM1 and CM6, cannot be trimmed from D and stays in the full-wave offset.
 
-The code is sign and magnitude. With trim[4] at 0 the DAC sources current into D (a positive correction), with trim[4] at 1 it sinks, and trim[3:0] sets the magnitude in binary-weighted steps of about 0.34 uA at tt (5.1 uA full scale). The DAC's unit current is derived from a res_high_po unit drawn like R_in, so the step follows R_in and stays near 0.35 mV at the input at every corner (trim_dac testbench). Code 00000 is no correction.
+The code is sign and magnitude. With trim[4] at 0 the DAC sources current into D (a positive correction), with trim[4] at 1 it sinks, and trim[3:0] sets the magnitude in binary-weighted steps of about 0.34 uA at tt (5.1 uA full scale). The DAC's unit current is derived from a res_high_po unit drawn like R_in, so the step follows R_in and stays near 0.35 mV at the input at every corner. Code 00000 is no correction.
+
+Trim step and full scale at each locked corner, from `make trim-steps` (trim_dac testbench with a 1 uA reference, one corner a run, schematic, commit 5cebdea). The step at the input is the step times R_in of the same corner.
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Step (1 LSB) | uA | 0.342 | 0.3146 | 0.2919 | 0.366 |
+| Full scale, code 01111 | uA | 5.123 | 4.71 | 4.376 | 5.558 |
+| Full scale, code 11111 | uA | -5.188 | -4.721 | -4.418 | -5.675 |
+| R_in | ohm | 1031 | 1138 | 1231 | 932.5 |
+| Step at the input | mV | 0.3524 | 0.3578 | 0.3593 | 0.3412 |
+| Full scale at the input, code 01111 | mV | 5.28 | 5.358 | 5.387 | 5.183 |
+| Full scale at the input, code 11111 | mV | -5.346 | -5.371 | -5.439 | -5.291 |
+
+In the macro the DAC takes its reference from bias_dist, and the model bench reads a step of 0.342, 0.314, 0.292 and 0.371 uA at the same corners (Model, below).
 
 | Correction | Code (trim[4:0]) |
 |---|---|
@@ -168,7 +198,7 @@ The lobes bench repeats the production trim for each mismatch sample at 27 C and
 
 When pd is high, the bias block shunts the ibias current to vss and pulls every bias line to its off rail, and the CCII clamps its output stage, so every mirror current is zero and each output sits at vcmo through its R_o. The current into ibias keeps flowing (about 10.2 uA in the pins run) and returns through vss, so count it in your system's power-down budget.
 
-A part started in power-down draws 0.0049 uA from vdd at tt, 0.032 uA at ss_cold and 0.27 uA at ff_hot (pins bench, one corner a run). The locked `powerdown_current` row is read 23 to 25 us after pd rises from operation at +100 mV, while some internal nodes are still discharging, so it lies above the figure of a part started in power-down. `powerdown_output_offset` and `powerdown_x_current` give the outputs and the X current in the same run.
+A part started in power-down draws 0.0049 uA from vdd at tt, 0.032 uA at ss_cold and 0.27 uA at ff_hot (the pins runs above). The locked `powerdown_current` row is read 23 to 25 us after pd rises from operation at +100 mV, while some internal nodes are still discharging, so it lies above the figure of a part started in power-down. `powerdown_output_offset` and `powerdown_x_current` give the outputs and the X current in the same run.
 
 After pd falls, the macro settles within the `wakeup` time of the table above, measured from the 50 % point of pd's falling edge until every output stays within 1 mV of its settled value at +100 mV DC input. No block is self-biased, so this run, which starts from zero current, is also the start-up evidence.
 
@@ -176,13 +206,21 @@ After pd falls, the macro settles within the `wakeup` time of the table above, m
 
 ### Output reference
 
-Take the reference of the following filter and ADC at the vcmo pin, and drive vcmo at 0.9 V from a low impedance. The three R_o returns meet at the vcmo pin and together carry 2 max(i, 0), all of it in the positive lobe, so any impedance Z that they share with your reference adds 2Z/R_o of lobe asymmetry, which is 0.2 % an ohm. Your reference must sink the current that the vcmo pin sources, whose average and peak at 100 mV and 1 MHz are given under Pin currents. vcm carries the X current, up to about 100 uA peak, and must also be driven from a low impedance.
+Take the reference of the following filter and ADC at the vcmo pin, and drive vcmo at 0.9 V from a low impedance. The three R_o returns meet at the vcmo pin and together carry 2 max(i, 0), all of it in the positive lobe, so any impedance Z that they share with your reference adds 2Z/R_o of lobe asymmetry, which is 0.2 % an ohm. The route between the vcmo pin and your reference source does not count, as long as you read the outputs against the pin itself. Raised from 1 to 10 ohm, it moved the lobe asymmetry by at most 0.001 % in any of 30 trimmed samples (`make lobes-route`, lobes bench, tt, schematic with rect_cell and mirror_bank extracted, commit 0ffcc17, recorded in doc/long_runs.md). Your reference must sink the current that the vcmo pin sources, whose average and peak at 100 mV and 1 MHz are given under Pin currents. vcm carries the X current, up to about 100 uA peak, and must also be driven from a low impedance.
 
 ### Filtering the full-wave output
 
 For a sine input of peak A, the full-wave output averages 2A/pi (63.7 mV at 100 mV) and carries ripple at twice the carrier, whose first harmonic is 4A/(3 pi) peak (42 mV at 100 mV). The output is a current into R_o, so each output looks to your filter like a source of resistance R_o (1 kohm) to vcmo, and a resistive load R_L to vcmo scales it by R_L/(R_L + R_o). Every figure here was simulated with 2 pF on each output and no other load.
 
 Follow fw with a first-order or second-order low-pass whose corner lies well below the 2 MHz ripple, referred to vcmo, and let the ADC sample after it. A first-order corner at 20 kHz, for example, takes the 2 MHz ripple down by about 40 dB and a second-order one by about 80 dB.
+
+### Power-up order
+
+Bring vdd up before you drive vcm, vcmo or vin, or at the same time. If the references are at 0.9 V while vdd is still low, current flows from them through R_in and the three R_o into the macro and out of its vdd pin, through the junctions of the devices on X and on the outputs. At tt about 0.63 mA flows with vdd held at 0 V (0.21 mA from vcm and 0.43 mA from vcmo), and it stops once vdd passes about 0.46 V. At ff_hot it is 1.26 mA and lasts until vdd passes 0.58 V, and at ss_cold 0.30 mA until 0.32 V. If your references come up first, they must source this current and your vdd supply must accept it. The vin pin carries no current in this state. Once vdd is up, the macro settles to the supply current and full-wave offset of normal operation (0.474 mA and 0.23 mV at tt, 8 us after the ramp ends).
+
+![Pin currents while vdd ramps up](power_sequencing_tt.png)
+
+Pin currents against vdd as it ramps from 0 V to 1.8 V in 40 us, with vcm, vcmo and vin at 0.9 V from the start and the bias current ramping with vdd, from `make sequencing` (sequencing bench, tt, schematic with rect_cell and mirror_bank extracted, commit 288fe14). The same run at ss_cold and ff_hot gives the figures above. At ff_hot up to 10 uA flows out of vdd again while the bias starts near 0.8 V.
 
 ### Output common mode
 
@@ -192,11 +230,11 @@ Every output rests at vcmo, within its offset, at zero input and in power-down. 
 
 ![DC transfer of the three outputs](dc_transfer_tt.png)
 
-DC transfer at tt from `make dc-transfer` (dc_transfer bench, tt, rect_cell and mirror_bank extracted, other cells schematic).
+DC transfer at tt from `make dc-transfer` (dc_transfer bench, tt, schematic with rect_cell and mirror_bank extracted, commit 288fe14).
 
 ![Input and outputs over the last three cycles](fw_dc_tt.png)
 
-Waveforms at 100 mV peak and 1 MHz from `make typical` (fw_dc bench, tt, rect_cell and mirror_bank extracted, other cells schematic).
+Waveforms at 100 mV peak and 1 MHz from `make typical` (fw_dc bench, tt, schematic with rect_cell and mirror_bank extracted, commit 288fe14).
 
 ![Full-wave output against amplitude](fw_vs_amplitude.png)
 
@@ -212,7 +250,7 @@ Full-wave offset at zero input and the typical code against temperature, from `m
 
 ![Lobe asymmetry of 300 trimmed samples](lobe_asymmetry_tt_300.png)
 
-Lobe asymmetry of 300 fixed-seed mismatch samples at tt, each trimmed at 27 C and 1.8 V, from `make lobes-long CORNER=tt SAMPLES=300` and `make lobes-histogram` (lobes bench, rect_cell and mirror_bank extracted, other cells schematic). Mean +/- 3 sigma is -1.81 to 1.73 % against the +/-2 % limit.
+Lobe asymmetry of 300 fixed-seed mismatch samples at tt, each trimmed at 27 C and 1.8 V, from `make lobes-long CORNER=tt SAMPLES=300` and `make lobes-histogram` (lobes bench, rect_cell and mirror_bank extracted, other cells schematic). Mean +/- 3 sigma is -1.81 to 1.73 % against the +/-2 % limit. The run was made on the design of commit 9dca371 and drawn at commit efb1751, and its commit was not kept. The circuits, the bench fixture and the lobes bench did not change between the two commits, and the 30 samples of the locked row gave the same figures again on commit 0ffcc17 (the route run in doc/long_runs.md), but the 300-sample run itself was not repeated.
 
 ![rect_cell layout](rect_cell_layout.png)
 

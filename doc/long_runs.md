@@ -14,7 +14,7 @@ From the R_in-tracking DAC on, `make lobes-long CORNER=name SAMPLES=count` (tt a
 
 | Target | Run | Netlist | Result |
 |---|---|---|---|
-| `make lobes-long CORNER=tt SAMPLES=10` | lobes bench, tt, 10 fixed-seed samples, code held | rect_cell and mirror_bank extracted, other cells schematic | A check of the target, so its rows are not judged on 10 samples. Asymmetry mean +/- 3 sigma -2.16 % to 2.56 %, trimmed full-wave offset -1.25 to 1.75 mV, untrimmed input current 1.49 uA sigma, codes from -10 to +5 LSB, none beyond the range. The 30-sample row at tt gives 2.09 %. |
+| `make lobes-long CORNER=tt SAMPLES=10` | lobes bench, tt, 10 fixed-seed samples, code held | rect_cell and mirror_bank extracted, other cells schematic | A check of the target, so its rows are not judged on 10 samples. Asymmetry mean +/- 3 sigma -2.16 % to 2.56 %, trimmed full-wave offset -1.25 to 1.75 mV, untrimmed input current 1.49 uA sigma, codes from -10 to +5 LSB, none beyond the range. This check ran on the design of commit abf514b, before the signal-path and Z-copy repairs. On the final design the 30-sample row at tt gives 1.80 % (mean - 3 sigma -1.797 %, whole sign-off of commit 9dca371, and the same in the 1 ohm half of the route run below). |
 
 The runs below are of the final design, with rect_cell and mirror_bank extracted and the other cells schematic. Each line gives mean +/- 3 sigma, and the limit of every asymmetry figure is +/-2 %, of every trimmed offset +/-2 mV.
 
@@ -58,6 +58,18 @@ No sample ran beyond the trim range (+/-15 LSB) in any run, but the untrimmed in
 | +14 | 01110 | 1 | 1 | 1 | 2 |
 
 At ss_cold the held-code residual at D spreads to 0.20 uA sigma, against 0.09 uA at tt, because each sample's ccii offset drifts between 27 C and -40 C, and a systematic lobe imbalance of about -0.2 to -0.4 % adds to it at the slow corners. signoff/pending lists the held-code rows with these figures.
+
+## Output reference route
+
+Every output is read against the vcmo pin, so the route from that pin to your reference should leave the lobe asymmetry alone, although the three R_o returns carry 2 max(i, 0) through it. `make lobes-route` runs the lobes bench at tt over the 30 fixed seeds of the lobe_asymmetry row twice, with the bench's vcmo route at 1 ohm and at 10 ohm, and writes the move of each sample and of mean +/- 3 sigma to build/lobes_route_tt.md. The design review (R4) asks for a move under 0.05 %.
+
+| Target | Run | Netlist | Commit | Result |
+|---|---|---|---|---|
+| `make lobes-route ROUTE_SAMPLES=30` | lobes bench, tt, 30 fixed-seed samples at 1 ohm and at 10 ohm, each trimmed | schematic with rect_cell and mirror_bank extracted | 0ffcc17 | Met. Mean +/- 3 sigma moves from -1.7970 to 1.1483 % at 1 ohm to -1.7977 to 1.1475 % at 10 ohm (-0.0007 % and -0.0008 %), and no sample moves by more than 0.0010 %. Each sample keeps its trim code at both routes. |
+
+The moves are at the resolution with which the bench reads the outputs (1 uV on a 100 mV lobe, 0.001 %), so the true move is no larger than that, fifty times under the 0.05 %. The 1 ohm half repeats the locked row at tt to every printed digit (-1.797 to 1.148 %).
+
+The route is the parameter vcmo_route of the bench fixture, 1 ohm unless a run sets it. The lobes bench is a command, and it reads the route from `signoff sim ... --at vcmo_route=R`, which passes it as SIGNOFF_VCMO_ROUTE. It writes the route into its deck after the fixture, because ngspice keeps the last `.param` of a name, and the fixture's default would otherwise overwrite the value that `--at` puts in the run's header. For the same reason a plain deck run with `--at vcmo_route=R` keeps 1 ohm, and `-D` cannot reach the parameter at all, because it sets only the configuration's [vars].
 
 ## Crossings
 
