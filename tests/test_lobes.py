@@ -2,7 +2,8 @@
 
 import pytest
 
-from sansdiode.lobes import LobesError, code_histogram, parse_result, read_figures, statistics, summary_text
+from sansdiode.lobes import (LobesError, code_histogram, parse_result, read_figures, statistics, summary_text,
+                             vcmo_route, write_deck)
 from sansdiode.trim import code_text
 
 LINES = [
@@ -101,3 +102,26 @@ def test_summary_without_a_figure_fails(tmp_path):
 def test_code_beyond_the_range_fails():
     with pytest.raises(LobesError):
         code_histogram([3, 16])
+
+
+def test_route_is_written_after_the_fixture(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VCMO_ROUTE", "10.0")
+    route = vcmo_route()
+    assert route == 10.0
+    deck = write_deck(tmp_path, "header.spice", "cells.spice", 0.9, route).read_text()
+    assert deck.index(".param vcmo_route=1\n") < deck.index(".param vcmo_route=10\n")
+    assert "Rvcmo ref vcmo {vcmo_route}" in deck
+
+
+def test_route_defaults_to_the_fixture(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VCMO_ROUTE", raising=False)
+    assert vcmo_route() is None
+    deck = write_deck(tmp_path, "header.spice", "cells.spice", 0.9).read_text()
+    assert deck.count(".param vcmo_route=") == 1
+
+
+@pytest.mark.parametrize("text", ["ten", "-1", "0", "nan"])
+def test_garbled_route_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_VCMO_ROUTE", text)
+    with pytest.raises(SystemExit):
+        vcmo_route()
