@@ -152,7 +152,7 @@ Mismatch rows, mean - 3 sigma to mean + 3 sigma at each corner:
 - `fw_offset_trimmed`: tt -0.8141 to 1.606, ss_cold -1.193 to 2.018, ss_hot -0.5974 to 1.821, ff_hot 0.1864 to 2.016 mV
 - `untrimmed_fw_offset`: tt -2.422 to 5.696 mV
 
-The Source column gives the netlist of each row's runs. The sign-off labelled every transistor row "schematic" in its values.csv, which is right, because four cells have no layout, and its run folders held rect_cell and mirror_bank as extracted. The script of commit 38c41ae that printed this table wrote "extracted core" there whatever the label. The column has been corrected by hand to what the script now prints, which reads the label from values.csv and the extracted cells from each bench's cells.spice. Print the table again from the next whole sign-off.
+The Source column gives the netlist of each row's runs. The sign-off labelled every transistor row "schematic" in its values.csv, as it must while four cells have no layout, and its run folders held rect_cell and mirror_bank as extracted. The earlier script that printed this table wrote "extracted core" there whatever the label, so the column was corrected by hand to what the script now prints from the label and each bench's cells.spice. The table will be printed again from the next whole sign-off.
 
 Because the typical code is 00000, `offset_untrimmed` repeats `fw_offset`, and `untrimmed_fw_offset` gives each sample's offset at code 00000 instead. Four of the project's own rows miss at some corners: the signal path's saturation margin at ss_hot and ff_hot (CM1), MD3's idle current at ff_hot, the held-code lobe asymmetry at ss_cold, ss_hot and ff_hot, and the trimmed full-wave offset at ss_cold and ff_hot. The pending list (signoff/pending) gives each with its reason.
 
@@ -238,15 +238,15 @@ Waveforms at 100 mV peak and 1 MHz from `make typical` (fw_dc bench, tt, schemat
 
 ![Full-wave output against amplitude](fw_vs_amplitude.png)
 
-Full-wave average against the input's peak amplitude at 1 MHz, from `make model-amplitude` (model from the block runs at tt, with transistor points of the macro at 1, 3, 10, 30 and 100 mV, rect_cell and mirror_bank extracted, other cells schematic). Below a few millivolts the output rises above 2A/pi because of the floor 2 Iq R_o and the crossover rounding, and at 10 mV the transistors sit 0.9 % below the model.
+Full-wave average against the input's peak amplitude at 1 MHz, from `make model-amplitude` and `make model-plots` (model_amplitude bench, tt, model from the block runs with transistor points of the macro at 1, 3, 10, 30 and 100 mV, schematic with rect_cell and mirror_bank extracted, commit 288fe14). Below a few millivolts the output rises above 2A/pi because of the floor 2 Iq R_o and the crossover rounding, and at 10 mV the transistors sit 0.9 % below the model.
 
 ![Full-wave output against frequency](fw_vs_frequency.png)
 
-Full-wave average at 100 mV peak against frequency, from `make model-frequency` (model from the block runs at tt, transistor points at 100 kHz, 1, 5 and 10 MHz). The output falls with frequency because D takes a charge from each lobe at every change of polarity, and Rx turns inductive above 1 MHz. The model lies 0.31 % above the transistors from 100 kHz to 1 MHz, 0.69 % at 5 MHz and 1.17 % at 10 MHz.
+Full-wave average at 100 mV peak against frequency, from `make model-frequency` and `make model-plots` (model_frequency bench, tt, model from the block runs with transistor points at 100 kHz, 1, 5 and 10 MHz, schematic with rect_cell and mirror_bank extracted, commit 2b3ea4a). The output falls with frequency because D takes a charge from each lobe at every change of polarity, and Rx turns inductive above 1 MHz. The model lies 0.31 % above the transistors from 100 kHz to 1 MHz, 0.69 % at 5 MHz and 1.17 % at 10 MHz.
 
 ![Trimmed full-wave offset against temperature](offset_vs_temperature.png)
 
-Full-wave offset at zero input and the typical code against temperature, from `make model-temperature` (blocks and macro at tt process and 1.8 V, each at -40, -10, 27, 60, 90 and 125 C).
+Full-wave offset at zero input and the typical code against temperature, from `make model-temperature` and `make model-plots` (model_temperature bench, blocks and macro at tt process and 1.8 V, each at -40, -10, 27, 60, 90 and 125 C, schematic with rect_cell and mirror_bank extracted, commit 2b3ea4a). The model follows the transistors within 6 uV at every temperature, from 0.157 and 0.151 mV at -40 C to 0.626 and 0.631 mV at 125 C.
 
 ![Lobe asymmetry of 300 trimmed samples](lobe_asymmetry_tt_300.png)
 

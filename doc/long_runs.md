@@ -102,15 +102,15 @@ The power-down current read 25 us after pd rises is 0.58 uA at ss, -40 C and 0.7
 
 ## Model runs
 
-Each model run is a make target that runs one command bench of benches/model/long.toml at tt. The bench simulates the five block decks of the model at the corner, with rect_cell and mirror_bank extracted, fits the model, draws its curve, and runs the macro's fw_dc deck at a few points of the same curve for comparison. Each writes a CSV to build/model/, whose first line names the run, and `make model-plots` draws the curves of the datasheet from them. The runs below are of commit 532edad.
+Each model run is a make target that runs one command bench of benches/model/long.toml at tt. The bench simulates the five block decks of the model at the corner, with rect_cell and mirror_bank extracted, fits the model, draws its curve, and runs the macro's fw_dc deck at a few points of the same curve for comparison. Each writes a CSV to build/model/, whose first line names the run, and keeps the run's cells.spice beside it, and `make model-plots` draws the curves of the datasheet from them with the netlist that the run's cells.spice names. The runs below were first made on commit 532edad and repeated on the resistor-array block decks, `make model-amplitude` on commit 288fe14 and `make model-frequency` and `make model-temperature` on commit 2b3ea4a, all with the netlist schematic with rect_cell and mirror_bank extracted. The repeated runs gave the figures below to every printed digit.
 
 | Target | Curve | Transistor points | Result |
 |---|---|---|---|
 | `make model-amplitude` | full-wave average from 1 to 100 mV peak at 1 MHz, 21 points | 1, 3, 10, 30 and 100 mV | The model lies 1.4 % above the transistors at 1 mV (0.669 against 0.660 mV), 1.5 % at 3 mV, 0.9 % at 10 mV, 0.5 % at 30 mV and 0.31 % at 100 mV. The incremental output at 10 mV (zero-input output subtracted) is 6.09 mV from the model and 6.04 mV from the transistors, against 5.41 to 7.33 mV, and 0.436 against 0.432 mV at 1 mV. |
 | `make model-frequency` | full-wave average at 100 mV peak from 10 kHz to 10 MHz, 16 points | 100 kHz, 1, 5 and 10 MHz | The model lies 0.31 % above the transistors at 100 kHz and 1 MHz, 0.69 % at 5 MHz and 1.17 % at 10 MHz. The model falls by 0.22 % from 10 kHz to 1 MHz and by 1.7 % to 10 MHz, the transistors by 0.18 % from 100 kHz to 1 MHz and by 2.5 % to 10 MHz. |
-| `make model-temperature` | full-wave offset at zero input and the typical code, tt process and 1.8 V, at -40, -10, 27, 60, 90 and 125 C | each temperature | The model follows the transistors within 6 uV at every temperature, from 0.157 mV (model) and 0.151 mV (transistors) at -40 C to 0.626 and 0.631 mV at 125 C, against +/-2 mV. In the model the rise when hot is mostly the mirror bank's full-wave pedestal, which grows from 0.03 uA at 27 C to 0.29 uA at 125 C, and the idle currents of MD1 and MD3, from 0.091 to 0.131 uA each. |
+| `make model-temperature` | full-wave offset at zero input and the typical code, tt process and 1.8 V, at -40, -10, 27, 60, 90 and 125 C | each temperature | The model follows the transistors within 6 uV at every temperature, from 0.157 mV (model) and 0.151 mV (transistors) at -40 C to 0.626 and 0.631 mV at 125 C, against +/-2 mV. In the model of the first run the rise when hot is mostly the mirror bank's full-wave pedestal, which grows from 0.03 uA at 27 C to 0.29 uA at 125 C, and the idle currents of MD1 and MD3, from 0.091 to 0.131 uA each. |
 
-`make model-amplitude` was run again on commit fd3866a, after the block decks took the resistor array itself as the load of X and of the outputs, and gave the same figures to every printed digit.
+`make model-amplitude` had also been run on commit fd3866a, after the block decks took the resistor array itself as the load of X and of the outputs, with the same figures.
 
 The first frequency run showed a bump in the model's curve between 5 and 10 MHz, from a ccii table that was too sparse there (doc/failures/model-rx-table-interpolation.md). The run above is of the denser table.
 
