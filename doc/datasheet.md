@@ -256,7 +256,7 @@ Lobe asymmetry of 300 fixed-seed mismatch samples at tt, each trimmed at 27 C an
 
 ![mirror_bank layout](mirror_bank_layout.png)
 
-The layouts of rect_cell and mirror_bank from `make layout-png`.
+The layouts of rect_cell and mirror_bank from `make layout-png` on commit 5a1cce7. The mirror_bank picture was redrawn there, because the one before it showed the bank before its CM2 mains were drawn standard-Vt.
 
 ## Model
 
