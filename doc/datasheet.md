@@ -154,7 +154,7 @@ Mismatch rows, mean - 3 sigma to mean + 3 sigma at each corner:
 
 The Source column gives the netlist of each row's runs. The sign-off labelled every transistor row "schematic" in its values.csv, as it must while four cells have no layout, and its run folders held rect_cell and mirror_bank as extracted. The earlier script that printed this table wrote "extracted core" there whatever the label, so the column was corrected by hand to what the script now prints from the label and each bench's cells.spice. The table will be printed again from the next whole sign-off.
 
-Because the typical code is 00000, `offset_untrimmed` repeats `fw_offset`, and `untrimmed_fw_offset` gives each sample's offset at code 00000 instead. Four of the project's own rows miss at some corners: the signal path's saturation margin at ss_hot and ff_hot (CM1 at both, worst its input cascode at rest, and at ss_hot also CM3's input cascode, which keeps 49.2 mV in the headroom bench at ss_hot on commit 5cebdea), MD3's idle current at ff_hot, the held-code lobe asymmetry at ss_cold, ss_hot and ff_hot, and the trimmed full-wave offset at ss_cold and ff_hot. The pending list (signoff/pending) gives each with its reason.
+Because the typical code is 00000, `offset_untrimmed` repeats `fw_offset`, and `untrimmed_fw_offset` gives each sample's offset at code 00000 instead. Four of the project's own rows miss at some corners: the signal path's saturation margin at ss_hot and ff_hot (CM1 at both, worst its input cascode at rest, and at ss_hot also CM3's input cascode, which keeps 49.2 mV in `make sim BENCH=headroom CORNER=ss_hot` on commit 5cebdea), MD3's idle current at ff_hot, the held-code lobe asymmetry at ss_cold, ss_hot and ff_hot, and the trimmed full-wave offset at ss_cold and ff_hot. The pending list (signoff/pending) gives each with its reason.
 
 ## Trim
 
