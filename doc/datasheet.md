@@ -192,7 +192,7 @@ In the macro the DAC takes its reference from bias_dist, and the model bench rea
 
 The typical code, which the search finds at tt without mismatch, is 00000. It is kept in top/trim_code.sp, is rewritten by `make trim-code`, and is the code of every bench that does not trim its own samples.
 
-The lobes bench repeats the production trim for each mismatch sample at 27 C and 1.8 V and then measures at the corner with the code held (`lobe_asymmetry_held` and `fw_offset_trimmed` above). These rows miss at the cold and hot corners because each part's CCII offset drifts between 27 C and the corner, which a code held from 27 C cannot follow. The untrimmed input current at D has a sigma of about 1.7 uA (lobes bench, 300 samples at tt, in doc/long_runs.md), so the 5.1 uA full scale covers 2.9 sigma.
+The lobes bench repeats the production trim for each mismatch sample at 27 C and 1.8 V and then measures at the corner with the code held (`lobe_asymmetry_held` and `fw_offset_trimmed` above). These rows miss at the cold and hot corners because each part's CCII offset drifts between 27 C and the corner, which a code held from 27 C cannot follow. The untrimmed input current at D has a sigma of about 1.7 uA (lobes bench, 300 samples at tt, schematic with rect_cell and mirror_bank extracted, on the design of commit 9dca371, in doc/long_runs.md), so the 5.1 uA full scale covers 2.9 sigma.
 
 ## Power-down and wake-up
 
