@@ -65,9 +65,9 @@ Every output is read against the vcmo pin, so the route from that pin to your re
 
 | Target | Run | Netlist | Commit | Result |
 |---|---|---|---|---|
-| `make lobes-route ROUTE_SAMPLES=30` | lobes bench, tt, 30 fixed-seed samples at 1 ohm and at 10 ohm, each trimmed | schematic with rect_cell and mirror_bank extracted | 0ffcc17 | Met. Mean +/- 3 sigma moves from -1.7970 to 1.1483 % at 1 ohm to -1.7977 to 1.1475 % at 10 ohm (-0.0007 % and -0.0008 %), and no sample moves by more than 0.0010 %. Each sample keeps its trim code at both routes. |
+| `make lobes-route ROUTE_SAMPLES=30` | lobes bench, tt, 30 fixed-seed samples at 1 ohm and at 10 ohm, each trimmed | schematic with rect_cell and mirror_bank extracted | 0ffcc17, and again 64291c5 | Met. Mean +/- 3 sigma moves from -1.7970 to 1.1483 % at 1 ohm to -1.7977 to 1.1475 % at 10 ohm (-0.0007 % and -0.0008 %), and no sample moves by more than 0.0010 %. Each sample keeps its trim code at both routes. |
 
-The moves are at the resolution with which the bench reads the outputs (1 uV on a 100 mV lobe, 0.001 %), so the true move is no larger than that, fifty times under the 0.05 %. The 1 ohm half repeats the locked row at tt to every printed digit (-1.797 to 1.148 %).
+The run on commit 64291c5 gave the same figures to every printed digit, with the record written by the target itself. The moves are at the resolution with which the bench reads the outputs (1 uV on a 100 mV lobe, 0.001 %), so the true move is no larger than that, fifty times under the 0.05 %. The 1 ohm half repeats the locked row at tt to every printed digit (-1.797 to 1.148 %).
 
 The route is the parameter vcmo_route of the bench fixture, 1 ohm unless a run sets it. The lobes bench is a command, and it reads the route from `signoff sim ... --at vcmo_route=R`, which passes it as SIGNOFF_VCMO_ROUTE. It writes the route into its deck after the fixture, because ngspice keeps the last `.param` of a name, and the fixture's default would otherwise overwrite the value that `--at` puts in the run's header. For the same reason a plain deck run with `--at vcmo_route=R` keeps 1 ohm, and `-D` cannot reach the parameter at all, because it sets only the configuration's [vars].
 
