@@ -216,7 +216,7 @@ Follow fw with a first-order or second-order low-pass whose corner lies well bel
 
 ### Power-up order
 
-Bring vdd up before you drive vcm, vcmo or vin, or at the same time. If the references are at 0.9 V while vdd is still low, current flows from them through R_in and the three R_o into the macro and out of its vdd pin, through the junctions of the devices on X and on the outputs. At tt about 0.63 mA flows with vdd held at 0 V (0.21 mA from vcm and 0.43 mA from vcmo), and it stops once vdd passes about 0.46 V. At ff_hot it is 1.26 mA and lasts until vdd passes 0.58 V, and at ss_cold 0.30 mA until 0.32 V. If your references come up first, they must source this current and your vdd supply must accept it. The vin pin carries no current in this state. Once vdd is up, the macro settles to the supply current and full-wave offset of normal operation (0.474 mA and 0.23 mV at tt, 8 us after the ramp ends).
+Bring vdd up before you drive vcm, vcmo or vin, or at the same time. If the references are at 0.9 V while vdd is still low, current flows from them through R_in and the three R_o into the macro and out of its vdd pin. At tt about 0.63 mA flows with vdd held at 0 V (0.21 mA from vcm and 0.43 mA from vcmo), and it falls below 1 uA once vdd passes about 0.46 V. At ff_hot it is 1.26 mA and lasts until vdd passes 0.58 V, and at ss_cold 0.30 mA until 0.32 V. If your references come up first, they must source this current and your vdd supply must accept it. The vin pin carries no current in this state. Once vdd is up, the macro settles to the supply current and full-wave offset of normal operation (0.474 mA and 0.23 mV at tt, 8 us after the ramp ends).
 
 ![Pin currents while vdd ramps up](power_sequencing_tt.png)
 
