@@ -14,7 +14,7 @@ From the R_in-tracking DAC on, `make lobes-long CORNER=name SAMPLES=count` (tt a
 
 | Target | Run | Netlist | Result |
 |---|---|---|---|
-| `make lobes-long CORNER=tt SAMPLES=10` | lobes bench, tt, 10 fixed-seed samples, code held | rect_cell and mirror_bank extracted, other cells schematic | A check of the target, so its rows are not judged on 10 samples. Asymmetry mean +/- 3 sigma -2.16 % to 2.56 %, trimmed full-wave offset -1.25 to 1.75 mV, untrimmed input current 1.49 uA sigma, codes from -10 to +5 LSB, none beyond the range. The 30-sample row at tt gives 2.09 %. |
+| `make lobes-long CORNER=tt SAMPLES=10` | lobes bench, tt, 10 fixed-seed samples, code held | rect_cell and mirror_bank extracted, other cells schematic | A check of the target, so its rows are not judged on 10 samples. Asymmetry mean +/- 3 sigma -2.16 % to 2.56 %, trimmed full-wave offset -1.25 to 1.75 mV, untrimmed input current 1.49 uA sigma, codes from -10 to +5 LSB, none beyond the range. This check ran on the design of commit abf514b, before the signal-path and Z-copy repairs. On the final design the 30-sample row at tt gives 1.80 % (mean - 3 sigma -1.797 %, whole sign-off of commit 9dca371, and the same in the 1 ohm half of the route run below). |
 
 The runs below are of the final design, with rect_cell and mirror_bank extracted and the other cells schematic. Each line gives mean +/- 3 sigma, and the limit of every asymmetry figure is +/-2 %, of every trimmed offset +/-2 mV.
 
@@ -59,6 +59,18 @@ No sample ran beyond the trim range (+/-15 LSB) in any run, but the untrimmed in
 
 At ss_cold the held-code residual at D spreads to 0.20 uA sigma, against 0.09 uA at tt, because each sample's ccii offset drifts between 27 C and -40 C, and a systematic lobe imbalance of about -0.2 to -0.4 % adds to it at the slow corners. signoff/pending lists the held-code rows with these figures.
 
+## Output reference route
+
+Every output is read against the vcmo pin, so the route from that pin to your reference should leave the lobe asymmetry alone, although the three R_o returns carry 2 max(i, 0) through it. `make lobes-route` runs the lobes bench at tt over the 30 fixed seeds of the lobe_asymmetry row twice, with the bench's vcmo route at 1 ohm and at 10 ohm, and writes the move of each sample and of mean +/- 3 sigma to build/lobes_route_tt.md. The design review (R4) asks for a move under 0.05 %.
+
+| Target | Run | Netlist | Commit | Result |
+|---|---|---|---|---|
+| `make lobes-route ROUTE_SAMPLES=30` | lobes bench, tt, 30 fixed-seed samples at 1 ohm and at 10 ohm, each trimmed | schematic with rect_cell and mirror_bank extracted | 0ffcc17, and again 64291c5 | Met. Mean +/- 3 sigma moves from -1.7970 to 1.1483 % at 1 ohm to -1.7977 to 1.1475 % at 10 ohm (-0.0007 % and -0.0008 %), and no sample moves by more than 0.0010 %. Each sample keeps its trim code at both routes. |
+
+The run on commit 64291c5 gave the same figures to every printed digit, with the record written by the target itself. The moves are at the resolution with which the bench reads the outputs (1 uV on a 100 mV lobe, 0.001 %), so the true move is no larger than that, fifty times under the 0.05 %. The 1 ohm half repeats the locked row at tt to every printed digit (-1.797 to 1.148 %).
+
+The route is the parameter vcmo_route of the bench fixture, 1 ohm unless a run sets it. The lobes bench is a command, and it reads the route from `signoff sim ... --at vcmo_route=R`, which passes it as SIGNOFF_VCMO_ROUTE. It writes the route into its deck after the fixture, because ngspice keeps the last `.param` of a name, and the fixture's default would otherwise overwrite the value that `--at` puts in the run's header. For the same reason a plain deck run with `--at vcmo_route=R` keeps 1 ohm, and `-D` cannot reach the parameter at all, because it sets only the configuration's [vars].
+
 ## Crossings
 
 `make crossings` ran every block testbench (except res_array, which has no supply) and the macro benches fw_dc, fw_small, offset, wakeup, supply, powerdown, stability and headroom once at each crossing of benches/crossings/corners.toml, with rect_cell and mirror_bank extracted in the macro benches. The figures are the rows of the rectifier's sign-off, judged at the crossings.
@@ -90,15 +102,15 @@ The power-down current read 25 us after pd rises is 0.58 uA at ss, -40 C and 0.7
 
 ## Model runs
 
-Each model run is a make target that runs one command bench of benches/model/long.toml at tt. The bench simulates the five block decks of the model at the corner, with rect_cell and mirror_bank extracted, fits the model, draws its curve, and runs the macro's fw_dc deck at a few points of the same curve for comparison. Each writes a CSV to build/model/, whose first line names the run, and `make model-plots` draws the curves of the datasheet from them. The runs below are of commit 532edad.
+Each model run is a make target that runs one command bench of benches/model/long.toml at tt. The bench simulates the five block decks of the model at the corner, with rect_cell and mirror_bank extracted, fits the model, draws its curve, and runs the macro's fw_dc deck at a few points of the same curve for comparison. Each writes a CSV to build/model/, whose first line names the run, and keeps the run's cells.spice beside it, and `make model-plots` draws the curves of the datasheet from them with the netlist that the run's cells.spice names. The runs below were first made on commit 532edad and repeated on the resistor-array block decks, `make model-amplitude` on commit 288fe14 and `make model-frequency` and `make model-temperature` on commit 2b3ea4a, all with the netlist schematic with rect_cell and mirror_bank extracted. The repeated runs gave the figures below to every printed digit.
 
 | Target | Curve | Transistor points | Result |
 |---|---|---|---|
 | `make model-amplitude` | full-wave average from 1 to 100 mV peak at 1 MHz, 21 points | 1, 3, 10, 30 and 100 mV | The model lies 1.4 % above the transistors at 1 mV (0.669 against 0.660 mV), 1.5 % at 3 mV, 0.9 % at 10 mV, 0.5 % at 30 mV and 0.31 % at 100 mV. The incremental output at 10 mV (zero-input output subtracted) is 6.09 mV from the model and 6.04 mV from the transistors, against 5.41 to 7.33 mV, and 0.436 against 0.432 mV at 1 mV. |
 | `make model-frequency` | full-wave average at 100 mV peak from 10 kHz to 10 MHz, 16 points | 100 kHz, 1, 5 and 10 MHz | The model lies 0.31 % above the transistors at 100 kHz and 1 MHz, 0.69 % at 5 MHz and 1.17 % at 10 MHz. The model falls by 0.22 % from 10 kHz to 1 MHz and by 1.7 % to 10 MHz, the transistors by 0.18 % from 100 kHz to 1 MHz and by 2.5 % to 10 MHz. |
-| `make model-temperature` | full-wave offset at zero input and the typical code, tt process and 1.8 V, at -40, -10, 27, 60, 90 and 125 C | each temperature | The model follows the transistors within 6 uV at every temperature, from 0.157 mV (model) and 0.151 mV (transistors) at -40 C to 0.626 and 0.631 mV at 125 C, against +/-2 mV. In the model the rise when hot is mostly the mirror bank's full-wave pedestal, which grows from 0.03 uA at 27 C to 0.29 uA at 125 C, and the idle currents of MD1 and MD3, from 0.091 to 0.131 uA each. |
+| `make model-temperature` | full-wave offset at zero input and the typical code, tt process and 1.8 V, at -40, -10, 27, 60, 90 and 125 C | each temperature | The model follows the transistors within 6 uV at every temperature, from 0.157 mV (model) and 0.151 mV (transistors) at -40 C to 0.626 and 0.631 mV at 125 C, against +/-2 mV. In the model of the first run the rise when hot is mostly the mirror bank's full-wave pedestal, which grows from 0.03 uA at 27 C to 0.29 uA at 125 C, and the idle currents of MD1 and MD3, from 0.091 to 0.131 uA each. |
 
-`make model-amplitude` was run again on commit fd3866a, after the block decks took the resistor array itself as the load of X and of the outputs, and gave the same figures to every printed digit.
+`make model-amplitude` had also been run on commit fd3866a, after the block decks took the resistor array itself as the load of X and of the outputs, with the same figures.
 
 The first frequency run showed a bump in the model's curve between 5 and 10 MHz, from a ccii table that was too sparse there (doc/failures/model-rx-table-interpolation.md). The run above is of the denser table.
 
