@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from .lobes import environment, fixture_text
+from .post import saturation_margin
 from .rawfile import RawFileError, read_raw
 
 INSTANCES = {"ccii": "xmacro.xcore.xccii", "bias_dist": "xmacro.xcore.xbias"}
@@ -89,8 +90,8 @@ def deck_text(header, netlist, devices):
     return "\n".join(lines) + "\n"
 
 
-def margins(plot, devices):
-    """abs(Vds) - abs(Vdsat) and the drain current of each device in one operating point."""
+def operating_point(plot, devices):
+    """Vds, Vdsat and drain current of each device in one operating point."""
     # ngspice writes a saved device quantity as v(...) or i(...)
     plot = {re.sub(r"^[vi]\((.*)\)$", r"\1", name): vector for name, vector in plot.items()}
     result = {}
@@ -102,7 +103,7 @@ def margins(plot, devices):
                 if name not in plot:
                     raise SaturationError(f"no {name} in the operating point")
                 values[quantity] = float(plot[name][0])
-            result[(cell, instance)] = (abs(values["vds"]) - abs(values["vdsat"]), abs(values["id"]))
+            result[(cell, instance)] = values
     return result
 
 
@@ -110,9 +111,13 @@ def least_margins(points):
     """The least margin of each cell over every case, skipping devices in triode by construction."""
     least = {}
     for case, table in points.items():
-        for (cell, instance), (margin, current) in table.items():
-            if instance in TRIODE[cell] or current < CURRENT_FLOOR:
+        for (cell, instance), point in table.items():
+            if instance in TRIODE[cell] or abs(point["id"]) < CURRENT_FLOOR:
                 continue
+            try:
+                margin = saturation_margin(f"{cell} {instance}", case, point)
+            except ValueError as error:
+                raise SaturationError(str(error)) from error
             if cell not in least or margin < least[cell][0]:
                 least[cell] = (margin, instance, case)
     for cell in INSTANCES:
@@ -150,7 +155,7 @@ def main(arguments):
 
     # Least margin of each cell
     try:
-        points = {case: margins(read_raw(folder / f"saturation_{case}.raw")[-1], devices) for case in INPUTS}
+        points = {case: operating_point(read_raw(folder / f"saturation_{case}.raw")[-1], devices) for case in INPUTS}
     except RawFileError as error:
         raise SaturationError(str(error)) from error
     least = least_margins(points)
