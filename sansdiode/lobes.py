@@ -255,6 +255,8 @@ def read_figures(path):
             raise LobesError(f"garbled figure in {path}: {line.strip()!r}") from error
         if not math.isfinite(value):
             raise LobesError(f"figure in {path} is not finite: {line.strip()!r}")
+        if match.group(1) in figures:
+            raise LobesError(f"{match.group(1)} is printed twice in {path}")
         figures[match.group(1)] = value
     return figures
 

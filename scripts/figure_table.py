@@ -2,14 +2,13 @@
 """Figures of one datasheet bench at several corners"""
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
 from run_label import NetlistError, runs_netlist
 
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from sansdiode.lobes import LobesError, read_figures  # noqa: E402
 
 
 class FigureError(Exception):
@@ -20,20 +19,10 @@ def read_post_log(path):
     """The figures that a bench's deck or post script printed, in order."""
     if not path.is_file():
         raise FigureError(f"{path}: no such log; the run did not finish")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise FigureError(f"{path}: garbled figure {line.strip()!r}") from error
-        if not math.isfinite(value):
-            raise FigureError(f"{path}: figure {line.strip()!r} is not finite")
-        if match.group(1) in figures:
-            raise FigureError(f"{path}: {match.group(1)} is printed twice")
-        figures[match.group(1)] = value
+    try:
+        figures = read_figures(path)
+    except LobesError as error:
+        raise FigureError(str(error)) from error
     if not figures:
         raise FigureError(f"{path}: no figures")
     return figures
