@@ -35,6 +35,7 @@ Ecopy_bank_vcn2 copy_bank_vcn2 0 xmacro.xcore.xbank.vcn2 0 1
 Ecopy_bank_y2s copy_bank_y2s 0 xmacro.xcore.xbank.y2s 0 1
 Ecopy_bank_y2h copy_bank_y2h 0 xmacro.xcore.xbank.y2h 0 1
 Ecopy_bank_g4 copy_bank_g4 0 xmacro.xcore.xbank.g4 0 1
+Ecopy_bank_g1 copy_bank_g1 0 xmacro.xcore.xbank.g1 0 1
 Ecopy_bank_x1 copy_bank_x1 0 xmacro.xcore.xbank.x1 0 1
 Ecopy_bank_vcp1 copy_bank_vcp1 0 xmacro.xcore.xbank.vcp1 0 1
 Ecopy_bank_x1f copy_bank_x1f 0 xmacro.xcore.xbank.x1f 0 1
@@ -68,12 +69,18 @@ Xshadow_m2s copy_bank_y2s copy_n3 0 0 sky130_fd_pr__nfet_01v8 L=2.5 W=90 nf=3 ad
 Xshadow_m2sc copy_s copy_bank_vcn2 copy_bank_y2s 0 sky130_fd_pr__nfet_01v8 L=0.5 W=300 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Xshadow_m2h copy_bank_y2h copy_n3 0 0 sky130_fd_pr__nfet_01v8 L=2.5 W=90 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Xshadow_m2hc copy_bank_g4 copy_bank_vcn2 copy_bank_y2h 0 sky130_fd_pr__nfet_01v8 L=0.5 W=300 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-Xshadow_m1in copy_bank_x1 copy_s vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.2 W=120 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xshadow_m1in copy_bank_x1 copy_bank_g1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=60 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Xshadow_m1inc copy_s copy_bank_vcp1 copy_bank_x1 vdd sky130_fd_pr__pfet_01v8 L=0.65 W=390 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-Xshadow_m1f copy_bank_x1f copy_s vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.2 W=120 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xshadow_m1f copy_bank_x1f copy_bank_g1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=60 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Xshadow_m1fc copy_fw copy_bank_vcp1 copy_bank_x1f vdd sky130_fd_pr__pfet_01v8 L=0.65 W=390 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-Xshadow_m1h copy_bank_x1h copy_s vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.2 W=120 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xshadow_m1h copy_bank_x1h copy_bank_g1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=60 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Xshadow_m1hc copy_bank_h3 copy_bank_vcp1 copy_bank_x1h vdd sky130_fd_pr__pfet_01v8 L=0.65 W=390 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xshadow_m1g vdd copy_s copy_bank_g1 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xshadow_m1gs1 copy_bank_vcp1 copy_bank_n6 0 0 sky130_fd_pr__nfet_01v8 L=2.8 W=28 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xshadow_m1gs2 copy_bank_vcp1 copy_bank_n6 0 0 sky130_fd_pr__nfet_01v8 L=2.8 W=28 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xshadow_m1gs3 copy_bank_vcp1 copy_bank_n6 0 0 sky130_fd_pr__nfet_01v8 L=2.8 W=28 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xshadow_m1gs4 copy_bank_vcp1 copy_bank_n6 0 0 sky130_fd_pr__nfet_01v8 L=2.8 W=28 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Xshadow_m1gs5 copy_bank_vcp1 copy_bank_n6 0 0 sky130_fd_pr__nfet_01v8 L=2.8 W=28 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Xshadow_m3in copy_bank_y3 copy_bank_h3 0 0 sky130_fd_pr__nfet_01v8 L=2 W=48 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Xshadow_m3inc copy_bank_h3 copy_bank_vcn copy_bank_y3 0 sky130_fd_pr__nfet_01v8 L=0.5 W=150 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Xshadow_m3n copy_bank_y3n copy_bank_h3 0 0 sky130_fd_pr__nfet_01v8 L=2 W=48 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -111,12 +118,18 @@ Xshadow_m4nc copy_hwn copy_bank_vcp copy_bank_x4n vdd sky130_fd_pr__pfet_01v8 L=
 .save @m.xshadow_m2sc.msky130_fd_pr__nfet_01v8[vds] @m.xshadow_m2sc.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_m2sc.msky130_fd_pr__nfet_01v8[id]
 .save @m.xshadow_m2h.msky130_fd_pr__nfet_01v8[vds] @m.xshadow_m2h.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_m2h.msky130_fd_pr__nfet_01v8[id]
 .save @m.xshadow_m2hc.msky130_fd_pr__nfet_01v8[vds] @m.xshadow_m2hc.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_m2hc.msky130_fd_pr__nfet_01v8[id]
-.save @m.xshadow_m1in.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xshadow_m1in.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xshadow_m1in.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xshadow_m1in.msky130_fd_pr__pfet_01v8[vds] @m.xshadow_m1in.msky130_fd_pr__pfet_01v8[vdsat] @m.xshadow_m1in.msky130_fd_pr__pfet_01v8[id]
 .save @m.xshadow_m1inc.msky130_fd_pr__pfet_01v8[vds] @m.xshadow_m1inc.msky130_fd_pr__pfet_01v8[vdsat] @m.xshadow_m1inc.msky130_fd_pr__pfet_01v8[id]
-.save @m.xshadow_m1f.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xshadow_m1f.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xshadow_m1f.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xshadow_m1f.msky130_fd_pr__pfet_01v8[vds] @m.xshadow_m1f.msky130_fd_pr__pfet_01v8[vdsat] @m.xshadow_m1f.msky130_fd_pr__pfet_01v8[id]
 .save @m.xshadow_m1fc.msky130_fd_pr__pfet_01v8[vds] @m.xshadow_m1fc.msky130_fd_pr__pfet_01v8[vdsat] @m.xshadow_m1fc.msky130_fd_pr__pfet_01v8[id]
-.save @m.xshadow_m1h.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xshadow_m1h.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xshadow_m1h.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xshadow_m1h.msky130_fd_pr__pfet_01v8[vds] @m.xshadow_m1h.msky130_fd_pr__pfet_01v8[vdsat] @m.xshadow_m1h.msky130_fd_pr__pfet_01v8[id]
 .save @m.xshadow_m1hc.msky130_fd_pr__pfet_01v8[vds] @m.xshadow_m1hc.msky130_fd_pr__pfet_01v8[vdsat] @m.xshadow_m1hc.msky130_fd_pr__pfet_01v8[id]
+.save @m.xshadow_m1g.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xshadow_m1g.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xshadow_m1g.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xshadow_m1gs1.msky130_fd_pr__nfet_01v8[vds] @m.xshadow_m1gs1.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_m1gs1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xshadow_m1gs2.msky130_fd_pr__nfet_01v8[vds] @m.xshadow_m1gs2.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_m1gs2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xshadow_m1gs3.msky130_fd_pr__nfet_01v8[vds] @m.xshadow_m1gs3.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_m1gs3.msky130_fd_pr__nfet_01v8[id]
+.save @m.xshadow_m1gs4.msky130_fd_pr__nfet_01v8[vds] @m.xshadow_m1gs4.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_m1gs4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xshadow_m1gs5.msky130_fd_pr__nfet_01v8[vds] @m.xshadow_m1gs5.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_m1gs5.msky130_fd_pr__nfet_01v8[id]
 .save @m.xshadow_m3in.msky130_fd_pr__nfet_01v8[vds] @m.xshadow_m3in.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_m3in.msky130_fd_pr__nfet_01v8[id]
 .save @m.xshadow_m3inc.msky130_fd_pr__nfet_01v8[vds] @m.xshadow_m3inc.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_m3inc.msky130_fd_pr__nfet_01v8[id]
 .save @m.xshadow_m3n.msky130_fd_pr__nfet_01v8[vds] @m.xshadow_m3n.msky130_fd_pr__nfet_01v8[vdsat] @m.xshadow_m3n.msky130_fd_pr__nfet_01v8[id]
