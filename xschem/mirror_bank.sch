@@ -462,7 +462,7 @@ C {devices/lab_pin.sym} 820 1470 0 0 {name=l197 lab=vcn}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l198 lab=vcn}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l199 lab=vcb}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l200 lab=vss}
-T {vcn lvt diode: main Vds near its Vgs, falls when hot with the window of CM3 in} 1240 1540 0 0 0.2 0.2 {}
+T {vcn lvt diode: sets the CM3 and CM6 main Vds, which falls when hot with the room of CM3 in} 1240 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=MCL L=1 W=30 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -552,7 +552,7 @@ C {devices/lab_pin.sym} 1620 1720 0 0 {name=l237 lab=vcp1}
 C {devices/lab_pin.sym} 1580 1750 0 0 {name=l238 lab=n6}
 C {devices/lab_pin.sym} 1620 1780 0 0 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 1620 1750 0 0 {name=l240 lab=vss}
-T {s load: 200 um2 keeps the follower pole out of the CM1 loop, no peaking} 2040 1790 0 0 0.2 0.2 {}
+T {s load: 200 um2 holds the follower pole out of the CM1 loop, peaking under 0.6 dB} 2040 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1750 0 0 {name=MCS L=4 W=50 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -561,7 +561,7 @@ C {devices/lab_pin.sym} 2020 1720 0 0 {name=l241 lab=vss}
 C {devices/lab_pin.sym} 1980 1750 0 0 {name=l242 lab=s}
 C {devices/lab_pin.sym} 2020 1780 0 0 {name=l243 lab=vss}
 C {devices/lab_pin.sym} 2020 1750 0 0 {name=l244 lab=vss}
-T {vcp1 below the CM1 gate by the follower current, CM1 mains near 0.2 V at rest} 2480 1990 0 0 0.2 0.2 {}
+T {vcp1 below the CM1 gate by the follower current, CM1 mains near 0.3 V at rest} 2480 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2440 2050 0 0 {name=R1G W=0.35 L=1.7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2440 2020 0 0 {name=l245 lab=g1}
 C {devices/lab_pin.sym} 2440 2080 0 0 {name=l246 lab=vcp1}

@@ -32,6 +32,10 @@ iloop_n vrect 0 1u
 cvrect vrect 0 0.5p
 istep vrect 0 pwl(0 0 9u 0 9.01u 100n)
 
+* Use Gear integration, because trapezoidal steps ring in the currents sensed at
+* each receiver and read as a late wake-up.
+.option method=gear
+
 .control
 save i(vdd) i(vm_ccii) i(vm_loop_n) i(vm_loop_p) i(vm_bank) i(vm_dac) v(vrect) v(ibias) v(ib_ccii) v(ib_loop_n) v(ib_loop_p) v(ib_bank) v(ib_dac)
 echo "running the transient"

@@ -18,8 +18,22 @@ CM1 still fails when hot, and no bias level can fix it. Its input cascode sits b
 
 CM2 was 19 mV out of triode at ss_hot and 29 mV at ff_hot, and it had the same limit as CM1 in a milder form: its input cascode M2INC kept only 20 to 30 mV at rest when hot, and raising vcn2 for the mains at the peak took it from the cascode. The CM2 mains are now standard-Vt nfet_01v8 at the same 90/2.5 um. Their higher Vgs at rest leaves M2INC 90 mV or more at every corner, so vcn2 could be raised (RCN 7.5 um, RCN2 29 um) until the mains keep 58 mV at the ff_hot peak. ss_cold still closes, because MD1 and MD3 keep 130 mV at rest there. The standard-Vt device also matches better (4.7 against 7.7 mV um), which helps the lobes and the standing current.
 
-## CM1, three attempts
+## CM1, three attempts and the fix
 
-CM1 stays out of reach of the 50 mV row when hot. Each attempt has its own record: mirror_bank-cm1-attempt-bias-stacks.md, mirror_bank-cm1-attempt-standard-vt.md and mirror_bank-cm1-attempt-no-input-cascode.md.
+CM1 stayed out of reach of the 50 mV row when hot through three attempts, each with its own record: mirror_bank-cm1-attempt-bias-stacks.md, mirror_bank-cm1-attempt-standard-vt.md and mirror_bank-cm1-attempt-no-input-cascode.md.
 
-A fix needs an output cascode whose gate follows s (so the output mains see the Vsd of the input diode) with no input cascode, or a larger standing current with the pole kept above 10 MHz. Both change the architecture of the bank and are not done.
+The fix takes the input cascode's room away from the mains' own Vsg. The CM1 mains are now standard-Vt pfet_01v8 devices of 60/2 um, and their gate line g1 is driven from s by a wide lvt NMOS follower (M1G, 200/0.5 um) at 50 uA. s then rests one follower Vgs above g1, so the room of the input stack is the mains' Vsg less the follower's Vgs. Both thresholds fall when hot, so that room stays between 0.49 and 0.61 V at every corner, where the lvt mains gave 0.27 to 0.72 V. The CM1 cascode gate vcp1 hangs one resistor drop (R1G, about 0.1 V) below g1, so x1 follows the mains' Vsg up to the peak and the mains keep their margin there. The follower also takes the mains' gate capacitance off s, so CM1's pole rises. An lvt NMOS capacitor on s (MCS) keeps the follower's pole out of the CM1 loop (mirror_bank-cm1-follower-peaking.md).
+
+The NMOS cascode gates no longer hang on resistors. vcn, for CM3 and CM6, is a replica of their cascode at its own density over a wide lvt diode, so it follows the cascodes' Vgs and the falling room of CM3 in when hot. vcn2, for CM2, is a diode near its zero-TC current density (mirror_bank-cm2-cascode-window.md).
+
+Least abs(Vds) - abs(Vdsat) of each mirror over zero input and +/-100 mV, from the headroom bench on the extracted core (commit 35dbeca):
+
+| Mirror | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| CM1, its follower and sinks | 79 mV | 63 mV | 89 mV | 75 mV |
+| CM2 | 88 mV | 84 mV | 107 mV | 84 mV |
+| CM3 | 91 mV | 95 mV | 69 mV | 78 mV |
+| CM4 | 207 mV | 176 mV | 155 mV | 243 mV |
+| CM6 | 92 mV | 95 mV | 74 mV | 87 mV |
+
+At the crossings the least bank margin is 57 mV (CM1 at ss_hot with low passives), and 72 mV at ff_hot with high passives, where the resistor-biased cascodes had fallen to -3 mV.

@@ -20,3 +20,7 @@ Most of the wiring on these nets is in the contact columns and straps of the 390
 ## Fix so far
 
 The CM2 cascode rows are placed under the CM2 mains so that the s column is about half as long, and the metal 2 tracks (1.0 um pitch) and metal 3 columns (1.2 um pitch) are spread further apart. The s wiring is now 241 fF and the pole is 9.89 MHz at ff_hot. Bringing s back to the 196 fF of the first drawing would gain only about 0.1 MHz, so the remaining 0.11 MHz needs a schematic change, for example more standing current in CM1 or narrower CM1 cascodes. Note that the cascode length is held by barrier lowering when hot (see the note on the CM1 input cascode).
+
+## Fix
+
+The schematic change of mirror_bank-cascode-bias-hot.md closes the pole. The CM1 gate line is now driven by a follower, so the mains' gate capacitance and its wiring no longer load s, and the loop's bandwidth is set by the capacitor MCS on s instead. On the extracted cell the CM1 pole is 13.1 MHz at ff_hot, 12.6 MHz at ss_hot, 15.5 MHz at tt and 17.9 MHz at ss_cold (`signoff sim signoff/mirror_bank.toml mirror_bank`, commit 35dbeca), against 14.4, 13.8, 17.0 and 19.8 MHz on the schematic.
