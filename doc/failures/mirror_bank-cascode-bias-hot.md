@@ -22,16 +22,16 @@ CM2 was 19 mV out of triode at ss_hot and 29 mV at ff_hot, and it had the same l
 
 CM1 stayed out of reach of the 50 mV row when hot through three attempts, each with its own record: mirror_bank-cm1-attempt-bias-stacks.md, mirror_bank-cm1-attempt-standard-vt.md and mirror_bank-cm1-attempt-no-input-cascode.md.
 
-The fix takes the input cascode's room away from the mains' own Vsg. The CM1 mains are now standard-Vt pfet_01v8 devices of 60/2 um, and their gate line g1 is driven from s by a wide lvt NMOS follower (M1G, 200/0.5 um) at 50 uA. s then rests one follower Vgs above g1, so the room of the input stack is the mains' Vsg less the follower's Vgs. Both thresholds fall when hot, so that room stays between 0.49 and 0.61 V at every corner, where the lvt mains gave 0.27 to 0.72 V. The CM1 cascode gate vcp1 hangs one resistor drop (R1G, about 0.1 V) below g1, so x1 follows the mains' Vsg up to the peak and the mains keep their margin there. The follower also takes the mains' gate capacitance off s, so CM1's pole rises. An lvt NMOS capacitor on s (MCS) keeps the follower's pole out of the CM1 loop (mirror_bank-cm1-follower-peaking.md).
+The fix takes the input cascode's room away from the mains' own Vsg. The CM1 mains are now standard-Vt pfet_01v8 devices of 60/2 um, and their gate line g1 is driven from s by a wide lvt NMOS follower (M1G, 200/0.5 um) at 50 uA. s then rests one follower Vgs above g1, so the room of the input stack is the mains' Vsg less the follower's Vgs. Both thresholds fall when hot, so that room stays between 0.49 and 0.61 V at every corner, where the lvt mains gave 0.27 to 0.72 V. The CM1 cascode gate vcp1 hangs one resistor drop (R1G, 0.13 to 0.15 V) below g1, so x1 follows the mains' Vsg up to the peak and the mains keep their margin there. The follower also takes the mains' gate capacitance off s, so CM1's pole rises. An lvt NMOS capacitor on s (MCS) keeps the follower's pole out of the CM1 loop (mirror_bank-cm1-follower-peaking.md).
 
 The NMOS cascode gates no longer hang on resistors. vcn, for CM3 and CM6, is a replica of their cascode at its own density over a wide lvt diode, so it follows the cascodes' Vgs and the falling room of CM3 in when hot. vcn2, for CM2, is a diode near its zero-TC current density (mirror_bank-cm2-cascode-window.md).
 
-Least abs(Vds) - abs(Vdsat) of each mirror over zero input and +/-100 mV, from the headroom bench on the extracted core (commit 35dbeca):
+Least abs(Vds) - abs(Vdsat) of each mirror over zero input and +/-100 mV, from the headroom bench on the extracted core, with the CM2 mains of mirror_bank-cm2-lobe-spread.md:
 
 | Mirror | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | CM1, its follower and sinks | 79 mV | 63 mV | 89 mV | 75 mV |
-| CM2 | 88 mV | 84 mV | 107 mV | 84 mV |
+| CM2 | 78 mV | 79 mV | 105 mV | 72 mV |
 | CM3 | 91 mV | 95 mV | 69 mV | 78 mV |
 | CM4 | 207 mV | 176 mV | 155 mV | 243 mV |
 | CM6 | 92 mV | 95 mV | 74 mV | 87 mV |
