@@ -2,14 +2,19 @@
 Xdut vdd 0 d s_in n3_in vrect ib_loop_n ib_loop_p 0 rect_cell
 Vdd vdd 0 {vdd}
 
-* Load s and n3 with the mirror bank's input diodes (M1IN and M2IN at their
-* sizes in mirror_bank) and standing current I_S,
-* and hold vrect at its rest level in the macro, so that MD2 and MD4 see the
-* same drains as in the macro rather than forced nodes
+* Load s with CM1's input as the mirror bank draws it (standard-Vt main
+* and cascode, gate line driven from s by the lvt follower at 50 uA) and n3
+* with CM2's input diode, each with the standing current I_S, and hold vrect
+* at its rest level in the macro, so that MD2 and MD4 see the same drains as
+* in the macro rather than forced nodes
 Vmeter_s s s_in 0
 Vmeter_n3 n3_in n3 0
-XM1IN s s vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.2 W=120 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
-XM2IN n3 n3 0 0 sky130_fd_pr__nfet_01v8 L=2.5 W=90 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM1IN x1 g1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=60 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM1INC s vcp1 x1 vdd sky130_fd_pr__pfet_01v8 L=0.65 W=390 nf=26 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM1G vdd s g1 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XR1G vcp1 g1 0 sky130_fd_pr__res_high_po W=0.35 L=1.7
+Ifollower vcp1 0 50u
+XM2IN n3 n3 0 0 sky130_fd_pr__nfet_01v8 L=3.1 W=72 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 Istanding_s s 0 20u
 Istanding_n3 vdd n3 20u
 Vrect vrect 0 {vcm-0.04}
