@@ -84,16 +84,16 @@ C {devices/lab_pin.sym} 480 300 0 0 {name=l30 lab=ib_ccii}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l32 lab=vdd}
 T {fold source 40 uA, leaves 15 uA in the branch} 630 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MP5 L=0.75 W=36 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MP5 L=0.5 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 330 0 1 {name=l33 lab=mir}
+C {devices/lab_pin.sym} 1020 330 0 1 {name=l33 lab=fold_lo}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l34 lab=vbp2}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l35 lab=fold_l}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l36 lab=vdd}
-T {fold cascode, L 0.75: its barrier lowering set the ff_hot offset} 1130 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=MP6 L=0.75 W=36 nf=1 mult=1
+T {fold cascode; MP5B holds its drain at the level of pa, so the short length adds no offset} 1130 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=MP6 L=0.5 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -101,8 +101,8 @@ C {devices/lab_pin.sym} 1520 330 0 1 {name=l37 lab=pa}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l38 lab=vbp2}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l39 lab=fold_r}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l40 lab=vdd}
-T {fold cascode, L 0.75: its barrier lowering set the ff_hot offset} 1630 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MN9 L=0.5 W=12 nf=1 mult=1
+T {fold cascode, as MP5} 1630 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MN9 L=0.5 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -110,8 +110,8 @@ C {devices/lab_pin.sym} 2020 270 0 1 {name=l41 lab=mir}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l42 lab=vbn2}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l43 lab=bot_l}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l44 lab=vss}
-T {mirror cascode: L 0.5 keeps the mirror pole high} 2130 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MN10 L=0.5 W=12 nf=1 mult=1
+T {mirror cascode, W/L 32 leaves the room under ngate to the branch mirror} 2130 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MN10 L=0.5 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -119,8 +119,8 @@ C {devices/lab_pin.sym} 2520 270 0 1 {name=l45 lab=ngate}
 C {devices/lab_pin.sym} 2480 300 0 0 {name=l46 lab=vbn2}
 C {devices/lab_pin.sym} 2520 330 0 1 {name=l47 lab=bot_r}
 C {devices/lab_pin.sym} 2520 300 0 1 {name=l48 lab=vss}
-T {mirror cascode: L 0.5 keeps the mirror pole high} 2630 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN7 L=0.5 W=4 nf=1 mult=1
+T {mirror cascode, as MN9} 2630 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN7 L=0.4 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -128,8 +128,8 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=bot_l}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=mir}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
-T {branch mirror 15 uA at the triode edge, small gates raise the mirror pole} 130 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MN8 L=0.5 W=4 nf=1 mult=1
+T {branch mirror, saturated at every corner: W/L 30 keeps its Vdsat under ngate at ff hot, 4.8 um2 keeps the mirror pole clear of the crossover} 130 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=MN8 L=0.4 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 520 570 0 1 {name=l53 lab=bot_r}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l54 lab=mir}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l56 lab=vss}
-T {branch mirror 15 uA at the triode edge, small gates raise the mirror pole} 630 580 0 0 0.2 0.2 {}
+T {branch mirror, as MN7} 630 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=MAN1 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -178,7 +178,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CC model=cap_mim_m3_1 W=55 L=5
 C {devices/lab_pin.sym} 0 870 0 1 {name=l73 lab=pgate}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l74 lab=ngate}
 T {6 pF keeps both gates loaded near the current peaks} 130 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=MB4 L=1 W=12 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=MB4 L=1 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 520 930 0 1 {name=l75 lab=vbn_ab}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l76 lab=wp}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l78 lab=vdd}
-T {AB loop bias, 5 uA at tt, rising with temperature} 630 880 0 0 0.2 0.2 {}
+T {Widlar half of the NMOS replica current, MB14 adds the fixed half} 630 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 900 0 0 {name=MAN3 L=0.5 W=2.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 480 1200 0 0 {name=l100 lab=vbp_ab}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l101 lab=abp_rep}
 C {devices/lab_pin.sym} 520 1200 0 1 {name=l102 lab=abp_rep}
 T {pair replica, body on source as MAP2} 630 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MB5 L=1 W=16 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MB5 L=1 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1020 1170 0 1 {name=l103 lab=vbp_ab}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l104 lab=vsink}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l106 lab=vss}
-T {AB loop sink, W/L 16 so it saturates at 0.1 V when cold} 1130 1180 0 0 0.2 0.2 {}
+T {replica sink, W/L 24 saturates it at ss_cold with the larger cold current} 1130 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=MB6 L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 500 1470 0 1 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 500 1530 0 1 {name=l124 lab=fold_ref}
 C {devices/lab_pin.sym} 480 1500 0 0 {name=l125 lab=vss}
 T {40 kohm, 0.2 V across the fold sources at every corner} 630 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1500 0 0 {name=MCP2 L=0.75 W=16.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1500 0 0 {name=MCP2 L=0.5 W=11 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 1020 1530 0 1 {name=l126 lab=vbp2}
 C {devices/lab_pin.sym} 980 1500 0 0 {name=l127 lab=vbp2}
 C {devices/lab_pin.sym} 1020 1470 0 1 {name=l128 lab=fold_ref}
 C {devices/lab_pin.sym} 1020 1500 0 1 {name=l129 lab=vdd}
-T {replica of MP6 at its density} 1130 1480 0 0 0.2 0.2 {}
+T {replica of MP6 at its current density} 1130 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=MB9 L=1 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 1480 1500 0 0 {name=l131 lab=ib_ccii}
 C {devices/lab_pin.sym} 1520 1470 0 1 {name=l132 lab=vdd}
 C {devices/lab_pin.sym} 1520 1500 0 1 {name=l133 lab=vdd}
 T {fold cascode bias 5 uA} 1630 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MCN2 L=1 W=1.2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MCN2 L=1 W=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 2020 1470 0 1 {name=l134 lab=vbn2}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l135 lab=vbn2}
 C {devices/lab_pin.sym} 2020 1530 0 1 {name=l136 lab=vss}
 C {devices/lab_pin.sym} 2020 1500 0 1 {name=l137 lab=vss}
-T {diode puts 0.11 V across the branch mirror: saturating it raised the ff_hot offset from 0.07 to 0.39 uA} 2130 1480 0 0 0.2 0.2 {}
+T {narrow diode sets vbn2 so the branch mirror and its cascodes each keep 50 mV at ff, 125 C and 1.71 V} 2130 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 1500 0 0 {name=MCN L=1.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -595,7 +595,7 @@ C {devices/lab_pin.sym} 1980 3300 0 0 {name=l324 lab=wp}
 C {devices/lab_pin.sym} 2020 3330 0 1 {name=l325 lab=wp}
 C {devices/lab_pin.sym} 2020 3300 0 1 {name=l326 lab=vdd}
 T {collects the Widlar current for MB4 and MB10} 2130 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 3300 0 0 {name=MB10 L=1 W=12 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2500 3300 0 0 {name=MB10 L=1 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -603,8 +603,8 @@ C {devices/lab_pin.sym} 2520 3270 0 1 {name=l327 lab=vdd}
 C {devices/lab_pin.sym} 2480 3300 0 0 {name=l328 lab=wp}
 C {devices/lab_pin.sym} 2520 3330 0 1 {name=l329 lab=vsink}
 C {devices/lab_pin.sym} 2520 3300 0 1 {name=l330 lab=vdd}
-T {feeds the low-density sink diode} 2630 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=MBD L=1 W=16 nf=1 mult=1
+T {Widlar half of the PMOS replica current, MB13 adds the fixed half} 2630 3280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=MBD L=1 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -664,3 +664,32 @@ C {devices/lab_pin.sym} 980 3900 0 0 {name=l355 lab=pdb}
 C {devices/lab_pin.sym} 1020 3930 0 1 {name=l356 lab=vss}
 C {devices/lab_pin.sym} 1020 3900 0 1 {name=l357 lab=vss}
 T {opens the divider in power-down, standard Vt for leakage, W 2 keeps its drop near 4 mV} 1130 3880 0 0 0.2 0.2 {}
+
+T {Class-AB replica mix and fold level} -100 4080 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4200 0 0 {name=MP5B L=0.5 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 4230 0 1 {name=l358 lab=mir}
+C {devices/lab_pin.sym} -20 4200 0 0 {name=l359 lab=vbp_ab}
+C {devices/lab_pin.sym} 20 4170 0 1 {name=l360 lab=fold_lo}
+C {devices/lab_pin.sym} 20 4200 0 1 {name=l361 lab=fold_lo}
+T {holds the drain of MP5 near pa, as the class-AB pair does for MP6, so both fold cascodes see one Vds and the zero-input Z current stays under 0.1 uA} 130 4180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 4200 0 0 {name=MB13 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 4230 0 1 {name=l362 lab=vsink}
+C {devices/lab_pin.sym} 480 4200 0 0 {name=l363 lab=ib_ccii}
+C {devices/lab_pin.sym} 520 4170 0 1 {name=l364 lab=vdd}
+C {devices/lab_pin.sym} 520 4200 0 1 {name=l365 lab=vdd}
+T {fixed half of the PMOS replica current: Widlar alone moved Iq x0.62 cold and x1.56 hot, the mix keeps the gm of the Z copies near 1/R_in over temperature} 630 4180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 4200 0 0 {name=MB14 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 4230 0 1 {name=l366 lab=vbn_ab}
+C {devices/lab_pin.sym} 980 4200 0 0 {name=l367 lab=ib_ccii}
+C {devices/lab_pin.sym} 1020 4170 0 1 {name=l368 lab=vdd}
+C {devices/lab_pin.sym} 1020 4200 0 1 {name=l369 lab=vdd}
+T {fixed half of the NMOS replica current, as MB13} 1130 4180 0 0 0.2 0.2 {}

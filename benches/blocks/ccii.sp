@@ -64,35 +64,52 @@ echo "replica_n_ua = $&replica_n_ua"
 echo "zero_z_ua = $&offset_ua"
 echo "zero_z_minus_x_ua = $&zero_z_minus_x_ua"
 
-* Check that every bias device is saturated at rest
+* Check that every current-carrying device is saturated at zero input and at +/-100 mV
 * MAP1, MAP3, MAN2 and MAN4 are left out: each is the source half of a split
-* class-AB device and runs in triode under its saturated drain half. The
-* branch mirror MN7 and MN8 is printed apart because it sits at the triode
-* edge under its cascodes, which holds the zero-input Z current down.
-let branch_mirror_margin_v = min(abs(@m.xdut.xmn7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn7.msky130_fd_pr__nfet_01v8[vdsat]), abs(@m.xdut.xmn8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn8.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "branch_mirror_margin_v = $&branch_mirror_margin_v"
-let bias_margin_v = 10
-foreach device xmb3 xmt xmn9 xmn10 xmb5 xmb6 xmb8 xmcn2 xmcn xmw1 xmw2 xmbd
-  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-  echo "margin_{$device}_v = $&margin"
-  let bias_margin_v = min(bias_margin_v, margin)
+* class-AB device and works in triode under its saturated drain half. MS15 is
+* left out too, a switch that is on while the cell runs.
+set saturation_margin = 10
+foreach step 0 0.1 -0.1
+  let vin_point = $vcm_value + $step
+  alter vin dc = $&vin_point
+  op
+  let point_margin_v = 10
+  set point_device = none
+  foreach device xmb3 xmt xmn7 xmn8 xmn9 xmn10 xmb5 xmb6 xmb8 xmcn2 xmcn xmw1 xmw2 xmbd xmnxc xmnzc
+    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    if margin < point_margin_v
+      let point_margin_v = margin
+      set point_device = $device
+    end
+  end
+  foreach device xm1 xm2 xman1 xman3 xmnr xmnx xmnz
+    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    if margin < point_margin_v
+      let point_margin_v = margin
+      set point_device = $device
+    end
+  end
+  foreach device xmb1 xmb2 xmp3 xmp4 xmb4 xmcp xmb7 xmb9 xmls1 xmls2 xmb11 xmwp xmb10 xmb12 xmb13 xmb14 xmpxc xmpzc
+    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+    if margin < point_margin_v
+      let point_margin_v = margin
+      set point_device = $device
+    end
+  end
+  foreach device xmp5 xmp5b xmp6 xmap2 xmap4 xmpr xmcp2 xmpx xmpz
+    let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    if margin < point_margin_v
+      let point_margin_v = margin
+      set point_device = $device
+    end
+  end
+  echo "least saturation margin $&point_margin_v V on $point_device at $step V in"
+  if point_margin_v < $saturation_margin
+    set saturation_margin = "$&point_margin_v"
+  end
 end
-foreach device xman1 xman3 xmnr
-  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  echo "margin_{$device}_v = $&margin"
-  let bias_margin_v = min(bias_margin_v, margin)
-end
-foreach device xmb1 xmb2 xmp3 xmp4 xmb4 xmcp xmb7 xmb9 xmls1 xmls2 xmb11 xmwp xmb10 xmb12
-  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-  echo "margin_{$device}_v = $&margin"
-  let bias_margin_v = min(bias_margin_v, margin)
-end
-foreach device xmp5 xmp6 xmap2 xmap4 xmpr xmcp2
-  let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  echo "margin_{$device}_v = $&margin"
-  let bias_margin_v = min(bias_margin_v, margin)
-end
-echo "bias_margin_v = $&bias_margin_v"
+echo "saturation_margin_v = $saturation_margin"
+alter vin dc = $vcm_value
 
 * Measure the PMOS copy at +100 mV and at z = vdd - 0.40 V
 alter vin dc = $vcm_value + 0.1
