@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 520 930 0 1 {name=l75 lab=vbn_ab}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l76 lab=wp}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l78 lab=vdd}
-T {Widlar half of the NMOS replica current, MB14 adds the fixed half} 630 880 0 0 0.2 0.2 {}
+T {Widlar share of the NMOS replica current, MB14 adds a fixed share} 630 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 900 0 0 {name=MAN3 L=0.5 W=2.7 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -603,7 +603,7 @@ C {devices/lab_pin.sym} 2520 3270 0 1 {name=l327 lab=vdd}
 C {devices/lab_pin.sym} 2480 3300 0 0 {name=l328 lab=wp}
 C {devices/lab_pin.sym} 2520 3330 0 1 {name=l329 lab=vsink}
 C {devices/lab_pin.sym} 2520 3300 0 1 {name=l330 lab=vdd}
-T {Widlar half of the PMOS replica current, MB13 adds the fixed half} 2630 3280 0 0 0.2 0.2 {}
+T {Widlar share of the PMOS replica current, MB13 adds a fixed share} 2630 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=MBD L=1 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -683,7 +683,7 @@ C {devices/lab_pin.sym} 520 4230 0 1 {name=l362 lab=vsink}
 C {devices/lab_pin.sym} 480 4200 0 0 {name=l363 lab=ib_ccii}
 C {devices/lab_pin.sym} 520 4170 0 1 {name=l364 lab=vdd}
 C {devices/lab_pin.sym} 520 4200 0 1 {name=l365 lab=vdd}
-T {fixed half of the PMOS replica current: Widlar alone moved Iq x0.62 cold and x1.56 hot, the mix keeps the gm of the Z copies near 1/R_in over temperature} 630 4180 0 0 0.2 0.2 {}
+T {fixed share of the PMOS replica current: Widlar alone moved Iq x0.62 cold and x1.56 hot, the mix keeps the gm of the Z copies near 1/R_in over temperature} 630 4180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 4200 0 0 {name=MB14 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -692,4 +692,4 @@ C {devices/lab_pin.sym} 1020 4230 0 1 {name=l366 lab=vbn_ab}
 C {devices/lab_pin.sym} 980 4200 0 0 {name=l367 lab=ib_ccii}
 C {devices/lab_pin.sym} 1020 4170 0 1 {name=l368 lab=vdd}
 C {devices/lab_pin.sym} 1020 4200 0 1 {name=l369 lab=vdd}
-T {fixed half of the NMOS replica current, as MB13} 1130 4180 0 0 0.2 0.2 {}
+T {fixed share of the NMOS replica current, as MB13} 1130 4180 0 0 0.2 0.2 {}
