@@ -32,4 +32,4 @@ The drift is the current at z at zero input (z held at 0.9 V) at the corner, les
 
 At ss_cold the branch mirror MN7 and MN8 now gives most of what remains (0.08 uA by sensitivity), because the branch current falls from 11 to 9 uA when cold while the input pair's gm rises.
 
-In the macro at commit 06c8746 (schematic ccii, drawn rect_cell and mirror_bank), the stability testbench gives 53.2 deg at tt, 46.4 deg at ss_cold, 55.6 deg at ss_hot and 59.4 deg at ff_hot, with a least loop gain at 1 MHz of 20.6 at the positive peak at ff_hot. The supply testbench gives an X quiescent current of 48.7 uA at tt, 31.4 uA at ss_cold and 76.6 uA at ff_hot, and 0.468 mA of supply current at tt. Over 30 samples of the lobes testbench at commit 06c8746, the held-code residual current at D is 0.178 uA sigma at ss_cold and 0.128 uA sigma at ff_hot, against 0.20 and 0.21 uA before. It includes the trim step's own 0.10 uA. The held-code lobe asymmetry is met at ff_hot (-1.82 %, 2.02 % before) and missed at ss_cold (-3.01 %, -2.35 % before), and the trimmed full-wave offset is 2.28 mV at ss_cold and 2.10 mV at ff_hot. The new devices shift the mismatch draws of every cell after the ccii in the netlist, so these 30 samples are not the same parts as before. On the ccii alone and the same draws, its own lobe spread at ss_cold fell from 0.92 % to 0.79 % sigma (ccii-lobe-spread.md), so the worse ss_cold figure comes from the other cells' draws and from the Z copies, which still set most of the spread there.
+In the macro at commit 06c8746 (schematic ccii, drawn rect_cell and mirror_bank), the stability testbench gives 53.2 deg at tt, 46.4 deg at ss_cold, 55.6 deg at ss_hot and 59.4 deg at ff_hot, with a least loop gain at 1 MHz of 20.6 at the positive peak at ff_hot. The supply testbench gives an X quiescent current of 48.7 uA at tt, 31.4 uA at ss_cold and 76.6 uA at ff_hot, and 0.468 mA of supply current at tt. Over 30 samples of the lobes testbench at commit 06c8746, the held-code residual current at D is 0.178 uA sigma at ss_cold, 0.124 uA sigma at ss_hot and 0.128 uA sigma at ff_hot, against 0.20 uA at ss_cold and 0.21 uA at ff_hot before. It includes the trim step's own 0.10 uA. The held-code lobe asymmetry is met at ff_hot (-1.82 %, 2.02 % before), just missed at ss_hot (-2.007 %, -2.24 % before) and missed at ss_cold (-3.01 %, -2.35 % before). The trimmed full-wave offset is 2.28 mV at ss_cold, 1.99 mV at ss_hot and 2.10 mV at ff_hot. The new devices shift the mismatch draws of every cell after the ccii in the netlist, so these 30 samples are not the same parts as before. On the ccii alone and the same draws, its own lobe spread at ss_cold fell from 0.92 % to 0.79 % sigma (ccii-lobe-spread.md), so the worse ss_cold figure comes from the other cells' draws and from the Z copies, which still set most of the spread there.
