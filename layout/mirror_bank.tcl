@@ -12,7 +12,7 @@ set devices {
     MEN   {pfet_01v8       28  2.8   2  en      ib_bank vdd  vdd}
     MCR   {nfet_01v8       75  0.5   5  vcn     vcn     vcb  vss}
     MCL   {nfet_01v8_lvt   30  1     2  vcb     vcb     vss  vss}
-    MCN   {nfet_01v8        2.5  4   1  vcn2    vcn2    vss  vss}
+    MCN   {nfet_01v8        2.5  5   1  vcn2    vcn2    vss  vss}
     MBP   {nfet_01v8       14  2.8   1  vcp     n6      vss  vss}
     MCP   {pfet_01v8        2  3     1  vcp     vcp     vdd  vdd}
     M6IN  {nfet_01v8       28  2.8   2  y6      n6      vss  vss}
@@ -23,11 +23,11 @@ set devices {
     M6PA  {nfet_01v8       28  2.8   2  y6p     n6      vss  vss}
     M6PB  {nfet_01v8       28  2.8   2  y6p     n6      vss  vss}
     M6PC  {nfet_01v8      150  0.5  10  hwp     vcn     y6p  vss}
-    M2IN  {nfet_01v8       72  3.1   6  y2      n3      vss  vss}
+    M2IN  {nfet_01v8       60  3.75  6  y2      n3      vss  vss}
     M2INC {nfet_01v8      300  0.5  20  n3      vcn2    y2   vss}
-    M2S   {nfet_01v8       72  3.1   6  y2s     n3      vss  vss}
+    M2S   {nfet_01v8       60  3.75  6  y2s     n3      vss  vss}
     M2SC  {nfet_01v8      300  0.5  20  s       vcn2    y2s  vss}
-    M2H   {nfet_01v8       72  3.1   6  y2h     n3      vss  vss}
+    M2H   {nfet_01v8       60  3.75  6  y2h     n3      vss  vss}
     M2HC  {nfet_01v8      300  0.5  20  g4      vcn2    y2h  vss}
     M1IN  {pfet_01v8       60  2     4  x1      g1      vdd  vdd}
     M1INC {pfet_01v8      390  0.65 20  s       vcp1    x1   vdd}

@@ -147,8 +147,8 @@ C {devices/lab_pin.sym} 2820 220 0 0 {name=l57 lab=hwp}
 C {devices/lab_pin.sym} 2780 250 0 0 {name=l58 lab=vcn}
 C {devices/lab_pin.sym} 2820 280 0 0 {name=l59 lab=y6p}
 C {devices/lab_pin.sym} 2820 250 0 0 {name=l60 lab=vss}
-T {CM2 in: standard Vt; L 3.1 because the lobe match at the peak goes as 1/L, 225 um2 as the 10 MHz pole allows} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M2IN L=3.1 W=72 nf=3 mult=1
+T {CM2 in: standard Vt; L 3.75 because the lobe match at the peak goes as 1/L, 225 um2 as the 10 MHz pole allows} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M2IN L=3.75 W=60 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 380 500 0 0 {name=l66 lab=vcn2}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l67 lab=y2}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l68 lab=vss}
 T {CM2 out to s: matched to CM2 in} 840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M2S L=3.1 W=72 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M2S L=3.75 W=60 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1180 500 0 0 {name=l74 lab=vcn2}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=l75 lab=y2s}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l76 lab=vss}
 T {CM2 out to CM4: full size keeps the 1:1 ratio} 1640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M2H L=3.1 W=72 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M2H L=3.75 W=60 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -472,7 +472,7 @@ C {devices/lab_pin.sym} 1180 1500 0 0 {name=l202 lab=vcb}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l204 lab=vss}
 T {vcn2 diode: near its zero-TC density, because CM4's gate bounds the CM2 window when cold and CM2 in when hot} 1640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MCN L=4 W=2.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MCN L=5 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
