@@ -471,7 +471,7 @@ C {devices/lab_pin.sym} 1220 1470 0 0 {name=l201 lab=vcb}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l202 lab=vcb}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l204 lab=vss}
-T {vcn2 diode: near its zero-TC density, because CM4's gate bounds the CM2 window when cold and CM2 in when hot} 1640 1540 0 0 0.2 0.2 {}
+T {vcn2 diode: near its zero-TC density, because CM4's gate bounds the CM2 window when cold and CM2 in when hot; L 5 lifts vcn2 for the Vdsat of the long CM2 mains at the peak} 1640 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MCN L=5 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

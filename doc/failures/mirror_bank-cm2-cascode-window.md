@@ -19,4 +19,4 @@ When hot the upper edge is set by CM2's input cascode at rest, which shares the 
 
 ## Fix
 
-vcn2 comes from a single standard-Vt diode (MCN) at 10 uA, close to its zero-TC current density. At 2.85/4 um it sat at 0.89 V at tt, 0.91 V at ss_cold, 0.92 V at ss_hot, 0.88 V at ff_hot, 0.92 V at fs and 0.86 V at sf, inside every window above. The longer CM2 mains of mirror_bank-cm2-lobe-spread.md need about 25 mV more, so MCN is now 2.5/4 um: 0.92, 0.93, 0.95, 0.91, 0.95 and 0.89 V at the same corners. vcn keeps the tracking stack, because the CM3 and CM6 windows follow the NMOS threshold.
+vcn2 comes from a single standard-Vt diode (MCN) at 10 uA, close to its zero-TC current density. At 2.85/4 um it sat at 0.89 V at tt, 0.91 V at ss_cold, 0.92 V at ss_hot, 0.88 V at ff_hot, 0.92 V at fs and 0.86 V at sf, inside every window above. The longer CM2 mains of mirror_bank-cm2-lobe-spread.md need about 25 mV more, so MCN became 2.5/4 um: 0.92, 0.93, 0.95, 0.91, 0.95 and 0.89 V at the same corners. The 60/3.75 um mains that followed need more again, and MCN is now 2.5/5 um. At ff_hot this leaves CM2's input cascode at rest and the mains at the peak with about the same margin (60 and 76 mV), so vcn2 has no room left to move there. vcn keeps the tracking stack, because the CM3 and CM6 windows follow the NMOS threshold.
