@@ -14,7 +14,7 @@ XM1INC s vcp1 x1 vdd sky130_fd_pr__pfet_01v8 L=0.65 W=390 nf=26 ad='int((nf+1)/2
 XM1G vdd s g1 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 XR1G vcp1 g1 0 sky130_fd_pr__res_high_po W=0.35 L=1.7
 Ifollower vcp1 0 50u
-XM2IN n3 n3 0 0 sky130_fd_pr__nfet_01v8 L=3.1 W=72 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
+XM2IN n3 n3 0 0 sky130_fd_pr__nfet_01v8 L=3.75 W=60 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 Istanding_s s 0 20u
 Istanding_n3 vdd n3 20u
 Vrect vrect 0 {vcm-0.04}
