@@ -75,7 +75,7 @@ foreach step 0 0.1 -0.1
   op
   let point_margin_v = 10
   set point_device = none
-  foreach device xmb3 xmt xmn7 xmn8 xmn9 xmn10 xmb5 xmb6 xmb8 xmcn2 xmcn xmw1 xmw2 xmbd xmnxc xmnzc
+  foreach device xmb3 xmt xmt2 xmb16 xmn7 xmn8 xmn9 xmn10 xmb5 xmb6 xmb8 xmcn2 xmcn xmw1 xmw2 xmbd xmnxc xmnzc
     let margin = abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
     if margin < point_margin_v
       let point_margin_v = margin
@@ -89,7 +89,7 @@ foreach step 0 0.1 -0.1
       set point_device = $device
     end
   end
-  foreach device xmb1 xmb2 xmp3 xmp4 xmb4 xmcp xmb7 xmb9 xmls1 xmls2 xmb11 xmwp xmb10 xmb12 xmb13 xmb14 xmpxc xmpzc
+  foreach device xmb1 xmb2 xmp3 xmp4 xmb4 xmcp xmb7 xmb9 xmls1 xmls2 xmb11 xmwp xmb10 xmb12 xmb13 xmb14 xmb15 xmp3w xmp4w xmpxc xmpzc
     let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
     if margin < point_margin_v
       let point_margin_v = margin
