@@ -27,46 +27,47 @@ The [datasheet](doc/datasheet.md) is the user guide: pins and their currents, el
 
 ## Results
 
-Every figure below comes from the whole sign-off, `signoff run signoff/rectifier.toml`, with rect_cell and mirror_bank drawn and simulated as extracted (capacitance only) inside the full top level, and the ccii, trim_dac, bias_dist and res_array as schematics with estimated wire loads. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C), and the worst corner is named. doc/results.md has every corner of the same run, doc/long_runs.md the long mismatch runs and the crossings, and signoff/pending lists what is not met.
+Every figure below comes from the whole sign-off, `signoff run signoff/rectifier.toml`, of commit ce330e0. rect_cell and mirror_bank are drawn and simulated as extracted (capacitance only) inside the full top level, and the ccii, trim_dac, bias_dist and res_array as schematics with estimated wire loads, so the sign-off labels each row "schematic" and its runs name rect_cell and mirror_bank as extracted. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C), and the worst corner is named. doc/results.md has every corner of the same run, doc/long_runs.md the long mismatch runs and the crossings, and signoff/pending lists what is not met.
 
 | Row | Limit | Result | Worst corner | Netlist | Bench |
 |---|---|---|---|---|---|
-| Full-wave DC error, 100 mV peak, 1 MHz, against 63.7 mV | +/-4 % | -0.60 % | ss_hot | extracted core | fw_dc |
-| Worst half-cycle average of hwp, hwn and fw against ideal rectification | 10 % | 1.62 % | ss_hot | extracted core | fw_dc |
-| Lobe asymmetry, each sample trimmed, mean +/- 3 sigma of 30 samples | +/-2 % | -1.80 % | tt | extracted core | lobes |
-| Full-wave offset at zero input, typical code held | +/-2 mV | 1.01 mV | ff_hot | extracted core | offset |
-| Incremental full-wave output, 10 mV peak, 1 MHz | 5.41 to 7.33 mV | 5.74 mV | ff_hot | extracted core | fw_small |
-| Wake-up from power-down, +100 mV DC | 2 us | 1.09 us | ss_cold | extracted core | wakeup |
-| Supply current at zero input (tt only) | 0.9 mA | 0.47 mA | tt | extracted core | supply |
-| Power-down supply current (ff_hot only) | 2 uA | 0.36 uA | ff_hot | extracted core | powerdown |
-| Worst phase margin of the ccii and vrect loops, X currents 0 and +/-100 uA | 45 deg | 48.3 deg | ss_cold | extracted core | stability |
-| Full-wave output at 5 MHz against 200 kHz (stretch) | +/-1 dB | -0.18 dB | ss_hot | extracted core | fw_flat |
-| Model against transistors, full-wave DC, 100 mV peak, 1 MHz (tt only) | +/-2 % | 0.31 % | tt | model, against the extracted core | model |
-| Output noise, 10 Hz to 1 kHz, estimate from .noise at each conducting polarity (stretch) | 50 uVrms | 13.2 uVrms | ss_hot | model | model |
+| Full-wave DC error, 100 mV peak, 1 MHz, against 63.7 mV | +/-4 % | -0.79 % | ff_hot | schematic with rect_cell and mirror_bank extracted | fw_dc |
+| Worst half-cycle average of hwp, hwn and fw against ideal rectification | 10 % | 1.92 % | ss_hot | schematic with rect_cell and mirror_bank extracted | fw_dc |
+| Lobe asymmetry, each sample trimmed, mean +/- 3 sigma of 30 samples | +/-2 % | -1.25 % | tt | schematic with rect_cell and mirror_bank extracted | lobes |
+| Full-wave offset at zero input, typical code held | +/-2 mV | 0.30 mV | ff_hot | schematic with rect_cell and mirror_bank extracted | offset |
+| Incremental full-wave output, 10 mV peak, 1 MHz | 5.41 to 7.33 mV | 5.91 mV | ff_hot | schematic with rect_cell and mirror_bank extracted | fw_small |
+| Wake-up from power-down, +100 mV DC | 2 us | 1.54 us | ss_cold | schematic with rect_cell and mirror_bank extracted | wakeup |
+| Supply current at zero input (tt only) | 0.9 mA | 0.55 mA | tt | schematic with rect_cell and mirror_bank extracted | supply |
+| Power-down supply current (ff_hot only) | 2 uA | 0.29 uA | ff_hot | schematic with rect_cell and mirror_bank extracted | powerdown |
+| Worst phase margin of the ccii and vrect loops, X currents 0 and +/-100 uA | 45 deg | 46.3 deg | ss_cold | schematic with rect_cell and mirror_bank extracted | stability |
+| Full-wave output at 5 MHz against 200 kHz (stretch) | +/-1 dB | -0.22 dB | ss_hot | schematic with rect_cell and mirror_bank extracted | fw_flat |
+| Model against transistors, full-wave DC, 100 mV peak, 1 MHz (tt only) | +/-2 % | 0.34 % | tt | model, against the transistors of the same corner | model |
+| Output noise, 10 Hz to 1 kHz, estimate from .noise at each conducting polarity (stretch) | 50 uVrms | 15.0 uVrms | ff_hot | model | model |
 
-The two model rows were taken from the model bench run one corner at a time (`signoff sim signoff/rectifier.toml model --corner C`), which the whole sign-off runs too. At ss_cold, ss_hot and ff_hot the model lies 0.20 %, 0.41 % and 0.55 % from the transistors. The model bench simulates five block decks (benches/model/) at the corner through the sign-off's own header and netlist, fits the model of sansdiode/model.py to them, and runs the macro's fw_dc deck beside it. The datasheet, Model, gives its equations and its figures at every corner.
+The model bench runs in the whole sign-off at every corner. At ss_cold, ss_hot and ff_hot the model lies 0.24 %, 0.41 % and 0.60 % from the transistors. The bench simulates five block decks (benches/model/) at the corner through the sign-off's own header and netlist, fits the model of sansdiode/model.py to them, and runs the macro's fw_dc deck beside it. The datasheet, Model, gives its equations and its figures at every corner.
 
-The project adds rows of its own, all from the whole sign-off:
+The project adds rows of its own, all from the same sign-off:
 
 | Row | Limit | Result | Worst corner | Bench |
 |---|---|---|---|---|
-| Lobe asymmetry at +/-100 mV without mismatch, typical code | +/-1 % | 0.63 % | ff_hot | headroom |
-| Least abs(Vds) - abs(Vdsat) over the signal path, +/-100 mV and zero input | 0.05 V min | -0.091 V, missed (CM1) | ff_hot | headroom |
-| Drain of MD2 and MD4 above 4 kT/q | 0 V min | 0.039 V | ff_hot | headroom |
-| Idle current of MD1 in the macro | 0.03 to 0.3 uA | 0.044 uA | ss_cold | headroom |
-| Idle current of MD3 in the macro | 0.03 to 0.3 uA | 0.369 uA, missed | ff_hot | headroom |
-| Lobe asymmetry with the 27 C code held, 30 samples | +/-2 % | -2.35 %, missed | ss_cold | lobes |
-| Trimmed full-wave offset with the 27 C code held, 30 samples | +/-2 mV | 2.02 mV, missed | ss_cold | lobes |
-| Full-wave offset at code 00000, 30 samples (stretch) | reported | -2.42 to 5.70 mV | tt | lobes |
+| Lobe asymmetry at +/-100 mV without mismatch, typical code | +/-1 % | -0.32 % | ss_hot | headroom |
+| Least abs(Vds) - abs(Vdsat) over the signal path, +/-100 mV and zero input | 0.05 V min | 0.053 V (MNZ) | ff_hot | headroom |
+| Least abs(Vds) - abs(Vdsat) over every current-carrying device of the ccii and bias_dist | 0.05 V min | 0.053 V (MNZ) | ff_hot | saturation |
+| Drain of MD2 and MD4 above 4 kT/q | 0 V min | 0.041 V | ff_hot | headroom |
+| Idle current of MD1 in the macro | 0.03 to 0.3 uA | 0.052 to 0.123 uA | ss_cold, ff_hot | headroom |
+| Idle current of MD3 in the macro | 0.03 to 0.3 uA | 0.047 to 0.199 uA | ss_cold, ff_hot | headroom |
+| Lobe asymmetry with the 27 C code held, 30 samples | +/-2 % | -1.73 % | ss_cold | lobes |
+| Trimmed full-wave offset with the 27 C code held, 30 samples | +/-2 mV | 1.06 mV | ss_cold | lobes |
+| Full-wave offset at code 00000, 30 samples (stretch) | reported | -1.97 to 4.88 mV | tt | lobes |
 | Worst output against vcmo in power-down | 0.1 mV | 0.0011 mV | ff_hot | powerdown |
-| X current in power-down | +/-0.1 uA | -0.0017 uA | ff_hot | powerdown |
-| X quiescent current at zero input | 12 to 150 uA | 24.6 to 105.5 uA | ss_cold, ff_hot | supply |
+| X current in power-down | +/-0.1 uA | -0.0016 uA | ff_hot | powerdown |
+| X quiescent current at zero input | 12 to 150 uA | 46.9 to 93.2 uA | ss_cold, ff_hot | supply |
 
-The typical trim code is 00000, so the locked offset_untrimmed row repeats the trimmed figure; the stretch row above gives the offset of each sample at code 00000 instead. Each drawn cell also has its own sign-off: rect_cell and mirror_bank pass DRC, LVS and their block rows (D at the negative peak 0.487 V against 0.45 V at ss_hot, and the bank's lobe balance 0.18 % against 1 % at ff_hot), and both give SIGNOFF PASS.
+The typical trim code is 00000, so the locked offset_untrimmed row repeats the trimmed figure; the stretch row above gives the offset of each sample at code 00000 instead. Each drawn cell also has its own sign-off: rect_cell and mirror_bank pass DRC, LVS and their block rows (D at the negative peak 0.477 V against 0.45 V at ss_hot, and the bank's lobe balance 0.033 % against 1 % at ff_hot), and both give SIGNOFF PASS. The rectifier's sign-off meets every row that it judges. signoff/pending also lists the trim range, two devices at crossings outside the locked corners and the 300-sample lobe figure at ss_cold, which the sign-off does not judge.
 
 ![Input and outputs over the last three cycles](doc/fw_dc_tt.png)
 
-The figure shows the input and the three outputs, each against its reference, over the last three cycles of the fw_dc bench at tt with the extracted core (`make typical`). Note the small negative pedestal of hwn during the positive lobe, the CM3 and CM4 copies' residual, which the trim search removes from its balance.
+The figure shows the input and the three outputs, each against its reference, over the last three cycles of the fw_dc bench at tt (`make typical`, schematic with rect_cell and mirror_bank extracted, commit ce330e0). Note the residual of hwn during the positive lobe, a few millivolts with a spike at each crossing. The trim search reads each half-wave output's pedestal in its blocked half at DC and removes it from its balance.
 
 ## Setting up and running
 
@@ -82,7 +83,7 @@ Run exactly what CI runs (netlists from the schematics, the layouts, the Python 
 
     make test
 
-Both commands install the Python packages of requirements.txt first. Two planted circuit faults must fail their rows in the whole sign-off: the rectifier cell's s and n3 ports swapped at its instance (tests/faults/swapped_cell_ports.patch, function_typical), and the NMOS Z copy drawn 190 um wide instead of 200 um (tests/faults/short_z_copy.patch, lobe_balance_corners), a slip that moves the model's alpha_n and the lobe balance that it predicts. Other targets are listed below.
+Both commands install the Python packages of requirements.txt first. Two planted circuit faults must fail their rows in the whole sign-off: the rectifier cell's s and n3 ports swapped at its instance (tests/faults/swapped_cell_ports.patch, function_typical), and the NMOS Z copy MNZ drawn 95 um wide instead of the 100 um of MNX (tests/faults/short_z_copy.patch, lobe_balance_corners), a slip that moves the model's alpha_n and the lobe balance that it predicts. Other targets are listed below.
 
 | Target | What it does |
 |---|---|
@@ -92,6 +93,10 @@ Both commands install the Python packages of requirements.txt first. Two planted
 | `make sim BENCH=fw_dc CORNER=tt` | runs one bench at one corner through `signoff sim` |
 | `make block BLOCK=rect_cell CORNER=tt` | runs one block testbench at one corner |
 | `make lobes-long CORNER=tt SAMPLES=300` | runs the lobes bench over many mismatch samples at one corner, outside CI, and writes its summary and code histogram to build/ (doc/long_runs.md records each run) |
+| `make lobes-route ROUTE_SAMPLES=30` | runs the lobes bench at tt with the vcmo route at 1 and at 10 ohm over the same seeds and writes the move of each sample to build/lobes_route_tt.md |
+| `make supply-dc` | simulates the supply and reference currents with the input held at 0, +/-100 and +/-300 mV at tt, ss_cold and ff_hot (SUPPLY_DC_CORNERS) and writes build/supply_dc.md |
+| `make sequencing` | ramps vdd under references already at 0.9 V at tt, ss_cold and ff_hot (SEQUENCING_CORNERS), writes build/sequencing.md and plots doc/power_sequencing_tt.png |
+| `make trim-steps` | runs the trim_dac testbench at each locked corner (TRIM_CORNERS) and writes the step and full scale to build/trim_steps.md |
 | `make crossings` | runs every block testbench and the short macro benches once at the crossings of the ranges outside the locked corners (benches/crossings/corners.toml) |
 | `make dc-transfer CORNER=tt` | sweeps the input 120 mV either side of vcm and plots the three outputs to doc/dc_transfer_CORNER.png, outside CI |
 | `make pins CORNER=tt` | simulates the current of every pin at zero input, at 100 mV and 1 MHz and in power-down, and writes build/pins_CORNER.md, outside CI |
@@ -155,4 +160,6 @@ Each block has its own testbench in benches/blocks/, listed in benches/blocks/bl
 
 ## Verification not yet done
 
-Four of the project's own rows miss at some corners (the signal path's saturation margin when hot, the held-code lobe asymmetry and trimmed full-wave offset at the slow and hot corners, and MD3's idle current at ff_hot), and the trim range, CM1's drawn pole and the trim DAC's power-down path fall short of the architecture. The lobes run with the vcmo route raised to 10 ohm (design review R4) is not built. signoff/pending lists each with its best figure and reason, and CI prints it.
+Every row is met at every locked corner. signoff/pending lists what is not: the trim DAC's full scale covers 2.8 sigma of the untrimmed offset current instead of 4 sigma (design review R12), at two crossings outside the locked corners one device keeps slightly less than 50 mV of saturation margin (MPZC at ss_hot with low passives, 47.6 mV, and the ccii's MP6 at ff_hot with high passives, 48.4 mV), and over 300 samples at ss_cold the held-code lobe asymmetry reaches -1.81 %, within the 2 % limit but 0.01 % over the 1.8 % that the design asks of the worst corner. CI prints the list.
+
+The ccii, trim_dac, bias_dist and res_array are not drawn yet, so every macro figure is of their schematics with estimated wire loads. The 300-sample lobes run at tt was not repeated on the present design, and the lobes run with the vcmo route at 10 ohm was last made on commit 64291c5 (doc/long_runs.md says which design each long run simulated).

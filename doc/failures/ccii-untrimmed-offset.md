@@ -24,5 +24,6 @@ The fold devices count at their own gm against the input pair's, and every one o
 | M1, M2 at 60/2 | 1.67 | 52.0, 46.4 | the fold's share grows as the pair's gm falls |
 | M1, M2 at 60/1.5 | 1.66 | 52.8, 47.0 | as above |
 | MP3, MP4 at 251/2, the same current | 1.55 | 44.9, 38.1 | the fold node's capacitance |
+| MNX, MNZ at 100/2 with tail and fold shares that rise with temperature, MN7, MN8 at 14/0.4 (commit ce330e0) | | 58.7, 47.4 | 1.83 uA sigma in the lobes testbench over the 30 samples of the whole sign-off at tt, against 1.85 uA on commit 0493ab8 |
 
 None reaches 1.27 uA within the margin that the loop has. The offset falls only with a higher gm of the input pair against the fold (a larger tail current with a larger compensation capacitor, or a wider pair in weak inversion), which needs phase margin that the ccii does not have at ss_cold. A DAC with a 7 uA full scale at the same step, or a sixth trim bit, would cover 4 sigma instead (trim_dac-range-against-step.md).
