@@ -43,10 +43,11 @@ def same_size(copy, device):
         device[0], float(device[1]), float(device[2]), int(device[3]))
 
 
-def test_schematics_are_read():
-    print("bench copies: reading the drawn cells' schematics")
+def test_schematics_and_shadows_are_read():
+    print("bench copies: reading the drawn cells' schematics and the headroom shadows")
     devices = schematic_devices()
     assert {"md1", "md3", "m2in", "m1in", "m1g"} <= devices.keys()
+    assert {"md1", "md3", "m2in", "m1in", "m1g"} <= bench_copies("benches/headroom.sp", "xshadow_").keys()
 
 
 @pytest.mark.parametrize("name", sorted(bench_copies("benches/headroom.sp", "xshadow_")))

@@ -63,7 +63,7 @@ The project adds rows of its own, all from the same sign-off:
 | X current in power-down | +/-0.1 uA | -0.0016 uA | ff_hot | powerdown |
 | X quiescent current at zero input | 12 to 150 uA | 46.9 to 93.2 uA | ss_cold, ff_hot | supply |
 
-The typical trim code is 00000, so the locked offset_untrimmed row repeats the trimmed figure; the stretch row above gives the offset of each sample at code 00000 instead. Each drawn cell also has its own sign-off: rect_cell and mirror_bank pass DRC, LVS and their block rows (D at the negative peak 0.477 V against 0.45 V at ss_hot, and the bank's lobe balance 0.033 % against 1 % at ff_hot), and both give SIGNOFF PASS. The rectifier's sign-off meets every row that it judges. signoff/pending also lists the trim range, two devices at crossings outside the locked corners and the 300-sample lobe figure at ss_cold, which the sign-off does not judge.
+The typical trim code is 00000, so the locked offset_untrimmed row repeats the trimmed figure; the stretch row above gives the offset of each sample at code 00000 instead. Each drawn cell also has its own sign-off: rect_cell and mirror_bank pass DRC, LVS and their block rows (D at the negative peak 0.477 V against 0.45 V at ss_hot, and the bank's lobe balance 0.033 % against 1 % at ff_hot), and both give SIGNOFF PASS. The rectifier's sign-off meets every row that it judges. signoff/pending also lists the trim range, two devices at crossings outside the locked corners, the 300-sample lobe figure at ss_cold and the drawing scripts of design review R18, which the sign-off does not judge.
 
 ![Input and outputs over the last three cycles](doc/fw_dc_tt.png)
 
@@ -162,4 +162,4 @@ Each block has its own testbench in benches/blocks/, listed in benches/blocks/bl
 
 Every row is met at every locked corner. signoff/pending lists what is not: the trim DAC's full scale covers 2.8 sigma of the untrimmed offset current instead of 4 sigma (design review R12), at two crossings outside the locked corners one device keeps slightly less than 50 mV of saturation margin (MPZC at ss_hot with low passives, 47.6 mV, and the ccii's MP6 at ff_hot with high passives, 48.4 mV), and over 300 samples at ss_cold the held-code lobe asymmetry reaches -1.81 %, within the 2 % limit but 0.01 % over the 1.8 % that the design asks of the worst corner. CI prints the list.
 
-The ccii, trim_dac, bias_dist and res_array are not drawn yet, so every macro figure is of their schematics with estimated wire loads. The 300-sample lobes run at tt was not repeated on the present design, and the lobes run with the vcmo route at 10 ohm was last made on commit 64291c5 (doc/long_runs.md says which design each long run simulated).
+The ccii, trim_dac, bias_dist and res_array are not drawn yet, so every macro figure is of their schematics with estimated wire loads. The 300-sample lobes run at tt was not repeated on the present design (doc/long_runs.md says which design each long run simulated). rect_cell and mirror_bank are still drawn by layout/common.tcl, which plans rows and routes their nets (design review R18), and signoff/pending lists it.

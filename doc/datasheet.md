@@ -221,7 +221,7 @@ Bring vdd up before you drive vcm, vcmo or vin, or at the same time. If the refe
 
 ![Pin currents while vdd ramps up](power_sequencing_tt.png)
 
-Pin currents against vdd as it ramps from 0 V to 1.8 V in 40 us, with vcm, vcmo and vin at 0.9 V from the start and the bias current ramping with vdd, from `make sequencing` (sequencing bench, tt, schematic with rect_cell and mirror_bank extracted, commit ce330e0). The same run at ss_cold and ff_hot gives the figures above. At ff_hot up to 11 uA flows out of vdd again while the bias starts near 0.8 V.
+Pin currents against vdd as it ramps from 0 V to 1.8 V in 40 us, with vcm, vcmo and vin at 0.9 V from the start and the bias current ramping with vdd, from `make sequencing` (sequencing bench, tt, schematic with rect_cell and mirror_bank extracted, commit ce330e0). The same run at ss_cold and ff_hot gives the figures above. At ff_hot up to 11 uA flows out of vdd again later in the ramp.
 
 ### Output common mode
 
@@ -239,7 +239,7 @@ Waveforms at 100 mV peak and 1 MHz from `make typical` (fw_dc bench, tt, schemat
 
 ![Full-wave output against amplitude](fw_vs_amplitude.png)
 
-Full-wave average against the input's peak amplitude at 1 MHz, from `make model-amplitude` and `make model-plots` (model_amplitude bench, tt, model from the block runs with transistor points of the macro at 1, 3, 10, 30 and 100 mV, schematic with rect_cell and mirror_bank extracted, commit ce330e0). The output sits below 2A/pi at every amplitude, most at a few millivolts (95.9 % of 2A/pi at 3 mV on the transistors, 97.6 % at 2 mV in the model), and the model lies 1 to 2 % above the transistors below 10 mV and 0.34 % at 100 mV.
+Full-wave average against the input's peak amplitude at 1 MHz, from `make model-amplitude` and `make model-plots` (model_amplitude bench, tt, model from the block runs with transistor points of the macro at 1, 3, 10, 30 and 100 mV, schematic with rect_cell and mirror_bank extracted, commit ce330e0). The output sits below 2A/pi at every amplitude, most at a few millivolts (95.9 % of 2A/pi at 3 mV on the transistors), and the model lies 1.0 to 2.1 % above the transistors from 1 to 10 mV and 0.34 % at 100 mV.
 
 ![Full-wave output against frequency](fw_vs_frequency.png)
 

@@ -54,7 +54,7 @@ The runs below are of the design of commit ce330e0, with rect_cell and mirror_ba
 | +13 | 01101 | 0 | 1 |
 | +14 | 01110 | 1 | 1 |
 
-No sample ran beyond the trim range (+/-15 LSB). The input current before trim is read at 27 C and 1.8 V on each sample's own process, so the ss_cold run gives it for the ss process (1.68 uA sigma over 300 samples), where the full scale of 4.71 uA covers 2.8 sigma. At ss_cold the samples run from -1.43 to +1.88 %, none beyond 2 % and one beyond 1.8 %, and the -1.81 % end of mean - 3 sigma is 0.01 % over the 1.8 % asked, with a sigma of 0.55 % against 0.50 % in the 30 samples of the whole sign-off. signoff/pending lists it. The 300-sample run at tt was not repeated on this design.
+No sample ran beyond the trim range (+/-15 LSB). The input current before trim is read at 27 C and 1.8 V on each sample's own process, so the ss_cold run gives it for the ss process at 27 C (1.68 uA sigma over 300 samples). The trim-steps run reads the full scale only at the locked corners, not at ss and 27 C. At ss_cold the samples run from -1.43 to +1.88 %, none beyond 2 % and one beyond 1.8 %, and the -1.81 % end of mean - 3 sigma is 0.01 % over the 1.8 % asked, with a sigma of 0.55 % against 0.50 % in the 30 samples of the whole sign-off. signoff/pending lists it. The 300-sample run at tt was not repeated on this design.
 
 ### Runs of the earlier design
 
@@ -136,9 +136,9 @@ The route is the parameter vcmo_route of the bench fixture, 1 ohm unless a run s
 | md1_idle_current (uA) | 0.03 to 0.3 uA | 0.0548 | 0.104 | 0.0626 | 0.0817 | 0.0792 | 0.0996 | 0.123 |
 | md3_idle_current (uA) | 0.03 to 0.3 uA | 0.0488 | 0.151 | 0.088 | 0.0741 | 0.106 | 0.108 | 0.178 |
 
-Every block testbench ran at every crossing without a failed run. CM1 now keeps at least 57.0 mV at every crossing (least at ss_hot with low passives), and CM3 and CM6, whose cascode gates now follow their mirrors, at least 68.8 mV. Every row holds at every crossing except signal_path_saturation at ss_hot with low passives, where the PMOS Z cascode MPZC keeps 47.6 mV at the +100 mV peak. There D rises to 1.329 V at the peak, which leaves 0.38 V below 1.71 V for MPZ and MPZC together (the positive-peak stack of design review S3), and the cascode divider gives MPZC the smaller share. signoff/pending lists the case.
+Every block testbench ran at every crossing without a failed run. CM1 now keeps at least 57.0 mV at every crossing (least at ss_hot with low passives), and CM3 and CM6, whose cascode gates now follow their mirrors, at least 68.8 mV. Every row holds at every crossing except signal_path_saturation at ss_hot with low passives, where the PMOS Z cascode MPZC keeps 47.6 mV at the +100 mV peak. There D rises to 1.329 V at the peak, which leaves 0.38 V below 1.71 V for MPZ and MPZC together (the positive-peak stack of design review S3). signoff/pending lists the case.
 
-In the ccii testbench the phase margin stays at 50.3 deg or more (ss, -40 C, nominal passives) and the loop gain at 1 MHz at 23.0 or more (ff, 125 C, 1.71 V), and the zero-input Z current within 0.034 uA. Every current-carrying device of the ccii keeps at least 50 mV between its Vds and its Vdsat except the fold cascode MP6 at -100 mV at ff_hot with high passives (48.4 mV), which signoff/pending also lists. At ff, 125 C, 1.71 V MP6 keeps 52.8 mV. The branch mirror MN7 and MN8 is saturated at every crossing. CM1's pole in the mirror_bank testbench stays at 14.0 MHz or more and CM2's at 11.3 MHz or more, and the trim DAC's step at the input (LSB times R_in) between 0.336 and 0.363 mV.
+In the ccii testbench the phase margin stays at 50.3 deg or more (ss, -40 C, nominal passives) and the loop gain at 1 MHz at 23.0 or more (ff, 125 C, 1.71 V), and the zero-input Z current within 0.034 uA. Every current-carrying device of the ccii keeps at least 50 mV between its Vds and its Vdsat except the fold cascode MP6 at -100 mV at ff_hot with high passives (48.4 mV), which signoff/pending also lists. At ff, 125 C, 1.71 V MP6 keeps 52.8 mV. The branch mirror MN7 and MN8 keeps 109 mV or more at every crossing. CM1's pole in the mirror_bank testbench stays at 14.0 MHz or more and CM2's at 11.3 MHz or more, and the trim DAC's step at the input (LSB times R_in) between 0.336 and 0.363 mV.
 
 ## Model runs
 
