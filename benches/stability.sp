@@ -7,10 +7,9 @@
 Vsrc vsrc 0 {vcm+offset}
 Xmacro vdd 0 vin vcm vcmo ibias pd trim0 trim1 trim2 trim3 trim4 fw hwp hwn x xs rectifier_core
 
-* Break the ccii loop for ac only: x reaches xs at dc through the inductor
-Lbreak x xs_dc 1t
-Cbreak xs_dc 0 1t
-Vinject xs xs_dc dc 0 ac 1
+* Break the ccii loop between x and xs, so that x keeps the load of xs
+Vinject xs x dc 0 ac 0
+Iinject 0 xs dc 0 ac 0
 
 .control
 foreach offset_value 0 0.1 -0.1
@@ -25,25 +24,29 @@ foreach offset_value 0 0.1 -0.1
   alterparam offset = $offset_value
   reset
 
-  * Open the ccii loop at xs
+  * Inject the ccii loop's voltage
+  alter vinject acmag = 1
   ac dec 20 1 2g
-  write stability_{$case}.raw v(x)
-
-  * Close the ccii loop and inject the vrect buffer's loop voltage
+  write stability_ccii_{$case}_voltage.raw v(x) v(xs)
   alter vinject acmag = 0
-  alter lbreak = 1p
-  alter cbreak = 1e-21
+
+  * Inject the ccii loop's current
+  alter iinject acmag = 1
+  ac dec 20 1 2g
+  write stability_ccii_{$case}_current.raw i(vinject)
+  alter iinject acmag = 0
+
+  * Inject the vrect buffer's loop voltage
   alter @v.xmacro.xbias.vloop[acmag] = 1
   ac dec 20 1 2g
   write stability_vrect_{$case}_voltage.raw v(xmacro.vrect) v(xmacro.xbias.vrect_sense)
+  alter @v.xmacro.xbias.vloop[acmag] = 0
 
   * Inject the vrect buffer's loop current
-  alter @v.xmacro.xbias.vloop[acmag] = 0
   alter @i.xmacro.xbias.iloop[acmag] = 1
   ac dec 20 1 2g
   write stability_vrect_{$case}_current.raw i(v.xmacro.xbias.vloop)
   alter @i.xmacro.xbias.iloop[acmag] = 0
-  alter vinject acmag = 1
 end
 .endc
 .end

@@ -143,7 +143,7 @@ def powerdown(folder):
 
 
 def phase_margin(frequency, loop_output):
-    """Phase margin of T = -loop_output, which is -v(x) with a unit injection at xs."""
+    """Phase margin of T = -loop_output, for a loop gain T read with negative feedback positive."""
     gain = -loop_output
     magnitude = np.abs(gain)
     if magnitude[0] < 1.0:
@@ -180,44 +180,44 @@ def middlebrook(voltage_gain, current_gain):
     return (voltage_gain * current_gain - 1.0) / (voltage_gain + current_gain + 2.0)
 
 
-def vrect_loop_gain(folder, case):
-    """Loop gain of the vrect buffer from Middlebrook's voltage and current injections."""
-    voltage = read_raw(folder / f"stability_vrect_{case}_voltage.raw")[-1]
-    current = read_raw(folder / f"stability_vrect_{case}_current.raw")[-1]
-    for plot, name in ((voltage, "v(xmacro.vrect)"), (voltage, "v(xmacro.xbias.vrect_sense)"),
-                       (current, "i(v.xmacro.xbias.vloop)")):
+# Each loop's break: forward and returned node of the series source, and its current
+LOOPS = {
+    "ccii": ("v(xs)", "v(x)", "i(vinject)"),
+    "vrect": ("v(xmacro.xbias.vrect_sense)", "v(xmacro.vrect)", "i(v.xmacro.xbias.vloop)"),
+}
+
+
+def injected_loop_gain(folder, loop, case):
+    """Loop gain from Middlebrook's voltage and current injections at one break."""
+    forward, returned, current_name = LOOPS[loop]
+    voltage = read_raw(folder / f"stability_{loop}_{case}_voltage.raw")[-1]
+    current = read_raw(folder / f"stability_{loop}_{case}_current.raw")[-1]
+    for plot, name in ((voltage, forward), (voltage, returned), (current, current_name)):
         if name not in plot:
-            raise ValueError(f"the vrect loop runs of case {case} have no {name}")
+            raise ValueError(f"the {loop} loop runs of case {case} have no {name}")
     frequency = np.real(voltage["frequency"])
+    if not np.array_equal(frequency, np.real(current["frequency"])):
+        raise ValueError(f"the {loop} loop runs of case {case} sweep different frequencies")
 
     # Return over forward voltage, then the current split at the same point
-    voltage_gain = voltage_injection_gain(voltage["v(xmacro.xbias.vrect_sense)"], voltage["v(xmacro.vrect)"])
-    current_gain = current_injection_gain(current["i(v.xmacro.xbias.vloop)"])
+    voltage_gain = voltage_injection_gain(voltage[forward], voltage[returned])
+    current_gain = current_injection_gain(current[current_name])
     return frequency, middlebrook(voltage_gain, current_gain)
 
 
 def stability(folder):
     margins = []
     for case in ("zero", "positive", "negative"):
-        # Read the ccii loop, broken at xs
-        plot = read_raw(folder / f"stability_{case}.raw")[-1]
-        if "v(x)" not in plot:
-            raise ValueError(f"stability_{case}.raw has no v(x)")
-        frequency = np.real(plot["frequency"])
-        margin, crossing, dc_gain = phase_margin(frequency, plot["v(x)"])
-        loop_at_carrier = float(np.interp(FREQUENCY, frequency, np.abs(plot["v(x)"])))
-        report(f"phase_margin_{case}_deg", margin)
-        report(f"unity_{case}_mhz", crossing / 1e6)
-        report(f"loop_gain_1mhz_{case}", loop_at_carrier)
-        margins.append(margin)
-
-        # Read the vrect buffer loop
-        frequency, loop_gain = vrect_loop_gain(folder, case)
-        margin, crossing, dc_gain = phase_margin(frequency, -loop_gain)
-        report(f"vrect_phase_margin_{case}_deg", margin)
-        report(f"vrect_unity_{case}_mhz", crossing / 1e6)
-        report(f"vrect_loop_gain_dc_{case}", dc_gain)
-        margins.append(margin)
+        for loop, prefix in (("ccii", ""), ("vrect", "vrect_")):
+            frequency, loop_gain = injected_loop_gain(folder, loop, case)
+            margin, crossing, dc_gain = phase_margin(frequency, -loop_gain)
+            report(f"{prefix}phase_margin_{case}_deg", margin)
+            report(f"{prefix}unity_{case}_mhz", crossing / 1e6)
+            if loop == "ccii":
+                report(f"loop_gain_1mhz_{case}", float(np.interp(FREQUENCY, frequency, np.abs(loop_gain))))
+            else:
+                report(f"vrect_loop_gain_dc_{case}", dc_gain)
+            margins.append(margin)
     report("phase_margin_deg", min(margins))
 
 

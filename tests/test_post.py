@@ -299,9 +299,61 @@ def test_supply_x_current_of_the_wrong_sign_fails(tmp_path):
         post.supply(tmp_path)
 
 
+def write_loop(folder, loop, case, loop_gain, impedance_ratio):
+    """Write the voltage and current injection runs of a loop broken between Zs and Zl, Zs/Zl = a."""
+    forward_name, returned_name, current_name = post.LOOPS[loop]
+    frequency = sweep(20)
+    voltage_gain = loop_gain * (1 + impedance_ratio) + impedance_ratio
+    current_gain = loop_gain * (1 + 1 / impedance_ratio) + 1 / impedance_ratio
+    forward = np.full(frequency.shape, 0.4 + 0.1j)
+    write_raw(folder / f"stability_{loop}_{case}_voltage.raw", "AC Analysis",
+              ["frequency", forward_name, returned_name],
+              np.column_stack([frequency, forward, -voltage_gain * forward]), complex_values=True)
+    write_raw(folder / f"stability_{loop}_{case}_current.raw", "AC Analysis", ["frequency", current_name],
+              np.column_stack([frequency, current_gain / (1 + current_gain)]), complex_values=True)
+
+
+def loop_with_margin(margin_at_crossing):
+    """A two-pole loop that crosses unity at its second pole times tan(90 - margin)."""
+    frequency = sweep(20)
+    first_pole, second_pole = 1e4, 30e6
+    crossing = second_pole / math.tan(math.radians(margin_at_crossing))
+    dc_gain = math.hypot(1, crossing / first_pole) * math.hypot(1, crossing / second_pole)
+    margin = 180.0 - math.degrees(math.atan(crossing / first_pole) + math.atan(crossing / second_pole))
+    return two_pole_loop(frequency, dc_gain, first_pole, second_pole), margin
+
+
+@pytest.mark.parametrize("thinnest", ["ccii", "vrect"])
+def test_stability_reads_both_loops_by_double_injection(tmp_path, capsys, thinnest):
+    # The ccii's load ratio is far from one, so a voltage injection alone reads it wrong
+    thin, thin_margin = loop_with_margin(42.0)
+    wide, wide_margin = loop_with_margin(70.0)
+    for case in ("zero", "positive", "negative"):
+        write_loop(tmp_path, "ccii", case, thin if thinnest == "ccii" else wide, 0.05)
+        write_loop(tmp_path, "vrect", case, thin if thinnest == "vrect" else wide, 2.0)
+    post.stability(tmp_path)
+    values = figures(capsys.readouterr().out)
+    print(f"post: thinnest loop {thinnest}, margin {values['phase_margin_deg']:.3f} deg")
+    prefix = "" if thinnest == "ccii" else "vrect_"
+    other = "vrect_" if thinnest == "ccii" else ""
+    assert values[f"{prefix}phase_margin_positive_deg"] == pytest.approx(thin_margin, abs=0.05)
+    assert values[f"{other}phase_margin_positive_deg"] == pytest.approx(wide_margin, abs=0.05)
+    assert values["phase_margin_deg"] == pytest.approx(thin_margin, abs=0.05)
+
+
 def test_stability_without_its_loop_vector_fails(tmp_path):
     frequency = sweep(5)
-    write_raw(tmp_path / "stability_zero.raw", "AC Analysis", ["frequency", "v(y)"],
+    write_raw(tmp_path / "stability_ccii_zero_voltage.raw", "AC Analysis", ["frequency", "v(x)"],
               np.column_stack([frequency, np.ones(frequency.shape)]), complex_values=True)
-    with pytest.raises(ValueError, match="no v\\(x\\)"):
+    write_raw(tmp_path / "stability_ccii_zero_current.raw", "AC Analysis", ["frequency", "i(vinject)"],
+              np.column_stack([frequency, np.ones(frequency.shape)]), complex_values=True)
+    with pytest.raises(ValueError, match="no v\\(xs\\)"):
+        post.stability(tmp_path)
+
+
+def test_stability_without_its_current_run_fails(tmp_path):
+    loop, _ = loop_with_margin(60.0)
+    write_loop(tmp_path, "ccii", "zero", loop, 0.05)
+    (tmp_path / "stability_ccii_zero_current.raw").unlink()
+    with pytest.raises(RawFileError):
         post.stability(tmp_path)
