@@ -90,17 +90,17 @@ The first cut was reviewed again before its corners were closed and its core dra
    * - R10
      - The vrect buffer was a loop with no stability figure.
      - serious
-     - The stability bench breaks the vrect loop at its feedback gate as well as the ccii at xs, and phase_margin_deg is the worst of both.
+     - The stability bench reads the vrect loop at its feedback gate and the ccii loop at the x/xs break, each by voltage and current injection, and phase_margin_deg is the worst of both.
      - loop_stability on the extracted core at every corner.
    * - R11
      - Lobe asymmetry 1.87 % over 300 samples at tt only, unshared path at the triode edge when hot.
      - serious
-     - CM2 standard-Vt at 225 um2 a device, the PMOS Z copy and MPX at 550 um2 with divider-biased cascodes. 30 samples gave 1.80 % at tt, and the held-code figure stayed above 1.5 % at the other corners until R20, after which 30 samples give -1.25 % at tt and -1.73 % at ss_cold.
+     - CM2 standard-Vt at 225 um2 a device, the PMOS Z copy and MPX at 550 um2 with divider-biased cascodes. 30 samples gave 1.80 % at tt, and the held-code figure stayed above 1.5 % at the other corners until R20, after which 30 samples give -1.41 % at tt and -1.92 % at ss_cold.
      - lobe_asymmetry at tt and lobe_asymmetry_held at the other corners in CI; make lobes-long at four corners, recorded in the long-run record.
    * - R12
      - The trim search reached the end of its range over 300 samples.
      - minor
-     - Not met. With 15 steps a sign, a full scale of 4 sigma (8 uA) needs an LSB of 0.53 uA, and an LSB of 0.495 uA took the asymmetry at tt to 2.17 %. The LSB stays near 0.34 uA (full scale 5.1 uA, 2.9 sigma of the 1.74 uA measured over 300 samples at tt on the design of that time, and 2.8 sigma of the 1.83 uA of the present design over 30 samples). No sample of the long runs reached the end of the range, and their code histograms are recorded. A sixth trim bit or a lower untrimmed offset is needed.
+     - Not met. With 15 steps a sign, a full scale of 4 sigma (8 uA) needs an LSB of 0.53 uA, and an LSB of 0.495 uA took the asymmetry at tt to 2.17 %. The LSB stays near 0.34 uA (full scale 5.1 uA, 2.9 sigma of the 1.74 uA measured over 300 samples at tt on the design of that time, and 2.8 sigma of the 1.82 uA of the present design over 30 samples). No sample of the long runs reached the end of the range, and their code histograms are recorded. A sixth trim bit or a lower untrimmed offset is needed.
      - code histogram of make lobes-long (Long runs); listed in signoff/pending.
    * - R13
      - Power-down seen at ff_hot alone.
@@ -150,8 +150,8 @@ The design with rect_cell and mirror_bank drawn, the model and the datasheet was
    * - R20
      - The held code drifted, because the X quiescent current moved x0.62 (ss, -40 C) and x1.56 (ff, 125 C) while the DAC follows R_in.
      - serious
-     - MB13 and MB14 feed the class-AB replica sinks a fixed share of ib_ccii beside the Widlar share (the failure note "ccii: quiescent current too steep with temperature"). The tail (MT2) and the fold sources (MP3W, MP4W) take a share of the Widlar current that rises with temperature, which holds the input pair's gm and the loop gain when hot and raises the quiescent current when cold. The NMOS Z copy and MNX are 100/2 um, longer at half the area, and CM2's mains 60/3.75 um, so the unshared pairs' gm at the peak, which sets their lobe error, is lower when cold (the failure notes "ccii: lobe asymmetry spread after the class-AB rework" and "mirror_bank: CM2 area does not narrow the lobe spread"). The current left at D at the held code is 0.124 uA sigma at ss_cold and 0.102 uA at ff_hot over the 30 samples of the whole sign-off, against 0.20 and 0.21 uA before, and it holds the trim step's own 0.095 uA (tt).
-     - lobe_asymmetry_held and fw_offset_trimmed over 30 samples at every corner in the whole sign-off; ``make lobes-long`` at ss_cold (300) and ff_hot (100), recorded in the long-run record. Met: -1.73 % at ss_cold, -1.12 % at ss_hot and 1.13 % at ff_hot, trimmed offset 1.06 mV or less.
+     - MB13 and MB14 feed the class-AB replica sinks a fixed share of ib_ccii beside the Widlar share (the failure note "ccii: quiescent current too steep with temperature"). The tail (MT2) and the fold sources (MP3W, MP4W) take a share of the Widlar current that rises with temperature, which holds the input pair's gm and the loop gain when hot and raises the quiescent current when cold. The NMOS Z copy and MNX are 100/2 um, longer at half the area, and CM2's mains 60/3.75 um, so the unshared pairs' gm at the peak, which sets their lobe error, is lower when cold (the failure notes "ccii: lobe asymmetry spread after the class-AB rework" and "mirror_bank: CM2 area does not narrow the lobe spread"). The current left at D at the held code is 0.106 uA sigma at ss_cold and 0.100 uA at ff_hot over the 30 samples of the whole sign-off, against 0.20 and 0.21 uA before, and it holds the trim step's own 0.098 uA (tt).
+     - lobe_asymmetry_held and fw_offset_trimmed over 30 samples at every corner in the whole sign-off; ``make lobes-long`` at ss_cold (300) and ff_hot (100), recorded in the long-run record. Met: -1.92 % at ss_cold, -1.38 % at ss_hot and 1.23 % at ff_hot, trimmed offset 1.41 mV or less.
    * - R21
      - CM1's input cascode sat inside its diode loop, so its room was the lvt mains' own Vsg, which ff_hot does not give. CM3's and CM6's cascode gates came from resistors on a fixed current.
      - serious
@@ -166,7 +166,7 @@ The design with rect_cell and mirror_bank drawn, the model and the datasheet was
      - In power-down the gates of MD1 to MD4 and node D were held by leakage alone.
      - serious
      - MCA clamps va to vss and MCB clamps vb to vdd in power-down (standard Vt, L 0.5 um), and MSH opens the level shift so that the clamped vb drives no current into MD4's drain.
-     - powerdown_current, powerdown_output_offset and powerdown_x_current at every corner with the clamps (0.291 uA, 0.0011 mV and -0.0016 uA at ff_hot), and the rect_cell sign-off.
+     - powerdown_current, powerdown_output_offset and powerdown_x_current at every corner with the clamps (0.290 uA, 0.0011 mV and -0.0016 uA at ff_hot), and the rect_cell sign-off.
    * - R24
      - MD1 and MD3 had no dummies of their own.
      - minor
@@ -192,3 +192,8 @@ The design with rect_cell and mirror_bank drawn, the model and the datasheet was
      - minor
      - The results table is written by ``make results`` from the last whole sign-off, and every datasheet figure names its run and commit.
      - The results table, the datasheet and the long-run record.
+   * - R29
+     - The inductor break took M1's gate off x, so ss_cold at +100 mV read 46.3 deg, not 42.8.
+     - serious
+     - Double injection at x/xs, and CM with RM from x to pgate.
+     - loop_stability, 49.6 deg at ss_cold.

@@ -27,20 +27,20 @@ The [datasheet](doc/datasheet.md) is the user guide: pins and their currents, el
 
 ## Results
 
-Every figure below comes from the whole sign-off, `signoff run signoff/rectifier.toml`, of commit ce330e0. rect_cell and mirror_bank are drawn and simulated as extracted (capacitance only) inside the full top level, and the ccii, trim_dac, bias_dist and res_array as schematics with estimated wire loads, so the sign-off labels each row "schematic" and its runs name rect_cell and mirror_bank as extracted. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C), and the worst corner is named. doc/results.md has every corner of the same run, doc/long_runs.md the long mismatch runs and the crossings, and signoff/pending lists what is not met.
+Every figure below comes from the whole sign-off, `signoff run signoff/rectifier.toml`, of commit 9905946. rect_cell and mirror_bank are drawn and simulated as extracted (capacitance only) inside the full top level, and the ccii, trim_dac, bias_dist and res_array as schematics with estimated wire loads, so the sign-off labels each row "schematic" and its runs name rect_cell and mirror_bank as extracted. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C), and the worst corner is named. doc/results.md has every corner of the same run, doc/long_runs.md the long mismatch runs and the crossings, and signoff/pending lists what is not met.
 
 | Row | Limit | Result | Worst corner | Netlist | Bench |
 |---|---|---|---|---|---|
-| Full-wave DC error, 100 mV peak, 1 MHz, against 63.7 mV | +/-4 % | -0.79 % | ff_hot | schematic with rect_cell and mirror_bank extracted | fw_dc |
-| Worst half-cycle average of hwp, hwn and fw against ideal rectification | 10 % | 1.92 % | ss_hot | schematic with rect_cell and mirror_bank extracted | fw_dc |
-| Lobe asymmetry, each sample trimmed, mean +/- 3 sigma of 30 samples | +/-2 % | -1.25 % | tt | schematic with rect_cell and mirror_bank extracted | lobes |
+| Full-wave DC error, 100 mV peak, 1 MHz, against 63.7 mV | +/-4 % | -0.80 % | ff_hot | schematic with rect_cell and mirror_bank extracted | fw_dc |
+| Worst half-cycle average of hwp, hwn and fw against ideal rectification | 10 % | 1.94 % | ss_hot | schematic with rect_cell and mirror_bank extracted | fw_dc |
+| Lobe asymmetry, each sample trimmed, mean +/- 3 sigma of 30 samples | +/-2 % | -1.41 % | tt | schematic with rect_cell and mirror_bank extracted | lobes |
 | Full-wave offset at zero input, typical code held | +/-2 mV | 0.30 mV | ff_hot | schematic with rect_cell and mirror_bank extracted | offset |
 | Incremental full-wave output, 10 mV peak, 1 MHz | 5.41 to 7.33 mV | 5.91 mV | ff_hot | schematic with rect_cell and mirror_bank extracted | fw_small |
 | Wake-up from power-down, +100 mV DC | 2 us | 1.54 us | ss_cold | schematic with rect_cell and mirror_bank extracted | wakeup |
 | Supply current at zero input (tt only) | 0.9 mA | 0.55 mA | tt | schematic with rect_cell and mirror_bank extracted | supply |
 | Power-down supply current (ff_hot only) | 2 uA | 0.29 uA | ff_hot | schematic with rect_cell and mirror_bank extracted | powerdown |
-| Worst phase margin of the ccii and vrect loops, X currents 0 and +/-100 uA | 45 deg | 46.3 deg | ss_cold | schematic with rect_cell and mirror_bank extracted | stability |
-| Full-wave output at 5 MHz against 200 kHz (stretch) | +/-1 dB | -0.22 dB | ss_hot | schematic with rect_cell and mirror_bank extracted | fw_flat |
+| Worst phase margin of the ccii and vrect loops, X currents 0 and +/-100 uA | 45 deg | 49.6 deg | ss_cold | schematic with rect_cell and mirror_bank extracted | stability |
+| Full-wave output at 5 MHz against 200 kHz (stretch) | +/-1 dB | -0.23 dB | ss_hot | schematic with rect_cell and mirror_bank extracted | fw_flat |
 | Model against transistors, full-wave DC, 100 mV peak, 1 MHz (tt only) | +/-2 % | 0.34 % | tt | model, against the transistors of the same corner | model |
 | Output noise, 10 Hz to 1 kHz, estimate from .noise at each conducting polarity (stretch) | 50 uVrms | 15.0 uVrms | ff_hot | model | model |
 
@@ -56,14 +56,14 @@ The project adds rows of its own, all from the same sign-off:
 | Drain of MD2 and MD4 above 4 kT/q | 0 V min | 0.041 V | ff_hot | headroom |
 | Idle current of MD1 in the macro | 0.03 to 0.3 uA | 0.052 to 0.123 uA | ss_cold, ff_hot | headroom |
 | Idle current of MD3 in the macro | 0.03 to 0.3 uA | 0.047 to 0.199 uA | ss_cold, ff_hot | headroom |
-| Lobe asymmetry with the 27 C code held, 30 samples | +/-2 % | -1.73 % | ss_cold | lobes |
-| Trimmed full-wave offset with the 27 C code held, 30 samples | +/-2 mV | 1.06 mV | ss_cold | lobes |
-| Full-wave offset at code 00000, 30 samples (stretch) | reported | -1.97 to 4.88 mV | tt | lobes |
+| Lobe asymmetry with the 27 C code held, 30 samples | +/-2 % | -1.92 % | ss_cold | lobes |
+| Trimmed full-wave offset with the 27 C code held, 30 samples | +/-2 mV | 1.41 mV | ss_cold | lobes |
+| Full-wave offset at code 00000, 30 samples (stretch) | reported | -2.03 to 5.11 mV | tt | lobes |
 | Worst output against vcmo in power-down | 0.1 mV | 0.0011 mV | ff_hot | powerdown |
 | X current in power-down | +/-0.1 uA | -0.0016 uA | ff_hot | powerdown |
 | X quiescent current at zero input | 12 to 150 uA | 46.9 to 93.2 uA | ss_cold, ff_hot | supply |
 
-The typical trim code is 00000, so the locked offset_untrimmed row repeats the trimmed figure; the stretch row above gives the offset of each sample at code 00000 instead. Each drawn cell also has its own sign-off: rect_cell and mirror_bank pass DRC, LVS and their block rows (D at the negative peak 0.477 V against 0.45 V at ss_hot, and the bank's lobe balance 0.033 % against 1 % at ff_hot), and both give SIGNOFF PASS. The rectifier's sign-off meets every row that it judges. signoff/pending also lists the trim range, two devices at crossings outside the locked corners, the 300-sample lobe figure at ss_cold and the drawing scripts of design review R18, which the sign-off does not judge.
+The typical trim code is 00000, so the locked offset_untrimmed row repeats the trimmed figure; the stretch row above gives the offset of each sample at code 00000 instead. Each drawn cell also has its own sign-off: rect_cell and mirror_bank pass DRC, LVS and their block rows (D at the negative peak 0.477 V against 0.45 V at ss_hot, and the bank's lobe balance 0.033 % against 1 % at ff_hot), and both give SIGNOFF PASS. The rectifier's sign-off meets every row that it judges. signoff/pending also lists the trim range, two devices at crossings outside the locked corners and the drawing scripts of design review R18, which the sign-off does not judge.
 
 ![Input and outputs over the last three cycles](doc/fw_dc_tt.png)
 
@@ -160,6 +160,6 @@ Each block has its own testbench in benches/blocks/, listed in benches/blocks/bl
 
 ## Verification not yet done
 
-Every row is met at every locked corner. signoff/pending lists what is not: the trim DAC's full scale covers 2.8 sigma of the untrimmed offset current instead of 4 sigma (design review R12), at two crossings outside the locked corners one device keeps slightly less than 50 mV of saturation margin (MPZC at ss_hot with low passives, 47.6 mV, and the ccii's MP6 at ff_hot with high passives, 48.4 mV), and over 300 samples at ss_cold the held-code lobe asymmetry reaches -1.81 %, within the 2 % limit but 0.01 % over the 1.8 % that the design asks of the worst corner. CI prints the list.
+Every row is met at every locked corner. signoff/pending lists what is not: the trim DAC's full scale covers 2.8 sigma of the untrimmed offset current instead of 4 sigma (design review R12), at two crossings outside the locked corners one device keeps slightly less than 50 mV of saturation margin (MPZC at ss_hot with low passives, 47.6 mV, and the ccii's MP6 at ff_hot with high passives, 48.4 mV). CI prints the list.
 
 The ccii, trim_dac, bias_dist and res_array are not drawn yet, so every macro figure is of their schematics with estimated wire loads. The 300-sample lobes run at tt was not repeated on the present design (doc/long_runs.md says which design each long run simulated). rect_cell and mirror_bank are still drawn by layout/common.tcl, which plans rows and routes their nets (design review R18), and signoff/pending lists it.

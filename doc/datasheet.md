@@ -21,7 +21,7 @@ The sansdiode rectifier is a SKY130 analog hard macro that rectifies a carrier o
  ibias, pd -> bias_dist -> every bias current, and vrect (rest level of D)
 ```
 
-Every figure in this datasheet names the run that made it: the bench, the corner, the netlist and the commit. The netlist is given as the run labelled it, followed by the cells that its cells.spice holds as extracted. In every transistor run so far rect_cell and mirror_bank were extracted from their layouts (capacitance only), and the ccii, trim_dac, bias_dist and res_array were schematics with estimated wire loads. Such a run is labelled "schematic" as long as any cell has no layout, so you will read "schematic with rect_cell and mirror_bank extracted". Every run named here simulated the circuits (xschem/, layout/ and top/) of commit ce330e0, except where a run names another commit. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
+Every figure in this datasheet names the run that made it: the bench, the corner, the netlist and the commit. The netlist is given as the run labelled it, followed by the cells that its cells.spice holds as extracted. In every transistor run so far rect_cell and mirror_bank were extracted from their layouts (capacitance only), and the ccii, trim_dac, bias_dist and res_array were schematics with estimated wire loads. Such a run is labelled "schematic" as long as any cell has no layout, so you will read "schematic with rect_cell and mirror_bank extracted". Every run named here simulated the circuits (xschem/, layout/ and top/) of commit ce330e0, except where a run names another commit. Commit 9905946 added the ccii's Miller network (CM and RM), which carries no DC current. The runs of commit ce330e0 therefore differ from the present circuit in the ccii loop's response near its crossover, and the mismatch runs also in the draw that a given seed makes, because the two new devices take draws of their own and shift those of every device after them. The locked corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 125 C) and ff_hot (1.89 V, 125 C).
 
 ## Pins
 
@@ -115,47 +115,47 @@ At +300 mV, three times the rated peak, the positive lobe compresses: fw - vcmo 
 
 ## Electrical characteristics
 
-The table below was printed by `python3 scripts/datasheet_table.py build/signoff/rectifier/spec/values.csv build/model_corners/values.csv --run "whole sign-off, ce330e0" --model-run "model bench in the whole sign-off, ce330e0"`, which reads each row's netlist from the run folders beside values.csv. The transistor rows come from the whole sign-off, `signoff run signoff/rectifier.toml`, of commit ce330e0. The two model rows come from the model bench of the same sign-off, one corner a run, gathered by `python3 scripts/model_table.py build/model_corners tt ss_cold ss_hot ff_hot --csv build/model_corners/values.csv` with each corner's folder linked to the sign-off's own. Min and Max are taken over the corners at which the row runs. The trim code is the typical code 00000 except in the mismatch rows, where each sample has its own.
+The table below was printed by `python3 scripts/datasheet_table.py build/signoff/rectifier/spec/values.csv build/model_corners/values.csv --run "whole sign-off, 9905946" --model-run "model bench in the whole sign-off, 9905946"`, which reads each row's netlist from the run folders beside values.csv. The transistor rows come from the whole sign-off, `signoff run signoff/rectifier.toml`, of commit 9905946. The two model rows come from the model bench of the same sign-off, one corner a run, gathered by `python3 scripts/model_table.py build/model_corners tt ss_cold ss_hot ff_hot --csv build/model_corners/values.csv` with each corner's folder linked to the sign-off's own. Min and Max are taken over the corners at which the row runs. The trim code is the typical code 00000 except in the mismatch rows, where each sample has its own.
 
 | Parameter | Condition | Min | Typical (tt) | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| `function_typical` | Worst half-cycle average of the three outputs against ideal rectification, 100 mV peak, 1 MHz, typical, tt only | 1.348 | 1.348 | 1.348 | 10 max | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `function` | Worst half-cycle average of the three outputs against ideal rectification, 100 mV peak, 1 MHz, every corner | 1.336 | 1.348 | 1.922 | 10 max | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `fw_dc_error` | Full-wave DC output at 100 mV peak, 1 MHz, against 63.7 mV, typical trim code, every corner | -0.7883 | -0.5524 | -0.5524 | +/-4 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `lobe_asymmetry` | Full-wave lobe asymmetry from a DC sweep at +/-100 mV, each sample trimmed, mean +/- 3 sigma, tt only, 30 samples | -1.254 | -1.254 to 0.8717 | 0.8717 | +/-2 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `fw_offset` | Residual full-wave offset at zero input, typical trim code held, every corner | 0.1103 | 0.1758 | 0.2952 | +/-2 | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `offset_untrimmed` | Full-wave offset at zero input before trim (zero correction code), reported, every corner (stretch) | 0.1103 | 0.1758 | 0.2952 | reported | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `fw_incremental` | Full-wave DC output at 10 mV peak, 1 MHz, minus the zero-input output: 6.37 mV within 15%, every corner | 5.911 | 6.048 | 6.101 | 5.415 to 7.325 | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `wakeup` | Power-down release to every output within 1% of its settled value, +100 mV DC input, every corner | 0.8506 | 1.205 | 1.536 | 2 max | us | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `supply_current` | Supply current at zero input, tt only | 0.5544 | 0.5544 | 0.5544 | 0.9 max | mA | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `powerdown_current` | Supply current in power-down, bench sources excluded, ff_hot only | 0.291 |  | 0.291 | 2 max | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `loop_stability` | Worst phase margin of every feedback loop, at X currents of 0 and +/-100 uA, every corner | 46.34 | 58.2 | 63.89 | 45 min | deg | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `model_agreement` | Model against transistors, full-wave DC output at 100 mV peak, 1 MHz, tt only | 0.3388 | 0.3388 | 0.3388 | +/-2 | % | model | model bench in the whole sign-off, ce330e0 |
-| `fw_5mhz_flatness` | Full-wave DC output at 5 MHz against its 200 kHz value, 100 mV peak, extracted core, every corner (stretch) | -0.2184 | -0.1067 | -0.09907 | +/-1 | dB | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `output_noise` | Full-wave output noise from 10 Hz to 1 kHz, model estimate from .noise at each conducting polarity, every corner (stretch) | 11.84 | 13.53 | 15.01 | 50 max | uVrms | model | model bench in the whole sign-off, ce330e0 |
-| `lobe_balance_corners` | Full-wave lobe asymmetry at +/-100 mV DC without mismatch, typical trim code, at every corner | -0.3154 | -0.1243 | 0.263 | +/-1 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `powerdown_output_offset` | Worst of fw, hwp and hwn against vcmo in power-down with +100 mV held at the input. The 0.1 mV limit is 0.1 uA of leakage into one R_o, every corner | 9.934e-06 | 0.0002453 | 0.001103 | 0.1 max | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `powerdown_x_current` | X current returned through vcm in power-down with +100 mV held at the input, leakage only, every corner | -0.001556 | -2.648e-05 | 3.649e-06 | +/-0.1 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `x_quiescent_current` | Quiescent current of the ccii's X output at zero input, from MPX in a transient. The design spans about 25 uA (ss_cold) to 107 uA (ff_hot), and the window leaves room either side so that a starved or runaway class-AB loop shows, every corner | 46.86 | 67.5 | 93.19 | 12 to 150 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `lobe_asymmetry_held` | Full-wave lobe asymmetry at +/-100 mV DC, code found at 27 C and 1.8 V and held at the corner, mean +/- 3 sigma, ss_cold, ss_hot and ff_hot, 30 samples | -1.729 |  | 1.293 | +/-2 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `fw_offset_trimmed` | Full-wave offset at zero input of each sample at its held code, mean +/- 3 sigma, every corner, 30 samples | -0.9216 | -0.6376 to 0.9028 | 1.059 | +/-2 | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `untrimmed_fw_offset` | Full-wave offset at zero input of each sample at code 00000, mean +/- 3 sigma, tt only, 30 samples (stretch) | -1.97 | -1.97 to 4.882 | 4.882 | reported | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `signal_path_saturation` | Least abs(Vds) - abs(Vdsat) over the Z copies, the conducting MD1 or MD3 and every mirror main and cascode, at +/-100 mV DC and zero input, every corner | 0.05292 | 0.07873 | 0.07873 | 0.05 min | V | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `loop_diode_drains` | Drain-source voltage of MD2 and MD4 less 4 kT/q, zero input, so that both stay saturated and the translinear loop sets the idle current, every corner | 0.04092 | 0.307 | 0.4787 | 0 min | V | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `md1_idle_current` | Idle current of MD1 in the macro at zero input, typical trim code, every corner | 0.05182 | 0.07772 | 0.1232 | 0.03 to 0.3 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `md3_idle_current` | Idle current of MD3 in the macro at zero input, typical trim code, every corner | 0.04679 | 0.09092 | 0.1989 | 0.03 to 0.3 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
-| `bias_saturation` | Least abs(Vds) - abs(Vdsat) over every current-carrying device of the ccii and bias_dist, at +/-100 mV DC and zero input. Devices in triode by construction are named with their reason in the bench, every corner | 0.05292 | 0.09305 | 0.09305 | 0.05 min | V | schematic with rect_cell and mirror_bank extracted | whole sign-off, ce330e0 |
+| `function_typical` | Worst half-cycle average of the three outputs against ideal rectification, 100 mV peak, 1 MHz, typical, tt only | 1.362 | 1.362 | 1.362 | 10 max | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `function` | Worst half-cycle average of the three outputs against ideal rectification, 100 mV peak, 1 MHz, every corner | 1.347 | 1.362 | 1.943 | 10 max | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `fw_dc_error` | Full-wave DC output at 100 mV peak, 1 MHz, against 63.7 mV, typical trim code, every corner | -0.7988 | -0.558 | -0.558 | +/-4 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `lobe_asymmetry` | Full-wave lobe asymmetry from a DC sweep at +/-100 mV, each sample trimmed, mean +/- 3 sigma, tt only, 30 samples | -1.405 | -1.405 to 0.8611 | 0.8611 | +/-2 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `fw_offset` | Residual full-wave offset at zero input, typical trim code held, every corner | 0.1103 | 0.1758 | 0.2952 | +/-2 | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `offset_untrimmed` | Full-wave offset at zero input before trim (zero correction code), reported, every corner (stretch) | 0.1103 | 0.1758 | 0.2952 | reported | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `fw_incremental` | Full-wave DC output at 10 mV peak, 1 MHz, minus the zero-input output: 6.37 mV within 15%, every corner | 5.911 | 6.048 | 6.101 | 5.415 to 7.325 | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `wakeup` | Power-down release to every output within 1% of its settled value, +100 mV DC input, every corner | 0.8506 | 1.206 | 1.535 | 2 max | us | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `supply_current` | Supply current at zero input, tt only | 0.5544 | 0.5544 | 0.5544 | 0.9 max | mA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `powerdown_current` | Supply current in power-down, bench sources excluded, ff_hot only | 0.2898 |  | 0.2898 | 2 max | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `loop_stability` | Worst phase margin of every feedback loop, at X currents of 0 and +/-100 uA, every corner | 49.62 | 59.16 | 64 | 45 min | deg | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `model_agreement` | Model against transistors, full-wave DC output at 100 mV peak, 1 MHz, tt only | 0.3387 | 0.3387 | 0.3387 | +/-2 | % | model | model bench in the whole sign-off, 9905946 |
+| `fw_5mhz_flatness` | Full-wave DC output at 5 MHz against its 200 kHz value, 100 mV peak, extracted core, every corner (stretch) | -0.232 | -0.1144 | -0.1116 | +/-1 | dB | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `output_noise` | Full-wave output noise from 10 Hz to 1 kHz, model estimate from .noise at each conducting polarity, every corner (stretch) | 11.84 | 13.53 | 15.01 | 50 max | uVrms | model | model bench in the whole sign-off, 9905946 |
+| `lobe_balance_corners` | Full-wave lobe asymmetry at +/-100 mV DC without mismatch, typical trim code, at every corner | -0.3154 | -0.1243 | 0.263 | +/-1 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `powerdown_output_offset` | Worst of fw, hwp and hwn against vcmo in power-down with +100 mV held at the input. The 0.1 mV limit is 0.1 uA of leakage into one R_o, every corner | 1.025e-05 | 0.0002453 | 0.001103 | 0.1 max | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `powerdown_x_current` | X current returned through vcm in power-down with +100 mV held at the input, leakage only, every corner | -0.001556 | -2.648e-05 | 3.652e-06 | +/-0.1 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `x_quiescent_current` | Quiescent current of the ccii's X output at zero input, from MPX in a transient. The design spans about 25 uA (ss_cold) to 107 uA (ff_hot), and the window leaves room either side so that a starved or runaway class-AB loop shows, every corner | 46.86 | 67.5 | 93.19 | 12 to 150 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `lobe_asymmetry_held` | Full-wave lobe asymmetry at +/-100 mV DC, code found at 27 C and 1.8 V and held at the corner, mean +/- 3 sigma, ss_cold, ss_hot and ff_hot, 30 samples | -1.918 |  | 1.247 | +/-2 | % | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `fw_offset_trimmed` | Full-wave offset at zero input of each sample at its held code, mean +/- 3 sigma, every corner, 30 samples | -1.065 | -0.7272 to 1.167 | 1.412 | +/-2 | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `untrimmed_fw_offset` | Full-wave offset at zero input of each sample at code 00000, mean +/- 3 sigma, tt only, 30 samples (stretch) | -2.028 | -2.028 to 5.113 | 5.113 | reported | mV | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `signal_path_saturation` | Least abs(Vds) - abs(Vdsat) over the Z copies, the conducting MD1 or MD3 and every mirror main and cascode, at +/-100 mV DC and zero input, every corner | 0.05292 | 0.07873 | 0.07873 | 0.05 min | V | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `loop_diode_drains` | Drain-source voltage of MD2 and MD4 less 4 kT/q, zero input, so that both stay saturated and the translinear loop sets the idle current, every corner | 0.04092 | 0.307 | 0.4787 | 0 min | V | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `md1_idle_current` | Idle current of MD1 in the macro at zero input, typical trim code, every corner | 0.05182 | 0.07772 | 0.1232 | 0.03 to 0.3 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `md3_idle_current` | Idle current of MD3 in the macro at zero input, typical trim code, every corner | 0.04679 | 0.09092 | 0.1989 | 0.03 to 0.3 | uA | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
+| `bias_saturation` | Least abs(Vds) - abs(Vdsat) over every current-carrying device of the ccii and bias_dist, at +/-100 mV DC and zero input. Devices in triode by construction are named with their reason in the bench, every corner | 0.05292 | 0.09305 | 0.09305 | 0.05 min | V | schematic with rect_cell and mirror_bank extracted | whole sign-off, 9905946 |
 
 Mismatch rows, mean - 3 sigma to mean + 3 sigma at each corner:
 
-- `lobe_asymmetry`: tt -1.254 to 0.8717 %
-- `lobe_asymmetry_held`: ss_cold -1.729 to 1.293, ss_hot -1.118 to 0.5666, ff_hot -0.7508 to 1.13 %
-- `fw_offset_trimmed`: tt -0.6376 to 0.9028, ss_cold -0.9216 to 1.059, ss_hot -0.5717 to 0.9739, ff_hot -0.3306 to 0.8415 mV
-- `untrimmed_fw_offset`: tt -1.97 to 4.882 mV
+- `lobe_asymmetry`: tt -1.405 to 0.8611 %
+- `lobe_asymmetry_held`: ss_cold -1.918 to 1.247, ss_hot -1.382 to 0.5844, ff_hot -0.9341 to 1.226 %
+- `fw_offset_trimmed`: tt -0.7272 to 1.167, ss_cold -1.065 to 1.412, ss_hot -0.6553 to 1.212, ff_hot -0.3794 to 1.017 mV
+- `untrimmed_fw_offset`: tt -2.028 to 5.113 mV
 
 The Source column gives the netlist of each row's runs. The sign-off labels every transistor row "schematic" in its values.csv, as it must while four cells have no layout, and its run folders held rect_cell and mirror_bank as extracted.
 
-Because the typical code is 00000, `offset_untrimmed` repeats `fw_offset`, and `untrimmed_fw_offset` gives each sample's offset at code 00000 instead. Every row is met at every locked corner. The loop's phase margin at ss_cold (46.3 deg against 45) is the thinnest margin of the table. signoff/pending lists what is not met outside the table: the trim range and two devices at crossings.
+Because the typical code is 00000, `offset_untrimmed` repeats `fw_offset`, and `untrimmed_fw_offset` gives each sample's offset at code 00000 instead. Every row is met at every locked corner. The held-code lobe asymmetry at ss_cold (-1.92 % against 2 %, 30 samples) is the thinnest margin of the table, and the loop's phase margin is thinnest at ss_cold, 49.6 deg against 45. signoff/pending lists what is not met outside the table: the trim range and two devices at crossings.
 
 ## Trim
 
@@ -193,13 +193,13 @@ In the macro the DAC takes its reference from bias_dist, and the model bench rea
 
 The typical code, which the search finds at tt without mismatch, is 00000. It is kept in top/trim_code.sp, is rewritten by `make trim-code`, and is the code of every bench that does not trim its own samples.
 
-The lobes bench repeats the production trim for each mismatch sample at 27 C and 1.8 V and then measures at the corner with the code held (`lobe_asymmetry_held` and `fw_offset_trimmed` above). The held code leaves an input current at D of 0.095 uA sigma at tt and 0.124 uA sigma at ss_cold over the 30 samples of the whole sign-off, which holds the trim step's own share and each part's drift between 27 C and the corner. The untrimmed input current at D has a sigma of 1.83 uA over the same samples at tt, so the 5.1 uA full scale covers 2.8 sigma, not the 4 sigma that the design asks (signoff/pending). No sample of the whole sign-off or of the long runs ran beyond the trim range.
+The lobes bench repeats the production trim for each mismatch sample at 27 C and 1.8 V and then measures at the corner with the code held (`lobe_asymmetry_held` and `fw_offset_trimmed` above). The held code leaves an input current at D of 0.098 uA sigma at tt and 0.106 uA sigma at ss_cold over the 30 samples of the whole sign-off, which holds the trim step's own share and each part's drift between 27 C and the corner. The untrimmed input current at D has a sigma of 1.82 uA over the same samples at tt, so the 5.1 uA full scale covers 2.8 sigma, not the 4 sigma that the design asks (signoff/pending). No sample of the whole sign-off or of the long runs ran beyond the trim range.
 
 ## Power-down and wake-up
 
 When pd is high, the bias block shunts the ibias current to vss and pulls every bias line to its off rail, the CCII clamps its output stage, and the rectifier cell clamps the gates of MD1 to MD4 (va to vss, vb to vdd), so every mirror current is zero and each output sits at vcmo through its R_o. The current into ibias keeps flowing (about 10.2 uA in the pins run) and returns through vss, so count it in your system's power-down budget.
 
-A part started in power-down draws less than 0.001 uA from vdd at tt and ss_cold and 0.29 uA at ff_hot (the pins runs above). The locked `powerdown_current` row is read 23 to 25 us after pd rises from operation at +100 mV, and gives 0.291 uA at ff_hot in the whole sign-off, the same as a part started in power-down. `powerdown_output_offset` and `powerdown_x_current` give the outputs and the X current in the same run.
+A part started in power-down draws less than 0.001 uA from vdd at tt and ss_cold and 0.29 uA at ff_hot (the pins runs above). The locked `powerdown_current` row is read 23 to 25 us after pd rises from operation at +100 mV, and gives 0.290 uA at ff_hot in the whole sign-off, the same as a part started in power-down. `powerdown_output_offset` and `powerdown_x_current` give the outputs and the X current in the same run.
 
 After pd falls, the macro settles within the `wakeup` time of the table above, measured from the 50 % point of pd's falling edge until every output stays within 1 mV of its settled value at +100 mV DC input. No block is self-biased, so this run, which starts from zero current, is also the start-up evidence.
 
@@ -251,7 +251,7 @@ Full-wave offset at zero input and the typical code against temperature, from `m
 
 ![Lobe asymmetry of 300 trimmed samples at ss_cold](lobe_asymmetry_ss_cold_300.png)
 
-Lobe asymmetry of 300 fixed-seed mismatch samples at ss_cold, the worst corner, each trimmed at 27 C and 1.8 V and measured at -40 C and 1.71 V with its code held, from `make lobes-long CORNER=ss_cold SAMPLES=300` and `make lobes-histogram CORNER=ss_cold SAMPLES=300` (lobes bench, ss_cold, schematic with rect_cell and mirror_bank extracted, commit ce330e0). Mean +/- 3 sigma is -1.81 to 1.48 % against the +/-2 % limit.
+Lobe asymmetry of 300 fixed-seed mismatch samples at ss_cold, the worst corner, each trimmed at 27 C and 1.8 V and measured at -40 C and 1.71 V with its code held, from `make lobes-long CORNER=ss_cold SAMPLES=300` and `make lobes-histogram CORNER=ss_cold SAMPLES=300` (lobes bench, ss_cold, schematic with rect_cell and mirror_bank extracted, commit 9905946). Mean +/- 3 sigma is -1.80 to 1.43 % against the +/-2 % limit.
 
 ![rect_cell layout](rect_cell_layout.png)
 
@@ -273,7 +273,7 @@ The model follows the signal in five steps.
 
 The noise figure is an estimate, because `.noise` linearises one operating point. In the running rectifier the ccii's low-frequency noise is multiplied by the sign of the carrier and moves to the carrier's odd harmonics, while its noise near those harmonics folds down into the band. The estimate counts the first in band and leaves out the second.
 
-The model's figures at each locked corner, from the model bench of the whole sign-off of commit ce330e0 (one corner a run, printed by `python3 scripts/model_table.py build/model_corners tt ss_cold ss_hot ff_hot` with each corner's folder linked to the sign-off's own):
+The model's figures at each locked corner, from the model bench of the whole sign-off of commit 9905946 (one corner a run, printed by `python3 scripts/model_table.py build/model_corners tt ss_cold ss_hot ff_hot` with each corner's folder linked to the sign-off's own):
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -281,7 +281,7 @@ The model's figures at each locked corner, from the model bench of the whole sig
 | Z copy ratio, X sinking 100 uA |  | 1.00043 | 1.00032 | 1.00039 | 1.00075 |
 | Voltage gain y to x |  | 1.00001 | 1.00001 | 1.00002 | 1.00002 |
 | Rx at 10 Hz | ohm | 0.476 | 0.481 | 0.693 | 1.02 |
-| Rx at 1 MHz, magnitude | ohm | 32.4 | 30.2 | 47.3 | 38.5 |
+| Rx at 1 MHz, magnitude | ohm | 33.5 | 31.7 | 49.1 | 39.4 |
 | CM1, s to fw (both lobes) |  | 0.99985 | 0.99969 | 0.99971 | 0.99996 |
 | CM2, n3 to s (positive lobe only) |  | 1 | 0.99973 | 0.99984 | 1.0003 |
 | CM3, to hwn |  | 1.0003 | 1.0002 | 1.0004 | 1.0006 |
@@ -299,10 +299,10 @@ The model's figures at each locked corner, from the model bench of the whole sig
 | Current left at D at the typical code | uA | 0.00683 | -0.0154 | 0.00251 | 0.0557 |
 | Lobe asymmetry at +/-100 mV DC | % | 0.0617 | -0.00877 | 0.0495 | 0.178 |
 | Full-wave offset at zero input | mV | 0.175 | 0.11 | 0.243 | 0.293 |
-| Incremental full-wave output, 10 mV, 1 MHz | mV | 6.113 | 6.142 | 6.001 | 6.007 |
-| Full-wave average, 100 mV, 1 MHz | mV | 63.525 | 63.451 | 63.43 | 63.536 |
-| Same, transistors (macro's fw_dc deck) | mV | 63.31 | 63.297 | 63.172 | 63.16 |
-| Model against transistors | % | 0.339 | 0.244 | 0.408 | 0.595 |
+| Incremental full-wave output, 10 mV, 1 MHz | mV | 6.113 | 6.141 | 6.001 | 6.007 |
+| Full-wave average, 100 mV, 1 MHz | mV | 63.521 | 63.447 | 63.425 | 63.531 |
+| Same, transistors (macro's fw_dc deck) | mV | 63.307 | 63.294 | 63.167 | 63.153 |
+| Model against transistors | % | 0.339 | 0.242 | 0.408 | 0.597 |
 | Noise, X sourcing 50 uA, 10 Hz to 1 kHz (estimate) | uVrms | 13.3 | 11.8 | 13.7 | 14.7 |
 | Noise, X sinking 50 uA, 10 Hz to 1 kHz (estimate) | uVrms | 13.7 | 11.9 | 14.3 | 15.3 |
 | Noise, mean of both polarities (estimate) | uVrms | 13.5 | 11.8 | 14 | 15 |

@@ -14,7 +14,15 @@ From the R_in-tracking DAC on, `make lobes-long CORNER=name SAMPLES=count` (tt a
 
 | Target | Run | Netlist | Result |
 |---|---|---|---|
-| `make lobes-long CORNER=tt SAMPLES=10` | lobes bench, tt, 10 fixed-seed samples, code held | rect_cell and mirror_bank extracted, other cells schematic | A check of the target, so its rows are not judged on 10 samples. Asymmetry mean +/- 3 sigma -2.16 % to 2.56 %, trimmed full-wave offset -1.25 to 1.75 mV, untrimmed input current 1.49 uA sigma, codes from -10 to +5 LSB, none beyond the range. This check ran on the design of commit abf514b, before the signal-path and Z-copy repairs. On the design of commit 9dca371 the 30-sample row at tt gave 1.80 % (mean - 3 sigma -1.797 %, whole sign-off), and on the design of commit ce330e0 it gives 1.25 %. |
+| `make lobes-long CORNER=tt SAMPLES=10` | lobes bench, tt, 10 fixed-seed samples, code held | rect_cell and mirror_bank extracted, other cells schematic | A check of the target, so its rows are not judged on 10 samples. Asymmetry mean +/- 3 sigma -2.16 % to 2.56 %, trimmed full-wave offset -1.25 to 1.75 mV, untrimmed input current 1.49 uA sigma, codes from -10 to +5 LSB, none beyond the range. This check ran on the design of commit abf514b, before the signal-path and Z-copy repairs. On the design of commit 9dca371 the 30-sample row at tt gave 1.80 % (mean - 3 sigma -1.797 %, whole sign-off), on the design of commit ce330e0 it gives 1.25 %, and on commit 9905946, whose two new devices shift the draws, 1.41 %. |
+
+The present design is that of commit 9905946, which adds the ccii's Miller network (CM and RM). The network carries no DC current, but its two devices take mismatch draws of their own and shift the draws of every device after them, so each seed gives another sample than on commit ce330e0. The lobes bench at tt on the ccii of commit ce330e0 with both devices added and tied to vss, which makes the same draws without the network, repeats the 30-sample figures of commit 9905946 to every printed digit (lobe asymmetry -1.405 to 0.861 %, trimmed full-wave offset -0.727 to 1.167 mV). The run below is of commit 9905946, with rect_cell and mirror_bank extracted and the other cells schematic.
+
+| Target | Samples | Lobe asymmetry (%) | Trimmed full-wave offset (mV) | Untrimmed full-wave offset, mean and sigma (mV) | Input current before trim, sigma (uA) | Input current left at the held code, sigma (uA) | Codes used (LSB) | Result |
+|---|---|---|---|---|---|---|---|---|
+| `make lobes-long CORNER=ss_cold SAMPLES=300` | 300 | -1.80 to 1.43 | -1.11 to 1.39 | 1.31, 1.07 | 1.68 | 0.125 | -13 to +14 | met, and within the 1.8 % that the design asks of the worst corner over 300 samples |
+
+The samples run from -1.72 to +1.22 %, none beyond 1.8 %, and mean - 3 sigma is -1.796 %, 0.004 % inside the 1.8 % asked. No sample ran beyond the trim range. The same draws give -1.92 % at ss_cold over the 30 samples of the whole sign-off, against -1.73 % on commit ce330e0. The 300-sample run at ff_hot and the route run were not repeated on commit 9905946.
 
 The runs below are of the design of commit ce330e0, with rect_cell and mirror_bank extracted and the other cells schematic, on which every row of the whole sign-off is met. Each line gives mean +/- 3 sigma, and the limit of every asymmetry figure is +/-2 %, of every trimmed offset +/-2 mV. ss_cold is the worst corner of the 30-sample rows (-1.73 % in the whole sign-off).
 
@@ -54,7 +62,7 @@ The runs below are of the design of commit ce330e0, with rect_cell and mirror_ba
 | +13 | 01101 | 0 | 1 |
 | +14 | 01110 | 1 | 1 |
 
-No sample ran beyond the trim range (+/-15 LSB). The input current before trim is read at 27 C and 1.8 V on each sample's own process, so the ss_cold run gives it for the ss process at 27 C (1.68 uA sigma over 300 samples). The trim-steps run reads the full scale only at the locked corners, not at ss and 27 C. At ss_cold the samples run from -1.43 to +1.88 %, none beyond 2 % and one beyond 1.8 %, and the -1.81 % end of mean - 3 sigma is 0.01 % over the 1.8 % asked, with a sigma of 0.55 % against 0.50 % in the 30 samples of the whole sign-off. signoff/pending lists it. The 300-sample run at tt was not repeated on this design.
+No sample ran beyond the trim range (+/-15 LSB). The input current before trim is read at 27 C and 1.8 V on each sample's own process, so the ss_cold run gives it for the ss process at 27 C (1.68 uA sigma over 300 samples). The trim-steps run reads the full scale only at the locked corners, not at ss and 27 C. At ss_cold the samples run from -1.43 to +1.88 %, none beyond 2 % and one beyond 1.8 %, and the -1.81 % end of mean - 3 sigma is 0.01 % over the 1.8 % asked, with a sigma of 0.55 % against 0.50 % in the 30 samples of the whole sign-off. The 300-sample run at tt was not repeated on this design.
 
 ### Runs of the earlier design
 
@@ -115,7 +123,7 @@ The route is the parameter vcmo_route of the bench fixture, 1 ohm unless a run s
 
 ## Crossings
 
-`make crossings` ran every block testbench (except res_array, which has no supply) and the macro benches fw_dc, fw_small, offset, wakeup, supply, powerdown, stability and headroom once at each crossing of benches/crossings/corners.toml, on commit ce330e0, with rect_cell and mirror_bank extracted in the macro benches and the other cells schematic. The figures are the rows of the rectifier's sign-off, judged at the crossings.
+`make crossings` ran every block testbench (except res_array, which has no supply) and the macro benches fw_dc, fw_small, offset, wakeup, supply, powerdown, stability and headroom once at each crossing of benches/crossings/corners.toml, on commit ce330e0, with rect_cell and mirror_bank extracted in the macro benches and the other cells schematic. The figures are the rows of the rectifier's sign-off, judged at the crossings. The loop_stability line and the ccii testbench figures below come from commit 9905946 (the ccii with its Miller network, and the ccii loop read by voltage and current injection), for which the stability and headroom benches and the ccii testbench ran again at every crossing. The network carries no DC current, and that headroom run repeats the signal_path_saturation line to every printed digit.
 
 | Row | Limit | ss, -40 C, 1.71 V, nominal passives | ff, 125 C, 1.71 V | ff, -40 C, 1.89 V | sf, 27 C | fs, 27 C | ss_hot, passives low | ff_hot, passives high |
 |---|---|---|---|---|---|---|---|---|
@@ -126,7 +134,7 @@ The route is the parameter vcmo_route of the bench fixture, 1 ohm unless a run s
 | wakeup (us) | 2 us max | 1.52 | 0.845 | 1.29 | 1.47 | 0.976 | 1.03 | 0.903 |
 | supply_current (mA) | 0.9 mA max (tt only) | 0.519 | 0.571 | 0.564 | 0.508 | 0.622 | 0.595 | 0.573 |
 | powerdown_current (uA) | 2 uA max (ff_hot only) | 0.00285 | 0.249 | 0.00632 | 0.00205 | 0.0124 | 0.0288 | 0.279 |
-| loop_stability (deg) | 45 deg min | 49.4 | 63 | 54.5 | 61.3 | 53.6 | 62.9 | 60.6 |
+| loop_stability (deg) | 45 deg min | 52 | 63.7 | 55.8 | 62.9 | 55.1 | 63.1 | 62.1 |
 | lobe_balance_corners (%) | +/-1 % | -0.373 | -0.0629 | 0.026 | -0.155 | -0.171 | -0.518 | 0.145 |
 | powerdown_output_offset (mV) | 0.1 mV max | 8.39e-06 | 0.00129 | 0.00016 | 0.000229 | 0.000232 | 0.000776 | 0.00147 |
 | powerdown_x_current (uA) | +/-0.1 uA | 3.51e-06 | -0.00156 | 1.06e-05 | -1.47e-05 | -3.91e-05 | -0.00113 | -0.00155 |
@@ -138,7 +146,7 @@ The route is the parameter vcmo_route of the bench fixture, 1 ohm unless a run s
 
 Every block testbench ran at every crossing without a failed run. CM1 now keeps at least 57.0 mV at every crossing (least at ss_hot with low passives), and CM3 and CM6, whose cascode gates now follow their mirrors, at least 68.8 mV. Every row holds at every crossing except signal_path_saturation at ss_hot with low passives, where the PMOS Z cascode MPZC keeps 47.6 mV at the +100 mV peak. There D rises to 1.329 V at the peak, which leaves 0.38 V below 1.71 V for MPZ and MPZC together (the positive-peak stack of design review S3). signoff/pending lists the case.
 
-In the ccii testbench the phase margin stays at 50.3 deg or more (ss, -40 C, nominal passives) and the loop gain at 1 MHz at 23.0 or more (ff, 125 C, 1.71 V), and the zero-input Z current within 0.034 uA. Every current-carrying device of the ccii keeps at least 50 mV between its Vds and its Vdsat except the fold cascode MP6 at -100 mV at ff_hot with high passives (48.4 mV), which signoff/pending also lists. At ff, 125 C, 1.71 V MP6 keeps 52.8 mV. The branch mirror MN7 and MN8 keeps 109 mV or more at every crossing. CM1's pole in the mirror_bank testbench stays at 14.0 MHz or more and CM2's at 11.3 MHz or more, and the trim DAC's step at the input (LSB times R_in) between 0.336 and 0.363 mV.
+In the ccii testbench the phase margin stays at 55.8 deg or more (ss, -40 C, nominal passives) and the loop gain at 1 MHz at 20.9 or more (ff, 125 C, 1.71 V, at +100 mV), and the zero-input Z current within 0.034 uA. Every current-carrying device of the ccii keeps at least 50 mV between its Vds and its Vdsat except the fold cascode MP6 at -100 mV at ff_hot with high passives (48.4 mV), which signoff/pending also lists. At ff, 125 C, 1.71 V MP6 keeps 52.8 mV. The branch mirror MN7 and MN8 keeps 109 mV or more at every crossing. CM1's pole in the mirror_bank testbench stays at 14.0 MHz or more and CM2's at 11.3 MHz or more, and the trim DAC's step at the input (LSB times R_in) between 0.336 and 0.363 mV.
 
 ## Model runs
 
