@@ -143,7 +143,7 @@ def powerdown(folder):
 
 
 def phase_margin(frequency, loop_output):
-    """Phase margin of T = -loop_output, for a loop gain T read with negative feedback positive."""
+    """Phase margin, unity crossing and low-frequency gain of the loop gain T = -loop_output."""
     gain = -loop_output
     magnitude = np.abs(gain)
     if magnitude[0] < 1.0:
