@@ -325,9 +325,11 @@ def loop_with_margin(margin_at_crossing):
 
 @pytest.mark.parametrize("thinnest", ["ccii", "vrect"])
 def test_stability_reads_both_loops_by_double_injection(tmp_path, capsys, thinnest):
-    # The ccii's load ratio is far from one, so a voltage injection alone reads it wrong
+    # Break the ccii between a small Zs and a large Zl, where a voltage injection alone reads too much margin
     thin, thin_margin = loop_with_margin(42.0)
     wide, wide_margin = loop_with_margin(70.0)
+    voltage_only = post.phase_margin(sweep(20), -(thin * 1.05 + 0.05))[0]
+    assert voltage_only > thin_margin + 1.0
     for case in ("zero", "positive", "negative"):
         write_loop(tmp_path, "ccii", case, thin if thinnest == "ccii" else wide, 0.05)
         write_loop(tmp_path, "vrect", case, thin if thinnest == "vrect" else wide, 2.0)

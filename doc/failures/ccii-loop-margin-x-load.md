@@ -4,7 +4,7 @@ The stability bench opened the ccii loop with a 1 TH inductor from x to xs and d
 
 ## Cause
 
-The loop crosses highest at ss_cold at the positive peak, because the input pair and the PMOS output run near weak inversion when cold and the output's gain into R_in grows with its current. There the poles behind the dominant gate node cost about 47 deg. 100 fF added to each node of the ccii in turn (ss_cold, +100 mV), weighed against the capacitance that the devices put on the node, gives the largest shares to the PMOS cascode's source px (about 950 fF at a few hundred ohms), on x (M1's gate, the output cascodes' drains and R_in), and on the fold nodes, which carry only 7 uA of branch current when cold. CC and CLS change the margin by less than 0.2 deg, because pgate, ngate and pa move together at the crossover.
+The loop crosses highest at ss_cold at the positive peak, because the input pair and the PMOS output run near weak inversion when cold and the output's gain into R_in grows with its current. There the poles behind the dominant gate node cost about 47 deg. 100 fF added to each node of the ccii in turn (ss_cold, +100 mV), weighed against the capacitance that the devices put on the node, gives the largest shares to the PMOS cascode's source px (about 950 fF at a few hundred ohms), on x (M1's gate, the output cascodes' drains and R_in), and on the fold nodes, which carry only 7 uA of branch current when cold. Changing CC by -1 to +2 pF or CLS by -2 to +3 pF moves the margin by less than 0.2 deg, because pgate, ngate and pa move together at the crossover.
 
 ## Fix
 
